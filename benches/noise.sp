@@ -1,0 +1,65 @@
+output noise of the whole chain
+
+* supplies, rail and ground
+.param vddl = 1.2
+VDD33 vdd33 0 {vdd}
+* rail from the chip's own reference and regulator, enabled
+VENH en_h 0 {vdd}
+VENBH enb_h 0 0
+VCHARGE charge_h 0 0
+XREF iref en_h enb_h vdd33 vss cgm_ref
+XRAIL iref vreg en_h enb_h charge_h vdd33 vss rail_regulator
+VSS vss 0 0
+
+* drive 50 ohm per side
+VSP srcp 0 dc 0 ac 0.5
+VSN srcn 0 dc 0 ac -0.5
+RSP srcp inp 50
+RSN srcn inn 50
+
+* hold the bypass open
+VBYP bypass_h 0 0
+
+* hold the datasheet codes, a = 0 and b = 15
+VA0 a0 0 0
+VA1 a1 0 0
+VAT0 at0 0 0
+VAT1 at1 0 0
+VAT2 at2 0 0
+VB0 b0 0 {vddl}
+VB1 b1 0 {vddl}
+VBT0 bt0 0 {vddl}
+VBT1 bt1 0 {vddl}
+VBT2 bt2 0 {vddl}
+
+* build the whole chain
+XIN inp inn xp xn bypass_h vreg vss input_bias
+XPRE xp xn yp yn a0 a1 at0 at1 at2 vreg vss precursor
+XPOST yp yn outp outn b0 b1 bt0 bt1 bt2 vreg vss postcursor
+XLOAD outp outn vreg vss slicer_load
+
+* add wire loads between blocks, as in the top cell
+XWXP xp vss cparasitic c=8f
+XWXN xn vss cparasitic c=8f
+XWYP yp vss cparasitic c=8f
+XWYN yn vss cparasitic c=8f
+
+.include slicer_load.inc
+
+.control
+* integrate output noise, 10 MHz to 10 GHz
+* The figure is an estimate from .noise, because ngspice has no periodic noise. The slicer is held in reset.
+noise v(outp, outn) VSP dec 40 10meg 10g
+setplot noise2
+let out_noise_mvrms = 1000 * onoise_total
+echo "out_noise_mvrms = $&out_noise_mvrms"
+
+* check that the bias resistors are noisy
+* Below the 1.2 MHz coupling corner the input nodes see both 80 kohm resistors in full.
+noise v(xp, xn) VSP lin 2 50k 100k
+setplot noise3
+let density_nv = 1e9 * onoise_spectrum[0]
+let expected_nv = 1e9 * sqrt(2 * 4 * 1.380649e-23 * 300.15 * 80e3)
+echo "input node noise at 50 kHz: $&density_nv nV/rtHz, against $&expected_nv from two 80 kohm resistors at 27 C"
+.endc
+.end

@@ -1,0 +1,107 @@
+unit gm under the regulated rail
+
+* supplies and static controls
+vdd33 vdd33 0 {vdd}
+ven en_h 0 {vdd}
+venb enb_h 0 0
+vcharge charge_h 0 0
+
+* reference, regulator and the load at maximum codes
+xref iref en_h enb_h vdd33 0 cgm_ref
+xreg iref vreg en_h enb_h charge_h vdd33 0 rail_regulator
+.subckt load_bank vreg vss
+xu1 n1 n1 vreg vss vreg vss gm_unit
+xu2 n2 n2 vreg vss vreg vss gm_unit
+xu3 n3 n3 vreg vss vreg vss gm_unit
+xu4 n4 n4 vreg vss vreg vss gm_unit
+xu5 n5 n5 vreg vss vreg vss gm_unit
+xu6 n6 n6 vreg vss vreg vss gm_unit
+xu7 n7 n7 vreg vss vreg vss gm_unit
+xu8 n8 n8 vreg vss vreg vss gm_unit
+xu9 n9 n9 vreg vss vreg vss gm_unit
+xu10 n10 n10 vreg vss vreg vss gm_unit
+.ends
+xload1 vreg 0 load_bank
+xload2 vreg 0 load_bank
+xload3 vreg 0 load_bank
+xload4 vreg 0 load_bank
+xload5 vreg 0 load_bank
+xload6 vreg 0 load_bank
+xload7 vreg 0 load_bank
+xload8 vreg 0 load_bank
+xload9 vreg 0 load_bank
+xload10 vreg 0 load_bank
+xload11 vreg 0 load_bank
+xload12 vreg 0 load_bank
+xload13 vreg 0 load_bank
+xload14 vreg 0 load_bank
+xload15 vreg 0 load_bank
+xload16 vreg 0 load_bank
+xload17 vreg 0 load_bank
+xload18 vreg 0 load_bank
+xload19 vreg 0 load_bank
+xload20 vreg 0 load_bank
+
+* full-width group: trip-point bias, eight units, ammeter to the same trip voltage
+vsense_full vreg vreg_full 0
+xbias_full trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+cshort_full trip_full 0 1
+vin_full in_full trip_full dc 0 ac 1
+xfull1 in_full out_full vreg 0 vreg 0 gm_unit
+xfull2 in_full out_full vreg 0 vreg 0 gm_unit
+xfull3 in_full out_full vreg 0 vreg 0 gm_unit
+xfull4 in_full out_full vreg 0 vreg 0 gm_unit
+xfull5 in_full out_full vreg 0 vreg 0 gm_unit
+xfull6 in_full out_full vreg 0 vreg 0 gm_unit
+xfull7 in_full out_full vreg 0 vreg 0 gm_unit
+xfull8 in_full out_full vreg 0 vreg 0 gm_unit
+vam_full out_full trip_full 0
+
+* half-width group
+vsense_half vreg vreg_half 0
+xbias_half trip_half trip_half vreg_half 0 vreg_half 0 gm_unit wscale=0.5
+cshort_half trip_half 0 1
+vin_half in_half trip_half dc 0 ac 1
+xhalf1 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf2 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf3 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf4 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf5 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf6 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf7 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf8 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+vam_half out_half trip_half 0
+
+.control
+op
+
+* operating point of one unit of each kind
+let vreg_v = v(vreg)
+let unit_current_ua = i(vsense_full)*1e6
+let half_unit_current_ua = i(vsense_half)*1e6
+let full_nmos_vov_mv = (v(in_full)-v(xfull1.sn)-@n.xfull1.xm2.nsg13_lv_nmos[vth])*1e3
+let full_pmos_vov_mv = (v(xfull1.sp)-v(in_full)-@n.xfull1.xm1.nsg13_lv_pmos[vth])*1e3
+let full_nmos_gm_id = @n.xfull1.xm2.nsg13_lv_nmos[gm]/@n.xfull1.xm2.nsg13_lv_nmos[ids]
+let full_pmos_gm_id = @n.xfull1.xm1.nsg13_lv_pmos[gm]/abs(@n.xfull1.xm1.nsg13_lv_pmos[ids])
+let half_nmos_vov_mv = (v(in_half)-v(xhalf1.sn)-@n.xhalf1.xm2.nsg13_lv_nmos[vth])*1e3
+let half_pmos_vov_mv = (v(xhalf1.sp)-v(in_half)-@n.xhalf1.xm1.nsg13_lv_pmos[vth])*1e3
+let half_nmos_gm_id = @n.xhalf1.xm2.nsg13_lv_nmos[gm]/@n.xhalf1.xm2.nsg13_lv_nmos[ids]
+let half_pmos_gm_id = @n.xhalf1.xm1.nsg13_lv_pmos[gm]/abs(@n.xhalf1.xm1.nsg13_lv_pmos[ids])
+print vreg_v unit_current_ua half_unit_current_ua
+print full_nmos_vov_mv full_pmos_vov_mv full_nmos_gm_id full_pmos_gm_id
+print half_nmos_vov_mv half_pmos_vov_mv half_nmos_gm_id half_pmos_gm_id
+
+* small-signal gm into the ac short
+ac lin 1 1k 1k
+let gm_full_us = -real(i(vam_full))/8*1e6
+let gm_half_us = -real(i(vam_half))/8*1e6
+print gm_full_us gm_half_us
+
+* error against the nominal unit gm, the tt schematic value of a full-width unit
+let gm_nominal_us = 149.9
+let gm_error_pct = 100*(gm_full_us/gm_nominal_us-1)
+print gm_error_pct
+let gm_error_pct = 100*(gm_half_us/(gm_nominal_us/2)-1)
+print gm_error_pct
+.endc
+.end

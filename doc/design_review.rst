@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reviewers who had no part in it and who were given only
+the specification and the plan. Each finding below names the case that fails, how serious it is, the fix that the
+architecture now carries, and the test or run that covers it. The second table holds the cases of a later review
+of the plan. The status column says what runs today. "Covered" means the named bench runs in CI and prints the
+figure that the case needs. It does not mean that the figure meets its limit, because those that miss are listed
+in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR1
+     - A strong-inversion bias at a 1.12 V rail needs 1.36 to 1.41 V, and a strong-inversion beta multiplier
+       makes gm move as R^-1.32, about -11% and +13% before any other error.
+     - serious
+     - The bias point follows the rail window (about 110 mV of overdrive, gm/I near 12 S/A for each device).
+       The reference's gm device sits at the same inversion level as the unit devices.
+     - ``loop`` prints the rail at both code extremes and ``unit_gm`` prints each unit device's overdrive and
+       gm/I, at all three corners. Covered.
+   * - DR2
+     - With en just before a clock edge the output common mode settles through the 100 ns coupling R C after
+       the fast phase ends, at 225 to 290 ns.
+     - serious
+     - Charge, settle, hold and ready phases. The input bypass stays closed until the rail has settled and
+       opens 50 ns before ready. Paths subtract by inversion count, so common-mode gain equals dc gain.
+     - ``wake`` runs both en phases at maximum codes and the re-toggle at minimum codes, printing
+       ``t_cm_settle_ns``, ``ready_margin_ns`` and the rail and input common-mode errors when the bypass opens.
+       Covered.
+   * - DR3
+     - A thin-oxide bypass switch driven from the 1.08 V logic supply is off at slow_cold.
+     - serious
+     - charge and bypass are level-shifted to 3.3 V and the bypass switches are sg13_hv NMOS.
+     - ``wake`` at slow_cold. Covered.
+   * - DR4
+     - A replica whose NMOS switch takes its gate from VREG does not conduct at start-up, and the mirror drives
+       its node toward vdd33.
+     - serious
+     - The replica's switches are tied on and the charger sources current only up to the replica voltage.
+     - ``wake`` prints ``rail_peak_v`` and ``replica_peak_v`` at every corner, the re-toggle record included.
+       Covered, printed only (no row bounds them yet).
+   * - DR5
+     - A reference that never starts settles in 0 ns, and a short record reports a long tail too early.
+     - moderate
+     - A settling figure counts only if the node moved 20 bands and drifts less than 0.1% over the last
+       100 ns of a 600 ns record. Otherwise it is the record length.
+     - ``tests/test_signals.py`` (flat node, 215 ns tail, drifting node). The start-up run with the
+       start-up device removed is not written yet.
+   * - DR6
+     - ready is a cycle count, so it rises after a dip of vdd33 while the rail is invalid.
+     - moderate
+     - The datasheet requires en to be asserted only while vdd33 is valid, and again after any dip.
+     - The sequencer's self-checking bench is not written yet. The datasheet is not written yet.
+   * - DR7
+     - The output common mode (VREG/2) leaves an NMOS-input StrongARM on 1.2 V in subthreshold.
+     - moderate
+     - The slicer is a complementary-input comparator on VREG, and the benches load the output with its input
+       devices in reset.
+     - ``postcursor_ac`` prints the load devices' overdrive and gate capacitance. Covered at every corner.
+   * - DR8
+     - The precursor output carries the whole postcursor input and its own loads, about 350 fF, a pole near
+       1.6 GHz at slow_cold.
+     - serious
+     - Postcursor units are half width, and the real parasitic poles go into the code search.
+     - ``precursor_ac``, loaded by the full postcursor, prints the fitted parasitic pole. Covered.
+   * - DR9
+     - A first-order stage's 1 dB code peaks 1.31 times lower than its strongest code, under 1.2 GHz at
+       slow_cold.
+     - serious
+     - The weakest code already peaks by several dB, which narrows the spread of peak frequencies.
+     - ``postcursor_ac`` prints every code's peaking and peak frequency at every corner. Covered.
+   * - DR10
+     - The reference paper's precursor coefficients make the precursor a net low-pass on this channel.
+     - serious
+     - Stage coefficients come from a code search of ideal transfer functions before sizing.
+     - ``scripts/code_search.py``, whose result is in ``doc/code_search.txt``. Covered.
+   * - DR11
+     - The class-AB rise of the unit current under data takes 200 units at 10 uA over the power limit.
+     - moderate
+     - Active power is measured with data running.
+     - ``power`` with PRBS data at maximum codes. Covered.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R2-1
+     - The corner budget of unit gm (resistor -8.4 to +10%, the rest up to 4%) leaves about 1% to the
+       +-15% limit at fast_hot, while mismatch sigma was budgeted at 4% and sampled only at typical.
+     - serious
+     - The row's 20 mismatch samples are drawn at every corner. Reducing mismatch to about 1% sigma needs larger
+       unit and replica devices and is not done in the first cut.
+     - ``unit_gm`` with 20 samples at tt, slow_cold and fast_hot. Runs, and misses the limit, so the row is
+       listed in ``signoff/pending`` with its best figure.
+   * - R2-2
+     - PRBS data present while the input bypass is closed leaves a differential charge on the coupling
+       capacitors when it opens, which decays through the 100 ns coupling R C after ready.
+     - moderate
+     - The bypass R C is about 5 to 9 ns instead of 2 ns, so the stored charge is an average over many bits,
+       and it still settles the common mode within the settle phase.
+     - ``link_prbs9`` and ``link_prbs7`` run data from time zero, through the whole wake, and measure the eye
+       only after ready. They print ``baseline_frac``, the mean differential output over the measured bits as
+       a share of full swing. Covered.

@@ -1,0 +1,58 @@
+"""Figures of a stage's frequency response."""
+
+import numpy as np
+
+
+def magnitude_at(frequency, response, at):
+    """|H| at one frequency, interpolated on a log frequency axis."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz is outside the sweep")
+    return float(np.interp(np.log(at), np.log(frequency), np.abs(response)))
+
+
+def peaking(frequency, response, reference=10e6):
+    """Peaking in dB (max |H| over |H(reference)|) and the frequency of the maximum."""
+    magnitude = np.abs(response)
+    top = int(magnitude.argmax())
+    return 20 * np.log10(magnitude[top] / magnitude_at(frequency, response, reference)), float(frequency[top])
+
+
+def postcursor_figures(responses, least_peaking_db=1.0):
+    """Peaking range over the codes, and the lowest and highest peak frequency of codes peaking least_peaking_db."""
+    rows = [peaking(frequency, response) for frequency, response in responses]
+    gains = [gain for gain, _ in rows]
+    peaks = [peak for gain, peak in rows if gain >= least_peaking_db]
+    if not peaks:
+        raise ValueError(f"no code peaks by {least_peaking_db} dB")
+    return {"rows": rows, "peaking_range_db": max(gains) - min(gains),
+            "f_peak_min_ghz": min(peaks) / 1e9, "f_peak_max_ghz": max(peaks) / 1e9}
+
+
+def precursor_range(responses, at=2.5e9):
+    """Range of |H(at)| over the codes in dB, with each code's |H(at)|."""
+    values = [magnitude_at(frequency, response, at) for frequency, response in responses]
+    if min(values) <= 0:
+        raise ValueError("a code has no response")
+    return 20 * np.log10(max(values) / min(values)), values
+
+
+def fit_output_pole(frequency, response, low=1e9, high=100e9, steps=120):
+    """Pole p of H = (A/(1 + s/w1) - B)/(1 + s/p), fitted by least squares over w1 and p on a log grid.
+
+    A and B are solved linearly for each pair of poles. Returns (p in Hz, w1 in Hz, A, B).
+    """
+    s = 2j * np.pi * np.asarray(frequency)
+    grid = np.geomspace(low / 10, high, steps)
+    best = (np.inf, None)
+    for dominant in grid[grid < high / 4]:
+        lowpass = 1 / (1 + s / (2 * np.pi * dominant))
+        for pole in grid[grid > dominant]:
+            output = 1 / (1 + s / (2 * np.pi * pole))
+            basis = np.stack([lowpass * output, -output], axis=1)
+            stacked = np.concatenate([basis.real, basis.imag])
+            target = np.concatenate([response.real, response.imag])
+            (gain_a, gain_b), *_ = np.linalg.lstsq(stacked, target, rcond=None)
+            error = np.sum(np.abs(basis @ np.array([gain_a, gain_b]) - response) ** 2)
+            if error < best[0]:
+                best = (error, (pole, dominant, gain_a, gain_b))
+    return best[1]

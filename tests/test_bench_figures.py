@@ -1,0 +1,64 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "bench_figures.py"
+NAMES = ["en", "vreg", "outcm", "iref", "ready", "replica", "bypass", "incm"]
+
+
+def run(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def wake_file(path, records=3):
+    time = np.arange(0, 2112e-9, 0.2e-9)
+    columns = {name: np.zeros_like(time) for name in NAMES}
+    rises = [11.9e-9, 712.1e-9, 1511.9e-9][:records]
+    falls = [611.9e-9, 1312.1e-9, 2200e-9][:records]
+    for rise, fall in zip(rises, falls):
+        on = (time > rise) & (time <= fall)
+        after = np.clip(time - rise, 0, None)
+        columns["en"][on] = 1.2
+        columns["vreg"][on] = 1.13 * (1 - np.exp(-after[on] / 15e-9))
+        columns["replica"][on] = columns["vreg"][on]
+        columns["outcm"][on] = 0.56 * (1 - np.exp(-np.clip(after[on] - 60e-9, 0, None) / 10e-9))
+        columns["incm"][on] = columns["outcm"][on]
+        columns["iref"][on] = 16e-6 * (1 - np.exp(-after[on] / 5e-9))
+        columns["ready"][on & (after > 175e-9)] = 1.2
+        columns["bypass"][on & (after > 20e-9) & (after < 125e-9)] = 3.3
+    rows = [" ".join(["time", *NAMES])] + [" ".join(f"{value:.9e}" for value in row)
+                                            for row in zip(time, *(columns[name] for name in NAMES))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_wake_figures_from_a_known_file(tmp_path):
+    wake_file(tmp_path / "wake.dat")
+    done = run("wake", "--folder", str(tmp_path), "--logic", "1.2")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["t_rail_settle_ns"][0] == pytest.approx(15 * np.log(100), abs=0.5)
+    assert found["t_cm_settle_ns"][0] == pytest.approx(60 + 10 * np.log(100), abs=0.5)
+    assert found["t_ready_ns"][0] == pytest.approx(175, abs=0.3)
+    assert len(found["rail_final_v"]) == 3
+
+
+def test_wake_figures_need_three_records(tmp_path):
+    wake_file(tmp_path / "wake.dat", records=2)
+    assert run("wake", "--folder", str(tmp_path), "--logic", "1.2").returncode != 0
+
+
+@pytest.mark.parametrize("bench", ["precursor", "postcursor", "link", "wake"])
+def test_missing_results_fail(tmp_path, bench):
+    assert run(bench, "--folder", str(tmp_path)).returncode != 0

@@ -1,0 +1,113 @@
+import numpy as np
+import pytest
+
+from rodlink import signals
+
+UI = signals.UNIT_INTERVAL
+
+
+@pytest.mark.parametrize("order", [7, 9])
+def test_prbs_period_balance_and_runs(order):
+    bits = signals.prbs(order)
+    assert len(bits) == 2**order - 1
+    assert bits.sum() == 2 ** (order - 1)
+    runs = np.diff(np.flatnonzero(np.diff(np.concatenate([[0], bits, [0]]))))[::2]
+    assert runs.max() == order
+
+
+def test_prbs_refuses_other_orders():
+    with pytest.raises(ValueError):
+        signals.prbs(8)
+
+
+def test_channel_loss_and_delay():
+    s21 = signals.channel_s21(np.array([0.0, 2.5e9, 10e9]))
+    assert 20 * np.log10(abs(s21[0])) == pytest.approx(0.0)
+    assert 20 * np.log10(abs(s21[1])) == pytest.approx(-6.0)
+    assert 20 * np.log10(abs(s21[2])) == pytest.approx(-3 * (2 + 4))
+    assert np.angle(s21[1]) == pytest.approx(np.angle(np.exp(-2j * np.pi * 2.5)))
+
+
+def test_eye_of_known_samples_and_polarity():
+    bits = [1, 0, 1, 0]
+    samples = [1.0, -0.5, 0.8, -0.9]
+    assert signals.eye(samples, bits) == pytest.approx(1.3)
+    assert signals.eye(samples, bits, polarity=-1) == pytest.approx(-1.9)
+
+
+@pytest.mark.parametrize("samples,bits", [([1.0], [1, 0]), ([1.0, 0.5], [1, 1])])
+def test_eye_refuses_bad_input(samples, bits):
+    with pytest.raises(ValueError):
+        signals.eye(samples, bits)
+
+
+def delayed_nrz(bits, delay_bits, amplitude=1.0):
+    step = UI / signals.STEPS_PER_UI
+    wave = amplitude * signals.nrz(bits, edge=60e-12)
+    wave = np.roll(wave, int(round(delay_bits * signals.STEPS_PER_UI)))
+    return np.arange(len(wave)) * step, wave
+
+
+def test_best_eye_finds_latency_and_opening():
+    bits = signals.prbs(7)
+    record = np.concatenate([bits, bits, bits])
+    time, wave = delayed_nrz(record, 3.25, amplitude=0.5)
+    opening, offset = signals.best_eye(time, wave, bits, len(bits) * UI)
+    assert opening == pytest.approx(1.0, abs=1e-6)
+    assert 3.25 * UI < offset < 4.25 * UI
+    inverted, _ = signals.best_eye(time, wave, bits, len(bits) * UI, polarity=-1)
+    assert inverted < 0
+
+
+def test_best_eye_refuses_short_or_broken_waveforms():
+    bits = signals.prbs(7)
+    time, wave = delayed_nrz(bits, 0)
+    with pytest.raises(ValueError):
+        signals.best_eye(time, wave, bits, 0.0)
+    wave[10] = np.nan
+    with pytest.raises(ValueError):
+        signals.best_eye(time, wave, bits[:20], 0.0)
+
+
+def test_full_swing_and_its_sign():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(time < 5e-9, 0.3, -0.2)
+    assert signals.full_swing(time, value, 4.9e-9, 9.9e-9) == pytest.approx(0.5)
+    assert signals.full_swing(time, value, 9.9e-9, 4.9e-9) == pytest.approx(-0.5)
+    assert signals.full_swing(time, value, 4.9e-9, 9.9e-9, polarity=-1) == pytest.approx(-0.5)
+    with pytest.raises(ValueError):
+        signals.full_swing(time, value, 4.9e-9, 20e-9)
+
+
+TIME = np.linspace(0, 600e-9, 60001)
+ENABLE = 10e-9
+
+
+def test_settling_of_a_known_exponential():
+    after = np.clip(TIME - ENABLE, 0, None)
+    value = 1.2 * (1 - np.exp(-after / 10e-9))
+    assert signals.settling_time(TIME, value, ENABLE) == pytest.approx(10e-9 * np.log(100), abs=0.2e-9)
+
+
+def test_settling_of_a_long_tail():
+    after = np.clip(TIME - ENABLE, 0, None)
+    tail = 0.01 * np.exp(215 / 100)
+    value = np.where(TIME < ENABLE, 0.0, 1.0 + tail * np.exp(-after / 100e-9))
+    assert signals.settling_time(TIME, value, ENABLE) == pytest.approx(215e-9, abs=3e-9)
+
+
+def test_settling_fails_a_node_that_never_moved():
+    assert signals.settling_time(TIME, np.zeros_like(TIME), ENABLE) == pytest.approx(TIME[-1] - ENABLE)
+    assert signals.settling_time(TIME, np.full_like(TIME, 1.1), ENABLE) == pytest.approx(TIME[-1] - ENABLE)
+
+
+def test_settling_fails_a_node_still_drifting():
+    value = np.where(TIME < ENABLE, 0.0, 1.0 + 0.002 * TIME / 1e-7)
+    assert signals.settling_time(TIME, value, ENABLE) == pytest.approx(TIME[-1] - ENABLE)
+
+
+def test_settling_refuses_broken_records():
+    with pytest.raises(ValueError):
+        signals.settling_time(TIME, np.full_like(TIME, np.nan), ENABLE)
+    with pytest.raises(ValueError):
+        signals.settling_time(TIME, TIME, 550e-9)
