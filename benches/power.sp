@@ -6,16 +6,18 @@
 .param a_index=15
 .param b_index=15
 .option xtrtol=7
-.save i(vdd33) v(ready)
+.save i(vdd33) v(vdd33) v(ready)
 
 * Take the idle current from the transient, because a failed operating point would hide in it.
-.meas tran supply_down avg i(vdd33) from=5n to=28n
-.meas tran supply_active avg i(vdd33) from=230n to=310n
-.meas tran i_down_ua param='-1e6 * supply_down'
-.meas tran p_active_mw param='-1e3 * vdd * supply_active'
 .meas tran ready_at when v(ready)={vddl / 2} rise=1
 
 .control
 tran 0.1n 310n
+meas tran supply_down avg i(vdd33) from=5n to=28n
+meas tran supply_active avg i(vdd33) from=230n to=310n
+meas tran supply_volts avg v(vdd33) from=230n to=310n
+let i_down_ua = -1e6 * supply_down
+let p_active_mw = -1e3 * supply_volts * supply_active
+print i_down_ua p_active_mw
 .endc
 .end

@@ -42,9 +42,16 @@ xload18 vreg 0 load_bank
 xload19 vreg 0 load_bank
 xload20 vreg 0 load_bank
 
-* full-width group: trip-point bias, eight units, ammeter to the same trip voltage
+* full-width group: trip-point bias of eight diode units as at a stage input, eight units, ammeter to the same trip voltage
 vsense_full vreg vreg_full 0
-xbias_full trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full1 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full2 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full3 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full4 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full5 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full6 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full7 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
+xbias_full8 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
 cshort_full trip_full 0 1
 vin_full in_full trip_full dc 0 ac 1
 xfull1 in_full out_full vreg 0 vreg 0 gm_unit
@@ -59,7 +66,14 @@ vam_full out_full trip_full 0
 
 * half-width group
 vsense_half vreg vreg_half 0
-xbias_half trip_half trip_half vreg_half 0 vreg_half 0 gm_unit wscale=0.5
+xbias_half1 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
+xbias_half2 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
+xbias_half3 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
+xbias_half4 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
+xbias_half5 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
+xbias_half6 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
+xbias_half7 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
+xbias_half8 trip_half trip_half vreg_half 0 vreg_half 0 gm_unit
 cshort_half trip_half 0 1
 vin_half in_half trip_half dc 0 ac 1
 xhalf1 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
@@ -77,8 +91,8 @@ op
 
 * operating point of one unit of each kind
 let vreg_v = v(vreg)
-let unit_current_ua = i(vsense_full)*1e6
-let half_unit_current_ua = i(vsense_half)*1e6
+let unit_current_ua = i(vsense_full)*1e6/8
+let half_unit_current_ua = i(vsense_half)*1e6/16
 let full_nmos_vov_mv = (v(in_full)-v(xfull1.sn)-@n.xfull1.xm2.nsg13_lv_nmos[vth])*1e3
 let full_pmos_vov_mv = (v(xfull1.sp)-v(in_full)-@n.xfull1.xm1.nsg13_lv_pmos[vth])*1e3
 let full_nmos_gm_id = @n.xfull1.xm2.nsg13_lv_nmos[gm]/@n.xfull1.xm2.nsg13_lv_nmos[ids]

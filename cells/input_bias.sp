@@ -10,7 +10,7 @@ XRP xp bias vss rppd w=0.5u l=157u $ 80 kohm, coupling R C 128 ns at tt and 106 
 XRN xn bias vss rppd w=0.5u l=157u $ matches XRP
 
 * hold the bias node at the unit trip point
-XB bias bias vreg vss vreg vss gm_unit wscale=8 $ 8 units, eight diode units, about 0.7 kohm, so the common mode settles with the switch
+XB bias bias vreg vss vreg vss gm_unit wscale=8 $ eight diode units, about 0.7 kohm, so the common mode settles with the switch
 
 * bypass the resistors during wake
 XSP xp bypass_h bias vss sg13_hv_nmos w=0.5u l=0.45u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ about 3.7 kohm, differential R C 5 to 6 ns

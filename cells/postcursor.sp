@@ -24,54 +24,54 @@ XDbt2N2 bt2_en bt2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDbt2P2 bt2_en bt2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * invert yp onto outp
-XPF yp outp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, thirteen units on twelve diodes, flat gain near 1
+XPF yp outp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units on 12 diodes, flat gain near 1
 
 * drive the P low-pass node
-XPL yp lpp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, three units, light load on the precursor output
+XPL yp lpp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, light load on the precursor output
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=4 $ 8 half units, eight diodes set the 0.4 dc ratio at code 0
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, 0.81 GHz pole with the cap
 XPC lpp vss cap_cmim w=6.06u l=6.06u $ 55 fF, pole near 0.8 GHz centres the peaks in band
 
 * subtract the P low-pass path
-XPS lpp outp vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, the code 0 share of the low-pass gain
+XPS lpp outp vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, low-pass gain half the flat gain at code 0
 
 * add code b units, P half
 XPB0 lpp outp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one unit
-XPB1_ lpp outp b1_en b1_enb vreg vss gm_unit wscale=1 $ 2 half units, two units
-XPT0_ lpp outp bt0_en bt0_enb vreg vss gm_unit wscale=2 $ 4 half units, four units for each thermometer bit
-XPT1_ lpp outp bt1_en bt1_enb vreg vss gm_unit wscale=2 $ 4 half units, four units for each thermometer bit
-XPT2_ lpp outp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ 4 half units, four units for each thermometer bit
+XPB1_ lpp outp b1_en b1_enb vreg vss gm_unit wscale=1 $ two half units
+XPT0_ lpp outp bt0_en bt0_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XPT1_ lpp outp bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XPT2_ lpp outp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load outp
-XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units, twelve diodes set the output level near VREG/2
+XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes set the output level near VREG/2
 
 * add P wire loads
 XPW1 outp vss cparasitic c=5f $ output to the slicer
 XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
 
 * invert yn onto outn
-XNF yn outn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, thirteen units on twelve diodes, flat gain near 1
+XNF yn outn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units on 12 diodes, flat gain near 1
 
 * drive the N low-pass node
-XNL yn lpn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, three units, light load on the precursor output
+XNL yn lpn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, light load on the precursor output
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=4 $ 8 half units, eight diodes set the 0.4 dc ratio at code 0
+XND lpn lpn vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, 0.81 GHz pole with the cap
 XNC lpn vss cap_cmim w=6.06u l=6.06u $ 55 fF, pole near 0.8 GHz centres the peaks in band
 
 * subtract the N low-pass path
-XNS lpn outn vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, the code 0 share of the low-pass gain
+XNS lpn outn vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, low-pass gain half the flat gain at code 0
 
 * add code b units, N half
 XNB0 lpn outn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one unit
-XNB1_ lpn outn b1_en b1_enb vreg vss gm_unit wscale=1 $ 2 half units, two units
-XNT0_ lpn outn bt0_en bt0_enb vreg vss gm_unit wscale=2 $ 4 half units, four units for each thermometer bit
-XNT1_ lpn outn bt1_en bt1_enb vreg vss gm_unit wscale=2 $ 4 half units, four units for each thermometer bit
-XNT2_ lpn outn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ 4 half units, four units for each thermometer bit
+XNB1_ lpn outn b1_en b1_enb vreg vss gm_unit wscale=1 $ two half units
+XNT0_ lpn outn bt0_en bt0_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XNT1_ lpn outn bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XNT2_ lpn outn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load outn
-XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units, twelve diodes set the output level near VREG/2
+XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes set the output level near VREG/2
 
 * add N wire loads
 XNW1 outn vss cparasitic c=5f $ output to the slicer

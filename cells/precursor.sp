@@ -24,11 +24,11 @@ XDat2N2 at2_en at2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDat2P2 at2_en at2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * drive the P low-pass node
-XPL xp lpp vreg vss vreg vss gm_unit wscale=13 $ 13 units, thirteen units on three diodes, stage gain about 3.3
+XPL xp lpp vreg vss vreg vss gm_unit wscale=13 $ 13 units on three diodes, stage gain about 3.3
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=3 $ 3 units, diode load, 0.58 mS for the pole
-XPC lpp vss cap_cmim w=3.16u l=3.16u $ 15 fF, plus the devices gives 1.6 GHz
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=3 $ 3 diode units, 0.58 mS for the pole
+XPC lpp vss cap_cmim w=3.16u l=3.16u $ 15 fF, with the devices a fitted low-pass pole near 2 GHz at tt
 
 * invert again onto yp
 XPS lpp yp vreg vss vreg vss gm_unit wscale=4 $ low-pass gain 20/12 into eight diodes
@@ -39,9 +39,9 @@ XPF xp yp vreg vss vreg vss gm_unit wscale=4 $ four fixed units of the flat path
 * add code a units, P half
 XPA0 xp yp a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
 XPA1 xp yp a1_en a1_enb vreg vss gm_unit $ one unit
-XPT0A xp yp at0_en at0_enb vreg vss gm_unit wscale=2 $ 2 units, two units for each thermometer bit
-XPT1A xp yp at1_en at1_enb vreg vss gm_unit wscale=2 $ 2 units, two units for each thermometer bit
-XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ 2 units, two units for each thermometer bit
+XPT0A xp yp at0_en at0_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
+XPT1A xp yp at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
+XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yp
 XPY yp yp vreg vss vreg vss gm_unit wscale=8 $ eight diodes set the stage gains
@@ -51,11 +51,11 @@ XPW1 yp vss cparasitic c=3f $ output inside the array
 XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
 
 * drive the N low-pass node
-XNL xn lpn vreg vss vreg vss gm_unit wscale=13 $ 13 units, thirteen units on three diodes, stage gain about 3.3
+XNL xn lpn vreg vss vreg vss gm_unit wscale=13 $ 13 units on three diodes, stage gain about 3.3
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=3 $ 3 units, diode load, 0.58 mS for the pole
-XNC lpn vss cap_cmim w=3.16u l=3.16u $ 15 fF, plus the devices gives 1.6 GHz
+XND lpn lpn vreg vss vreg vss gm_unit wscale=3 $ 3 diode units, 0.58 mS for the pole
+XNC lpn vss cap_cmim w=3.16u l=3.16u $ 15 fF, with the devices a fitted low-pass pole near 2 GHz at tt
 
 * invert again onto yn
 XNS lpn yn vreg vss vreg vss gm_unit wscale=4 $ low-pass gain 20/12 into eight diodes
@@ -66,9 +66,9 @@ XNF xn yn vreg vss vreg vss gm_unit wscale=4 $ four fixed units of the flat path
 * add code a units, N half
 XNA0 xn yn a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
 XNA1 xn yn a1_en a1_enb vreg vss gm_unit $ one unit
-XNT0A xn yn at0_en at0_enb vreg vss gm_unit wscale=2 $ 2 units, two units for each thermometer bit
-XNT1A xn yn at1_en at1_enb vreg vss gm_unit wscale=2 $ 2 units, two units for each thermometer bit
-XNT2A xn yn at2_en at2_enb vreg vss gm_unit wscale=2 $ 2 units, two units for each thermometer bit
+XNT0A xn yn at0_en at0_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
+XNT1A xn yn at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
+XNT2A xn yn at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yn
 XNY yn yn vreg vss vreg vss gm_unit wscale=8 $ eight diodes set the stage gains
