@@ -106,10 +106,12 @@ Second review
      - The corner budget of unit gm (resistor -8.4 to +10%, the rest up to 4%) leaves about 1% to the
        +-15% limit at fast_hot, while mismatch sigma was budgeted at 4% and sampled only at typical.
      - serious
-     - The row's 20 mismatch samples are drawn at every corner. Reducing mismatch to about 1% sigma needs larger
-       unit and replica devices and is not done in the first cut.
-     - ``unit_gm`` with 20 samples at tt, slow_cold and fast_hot. Runs, and misses the limit, so the row is
-       listed in ``signoff/pending`` with its best figure.
+     - A row of the project's own configuration (``unit_gm_mismatch_extremes``) draws 20 mismatch samples at
+       slow_cold and fast_hot. The unit_gm bench biases each group from eight diode units, as a stage input is
+       biased. Reducing the mismatch to about 1% sigma needs larger unit, replica and amplifier devices and is
+       not done in the first cut.
+     - ``unit_gm``, 20 samples at tt (met, -8.9 to +10.2%) and 20 at each extreme (missed, -19.1% at
+       slow_cold and +22.4% at fast_hot). The row is listed in ``signoff/pending`` with these figures.
    * - R2-2
      - PRBS data present while the input bypass is closed leaves a differential charge on the coupling
        capacitors when it opens, which decays through the 100 ns coupling R C after ready.

@@ -39,6 +39,12 @@ def test_stimulus_lines_replay_the_channel():
     assert first[1] + second[1] == pytest.approx(2 * link.COMMON_MODE, abs=1e-5)
 
 
+def test_stimulus_is_200_mvppd_differential_at_the_transmitter():
+    _, _, _, received = link.channel_record(7)
+    differential = 2 * link.AMPLITUDE * received
+    assert differential.max() - differential.min() == pytest.approx(0.2, rel=0.1)
+
+
 TIME = np.linspace(0, 610e-9, 61001)
 ENABLE = 10e-9
 

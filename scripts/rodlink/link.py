@@ -4,7 +4,7 @@ import numpy as np
 
 from . import signals
 
-AMPLITUDE = 0.1
+AMPLITUDE = 0.05  # per side, so 200 mVppd differential at the transmitter
 COMMON_MODE = 0.6
 LEAD_PERIODS = {7: 8, 9: 2}
 DECIMATE = 2
