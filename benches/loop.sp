@@ -6,58 +6,29 @@ ven en_h 0 {vdd}
 venb enb_h 0 0
 vcharge charge_h 0 0
 
-* load model, ten self-biased units a bank
-.subckt load_bank vreg vss
-xu1 n1 n1 vreg vss vreg vss gm_unit
-xu2 n2 n2 vreg vss vreg vss gm_unit
-xu3 n3 n3 vreg vss vreg vss gm_unit
-xu4 n4 n4 vreg vss vreg vss gm_unit
-xu5 n5 n5 vreg vss vreg vss gm_unit
-xu6 n6 n6 vreg vss vreg vss gm_unit
-xu7 n7 n7 vreg vss vreg vss gm_unit
-xu8 n8 n8 vreg vss vreg vss gm_unit
-xu9 n9 n9 vreg vss vreg vss gm_unit
-xu10 n10 n10 vreg vss vreg vss gm_unit
-.ends
+* code levels and a quiet input at its source common mode
+vcode_on code_on 0 {vddl}
+vcode_off code_off 0 0
+vquiet quiet_source 0 0.6
+rquiet quiet_source quiet 25
 
-* maximum codes, about 200 units
+* maximum codes: the whole signal chain loads the rail
 xref_max iref_max en_h enb_h vdd33 0 cgm_ref
 xreg_max iref_max vreg_max en_h enb_h charge_h vdd33 0 rail_regulator
-xload_max1 vreg_max 0 load_bank
-xload_max2 vreg_max 0 load_bank
-xload_max3 vreg_max 0 load_bank
-xload_max4 vreg_max 0 load_bank
-xload_max5 vreg_max 0 load_bank
-xload_max6 vreg_max 0 load_bank
-xload_max7 vreg_max 0 load_bank
-xload_max8 vreg_max 0 load_bank
-xload_max9 vreg_max 0 load_bank
-xload_max10 vreg_max 0 load_bank
-xload_max11 vreg_max 0 load_bank
-xload_max12 vreg_max 0 load_bank
-xload_max13 vreg_max 0 load_bank
-xload_max14 vreg_max 0 load_bank
-xload_max15 vreg_max 0 load_bank
-xload_max16 vreg_max 0 load_bank
-xload_max17 vreg_max 0 load_bank
-xload_max18 vreg_max 0 load_bank
-xload_max19 vreg_max 0 load_bank
-xload_max20 vreg_max 0 load_bank
+xin_max quiet quiet xp_max xn_max code_off vreg_max 0 input_bias
+xpre_max xp_max xn_max yp_max yn_max code_on code_on code_on code_on code_on vreg_max 0 precursor
+xpost_max yp_max yn_max outp_max outn_max code_on code_on code_on code_on code_on vreg_max 0 postcursor
+xslicer_max outp_max outn_max vreg_max 0 slicer_load
 
-* minimum codes, about 110 units
+* minimum codes
 xref_min iref_min en_h enb_h vdd33 0 cgm_ref
 xreg_min iref_min vreg_min en_h enb_h charge_h vdd33 0 rail_regulator
-xload_min1 vreg_min 0 load_bank
-xload_min2 vreg_min 0 load_bank
-xload_min3 vreg_min 0 load_bank
-xload_min4 vreg_min 0 load_bank
-xload_min5 vreg_min 0 load_bank
-xload_min6 vreg_min 0 load_bank
-xload_min7 vreg_min 0 load_bank
-xload_min8 vreg_min 0 load_bank
-xload_min9 vreg_min 0 load_bank
-xload_min10 vreg_min 0 load_bank
-xload_min11 vreg_min 0 load_bank
+xin_min quiet quiet xp_min xn_min code_off vreg_min 0 input_bias
+xpre_min xp_min xn_min yp_min yn_min code_off code_off code_off code_off code_off vreg_min 0 precursor
+xpost_min yp_min yn_min outp_min outn_min code_off code_off code_off code_off code_off vreg_min 0 postcursor
+xslicer_min outp_min outn_min vreg_min 0 slicer_load
+
+.include slicer_load.inc
 
 * Tian probes across the pass-gate resistor XR2
 * A current J across a resistor R equals a series source J*R, so the voltage
@@ -114,13 +85,19 @@ let pm_max_codes_deg = 180+ph_max
 let pm_min_codes_deg = 180+ph_min
 let ugf_max_codes_mhz = ugf_max/1e6
 let ugf_min_codes_mhz = ugf_min/1e6
-let pm_min_deg = (pm_max_codes_deg+pm_min_codes_deg-abs(pm_max_codes_deg-pm_min_codes_deg))/2
-let rail_min_v = (op1.rail_max_codes+op1.rail_min_codes-abs(op1.rail_max_codes-op1.rail_min_codes))/2
-let rail_max_v = (op1.rail_max_codes+op1.rail_min_codes+abs(op1.rail_max_codes-op1.rail_min_codes))/2
 let rail_max_codes_v = op1.rail_max_codes
 let rail_min_codes_v = op1.rail_min_codes
 print ugf_max_codes_mhz ugf_min_codes_mhz pm_max_codes_deg pm_min_codes_deg dc_gain_max dc_gain_min
 print rail_max_codes_v rail_min_codes_v
+
+* print each extreme under the row's figure name, so that every value is judged
+let pm_min_deg = pm_max_codes_deg
+let rail_min_v = rail_max_codes_v
+let rail_max_v = rail_max_codes_v
+print pm_min_deg rail_min_v rail_max_v
+let pm_min_deg = pm_min_codes_deg
+let rail_min_v = rail_min_codes_v
+let rail_max_v = rail_min_codes_v
 print pm_min_deg rail_min_v rail_max_v
 .endc
 .end

@@ -6,41 +6,18 @@ ven en_h 0 {vdd}
 venb enb_h 0 0
 vcharge charge_h 0 0
 
-* reference, regulator and the load at maximum codes
+* reference, regulator and the signal chain at maximum codes on the rail
 xref iref en_h enb_h vdd33 0 cgm_ref
 xreg iref vreg en_h enb_h charge_h vdd33 0 rail_regulator
-.subckt load_bank vreg vss
-xu1 n1 n1 vreg vss vreg vss gm_unit
-xu2 n2 n2 vreg vss vreg vss gm_unit
-xu3 n3 n3 vreg vss vreg vss gm_unit
-xu4 n4 n4 vreg vss vreg vss gm_unit
-xu5 n5 n5 vreg vss vreg vss gm_unit
-xu6 n6 n6 vreg vss vreg vss gm_unit
-xu7 n7 n7 vreg vss vreg vss gm_unit
-xu8 n8 n8 vreg vss vreg vss gm_unit
-xu9 n9 n9 vreg vss vreg vss gm_unit
-xu10 n10 n10 vreg vss vreg vss gm_unit
-.ends
-xload1 vreg 0 load_bank
-xload2 vreg 0 load_bank
-xload3 vreg 0 load_bank
-xload4 vreg 0 load_bank
-xload5 vreg 0 load_bank
-xload6 vreg 0 load_bank
-xload7 vreg 0 load_bank
-xload8 vreg 0 load_bank
-xload9 vreg 0 load_bank
-xload10 vreg 0 load_bank
-xload11 vreg 0 load_bank
-xload12 vreg 0 load_bank
-xload13 vreg 0 load_bank
-xload14 vreg 0 load_bank
-xload15 vreg 0 load_bank
-xload16 vreg 0 load_bank
-xload17 vreg 0 load_bank
-xload18 vreg 0 load_bank
-xload19 vreg 0 load_bank
-xload20 vreg 0 load_bank
+vcode_on code_on 0 {vddl}
+vcode_off code_off 0 0
+vquiet quiet_source 0 0.6
+rquiet quiet_source quiet 25
+xin quiet quiet xp xn code_off vreg 0 input_bias
+xpre xp xn yp yn code_on code_on code_on code_on code_on vreg 0 precursor
+xpost yp yn outp outn code_on code_on code_on code_on code_on vreg 0 postcursor
+xslicer outp outn vreg 0 slicer_load
+.include slicer_load.inc
 
 * full-width group: trip-point bias of eight diode units as at a stage input, eight units, ammeter to the same trip voltage
 vsense_full vreg vreg_full 0

@@ -48,7 +48,7 @@ First review
      - serious
      - The replica's switches are tied on and the charger sources current only up to the replica voltage.
      - ``wake`` prints ``rail_peak_v`` and ``replica_peak_v`` at every corner, the re-toggle record included.
-       Covered, printed only (no row bounds them yet).
+       Covered and printed (1.30 V and 1.33 V at slow_cold), with no row bounding them yet.
    * - DR5
      - A reference that never starts settles in 0 ns, and a short record reports a long tail too early.
      - moderate
@@ -72,7 +72,9 @@ First review
        1.6 GHz at slow_cold.
      - serious
      - Postcursor units are half width, and the real parasitic poles go into the code search.
-     - ``precursor_ac``, loaded by the full postcursor, prints the fitted parasitic pole. Covered.
+     - ``precursor_ac``, loaded by the full postcursor, prints the fitted parasitic pole. Covered. The fit gives
+       2.3 GHz at tt and 1.9 GHz at slow_cold, under the 3 GHz budget, while the link rows are met at every
+       corner.
    * - DR9
      - A first-order stage's 1 dB code peaks 1.31 times lower than its strongest code, under 1.2 GHz at
        slow_cold.

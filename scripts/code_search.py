@@ -44,6 +44,7 @@ def main():
     parser.add_argument("--lowpass-base", type=float, default=0.5)
     parser.add_argument("--lowpass-step", type=float, default=0.4 / 15)
     args = parser.parse_args()
+    print("stage targets: " + ", ".join(f"{name} {value:g}" for name, value in vars(args).items()))
 
     time, _, _, received = link.channel_record(args.order)
 

@@ -56,7 +56,7 @@ def main():
     figure.tight_layout()
     args.output.mkdir(parents=True, exist_ok=True)
     path = args.output / f"eye_prbs{args.order}.png"
-    figure.savefig(path, dpi=90)
+    figure.savefig(path, dpi=70)
     print(f"wrote {path}")
 
 

@@ -21,7 +21,50 @@ from enable in under 200 ns.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), as printed by `signoff run
+signoff/rodlink_eq.toml` in a CI run of `.ci/run` on this machine (8 cores, 8 minutes 13 seconds of wall time,
+60 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
+(ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners and records that its bench runs.
+
+| Figure | Bench | Limit | Result | Where |
+| --- | --- | --- | --- | --- |
+| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -8.9 to +10.2% | tt |
+| Unit gm error at every corner, no mismatch (project row) | unit_gm | within +-15% | -10.0 to +13.0% | slow_cold, fast_hot |
+| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -19.1 to +22.4%, missed | fast_hot |
+| Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 10.3 dB | fast_hot |
+| Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.34 to 2.24 GHz | slow_cold, fast_hot |
+| Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 2.99 dB | fast_hot |
+| Rail settled to 1% from en | wake | 200 ns or less | 78.2 ns | slow_cold |
+| Output common mode settled to 1% from en | wake | 200 ns or less | 77.9 ns | slow_cold |
+| Reference current settled to 1% from zero | wake | 200 ns or less | 53.7 ns | slow_cold |
+| ready after en | wake | 200 ns or less | 180.1 ns | slow_cold |
+| ready after the later settling | wake | 0 ns or more | 92.1 ns | slow_cold |
+| Rail at the end of the wake record | wake | 0.95 to 1.32 V | 0.995 to 1.266 V | fast_hot, slow_cold |
+| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 61.9 degrees | fast_hot |
+| Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.995 to 1.266 V | fast_hot, slow_cold |
+| Active power, all codes at maximum, PRBS data | power | 9 mW or less | 4.07 mW | tt |
+| Powered-down current | power | 2 uA or less | 51 pA | tt |
+| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 1.34 | tt |
+| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 2.00 | tt |
+| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 1.18 | fast_hot |
+| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.74 | fast_hot |
+| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.96 | tt |
+| Input 1-dB compression (stretch) | compression | 400 mVppd or more | 450 mVppd | fast_hot |
+| Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.96 mVrms | fast_hot |
+
+The model rows, the sequencer's logic rows and the layouts are not built yet. They are listed in
+`signoff/pending`, which CI prints, with every other open item.
+
+The link benches use the datasheet codes a = 0 and b = 15, which give the largest eye_frac of the code search
+(`doc/code_search.txt`) and of the transistor stages. eye_frac is the inner eye over the levels settled at the end
+of 16-bit runs, and the strongest code b leaves the postcursor about a tenth of its high-frequency gain at dc. The
+absolute opening is therefore small. With 200 mVppd at the transmitter, the PRBS-9 eye at tt is 10.5 mV on a full
+swing of 7.8 mV, and the smallest PRBS-7 eye over the corners is 7.6 mV (link_prbs7 post logs of the same run).
+The slicer that follows must resolve that.
+
+![PRBS-9 eye at tt](doc/eye_prbs9_tt.png)
+
+The plot is written by `scripts/plot_eye.py` from the link_prbs9 run at tt of the same CI run (schematic).
 
 ## Set-up and use
 

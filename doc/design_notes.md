@@ -52,3 +52,34 @@ sampling phase of the eye. With the corrected figure the first stage targets gav
 1.16 at slow_cold with ideal stages, so the targets were searched again (precursor load 8 units, flat path 4 plus
 code a, low-pass pole 1.6 GHz; postcursor low-pass gain 0.5 to 0.9 of the flat gain). The new targets give 1.75
 or more at every corner with ideal stages.
+
+## Link stimulus at twice the stated amplitude
+The first link stimulus put 100 mV on each side, which is 400 mVppd differential at the transmitter instead of
+200 mVppd, and it sat near the 450 mVppd input compression point of fast_hot. The plot of the channel eye showed
+it. The amplitude is now 50 mV a side, and a unit test checks 200 mVppd.
+
+## Link and wake benches too slow for CI
+The first whole-circuit transient ran at about 1.8 s of CPU per ns of wake and would have taken an hour a corner.
+Three causes were found and fixed. The arrays had one instance a unit (about 1,100 PSP devices), and each code
+group is now one instance with m, so a mismatch run draws one sample a group. ngspice reduces trtol to 1 when
+XSPICE devices are present, and the benches set xtrtol to 7, its value for analog circuits. The channel stimulus
+was a PWL source, which sets a breakpoint at every one of its points, and ngspice then took four or five steps
+between points. It is now a B source with pwl(TIME, ...), which sets none. The PRBS-9 link bench now takes about
+5 minutes at tt and the wake bench (three records, 2.1 us) about 8 minutes a corner.
+
+## Power figures missing
+The power bench first computed its figures with par() in .meas lines, which ngspice turns into hidden B sources
+whose nodes the .save line did not keep, so every measure failed. The figures are now computed in the control
+section from plain measures of the supply current and voltage.
+
+## Precursor output pole under its budget
+The fitted parasitic pole of the precursor output, loaded by the whole postcursor, is 2.3 GHz at tt and 1.9 GHz at
+slow_cold, against a budget of 3 GHz at slow_cold. Part of the shortfall is the gate-drain capacitance of the
+disabled code units, which feeds the input to the output and looks like extra phase lag to a one-pole fit. The
+link rows are met with it at every corner, so the stages were not resized in the first cut.
+
+## Rail load modelled with unit banks
+The loop and unit_gm benches first loaded the rail with banks of 110 and 200 self-biased units, written before the
+arrays existed. They now load it with the whole signal chain (input_bias, precursor, postcursor and the slicer
+input) at minimum and maximum codes. The phase margin moved from 61.9 to 64.2 degrees at its worst corner
+(fast_hot).
