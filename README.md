@@ -28,9 +28,9 @@ signoff/rodlink_eq.toml` in a CI run of `.ci/run` on this machine (8 cores, 8 mi
 
 | Figure | Bench | Limit | Result | Where |
 | --- | --- | --- | --- | --- |
-| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -8.9 to +10.2% | tt |
+| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -9.8 to +16.6%, missed | tt |
 | Unit gm error at every corner, no mismatch (project row) | unit_gm | within +-15% | -10.0 to +13.0% | slow_cold, fast_hot |
-| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -19.1 to +22.4%, missed | fast_hot |
+| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -21.2 to +28.3%, missed | fast_hot |
 | Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 10.3 dB | fast_hot |
 | Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.34 to 2.24 GHz | slow_cold, fast_hot |
 | Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 2.99 dB | fast_hot |
@@ -40,7 +40,7 @@ signoff/rodlink_eq.toml` in a CI run of `.ci/run` on this machine (8 cores, 8 mi
 | ready after en | wake | 200 ns or less | 180.1 ns | slow_cold |
 | ready after the later settling | wake | 0 ns or more | 92.1 ns | slow_cold |
 | Rail at the end of the wake record | wake | 0.95 to 1.32 V | 0.995 to 1.266 V | fast_hot, slow_cold |
-| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 61.9 degrees | fast_hot |
+| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 64.2 degrees | fast_hot |
 | Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.995 to 1.266 V | fast_hot, slow_cold |
 | Active power, all codes at maximum, PRBS data | power | 9 mW or less | 4.07 mW | tt |
 | Powered-down current | power | 2 uA or less | 51 pA | tt |
