@@ -83,3 +83,18 @@ The loop and unit_gm benches first loaded the rail with banks of 110 and 200 sel
 arrays existed. They now load it with the whole signal chain (input_bias, precursor, postcursor and the slicer
 input) at minimum and maximum codes. The phase margin moved from 61.9 to 64.2 degrees at its worst corner
 (fast_hot).
+
+## Unit gm mismatch over the limit
+With 20 mismatch samples the unit gm error spans -9.8 to +16.6% at tt, against +-15%, with a sigma near 5% and a
+rail that spreads by 14 mV (sigma) between samples. Each group of the unit_gm bench is biased from eight diode
+units, as a stage input is, and the rail is loaded by the whole signal chain. Two attempts were run at tt with
+`signoff sim signoff/rodlink_eq.toml unit_gm --corner tt` on copies of the project, and neither is adopted yet.
+
+| Attempt | Change | Rail sigma | gm error sigma | Other effect |
+| --- | --- | --- | --- | --- |
+| 1 | replica of 16 units, amplifier pair and load at four times the area | 14.1 mV | unchanged | phase margin at tt fell to 56.8 degrees |
+| 2 | reference devices at four times the area (L = 2 um) | 9.8 mV | 4.7% | nominal unit gm moved by -7% |
+
+The rest of the spread is the units' own mismatch. A unit's devices are 0.3 and 0.5 um wide at 0.13 um, so the
+units themselves must grow, which costs bandwidth at the stage outputs. The rows stay listed in
+`signoff/pending` until that is done.
