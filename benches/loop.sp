@@ -6,13 +6,13 @@ ven en_h 0 {vdd}
 venb enb_h 0 0
 vcharge charge_h 0 0
 
-* code levels and a quiet input at its source common mode
+* set code levels and a quiet input
 vcode_on code_on 0 {vddl}
 vcode_off code_off 0 0
 vquiet quiet_source 0 0.6
 rquiet quiet_source quiet 25
 
-* maximum codes: the whole signal chain loads the rail
+* load the rail with the whole chain at maximum codes
 xref_max iref_max en_h enb_h vdd33 0 cgm_ref
 xreg_max iref_max vreg_max en_h enb_h charge_h vdd33 0 rail_regulator
 xin_max quiet quiet xp_max xn_max code_off vreg_max 0 input_bias
@@ -20,7 +20,7 @@ xpre_max xp_max xn_max yp_max yn_max code_on code_on code_on code_on code_on vre
 xpost_max yp_max yn_max outp_max outn_max code_on code_on code_on code_on code_on vreg_max 0 postcursor
 xslicer_max outp_max outn_max vreg_max 0 slicer_load
 
-* minimum codes
+* repeat at minimum codes
 xref_min iref_min en_h enb_h vdd33 0 cgm_ref
 xreg_min iref_min vreg_min en_h enb_h charge_h vdd33 0 rail_regulator
 xin_min quiet quiet xp_min xn_min code_off vreg_min 0 input_bias

@@ -5,7 +5,7 @@
 
 Ven en_source vss PWL(0 0 {t_enable} 0 {t_enable + 50p} {vddl})
 
-* code pins from the code indices (a in half units, b in units)
+* set the code pins from the code indices (a in half units, b in units)
 Va0 a0_source vss {vddl * (a_index - 2 * floor(a_index / 2))}
 Va1 a1_source vss {vddl * (floor(a_index / 2) - 2 * floor(a_index / 4))}
 Vat0 at0_source vss {vddl * (floor(a_index / 4) > 0.5 ? 1 : 0)}

@@ -6,7 +6,7 @@ ven en_h 0 {vdd}
 venb enb_h 0 0
 vcharge charge_h 0 0
 
-* reference, regulator and the signal chain at maximum codes on the rail
+* load the chip's rail with the chain at maximum codes
 xref iref en_h enb_h vdd33 0 cgm_ref
 xreg iref vreg en_h enb_h charge_h vdd33 0 rail_regulator
 vcode_on code_on 0 {vddl}

@@ -7,7 +7,7 @@ Wake from enable, three records in one transient
 Ven en_source vss PWL(0 0 11.9n 0 11.95n {vddl} 611.9n {vddl} 611.95n 0 712.1n 0 712.15n {vddl} 1312.1n {vddl}
 + 1312.15n 0 1411.9n 0 1411.95n {vddl} 1491.9n {vddl} 1491.95n 0 1511.9n 0 1511.95n {vddl})
 
-* codes at maximum for two records, then at minimum
+* hold codes at maximum for two records, then at minimum
 .param code_step=1362n
 Va0 a0_source vss PWL(0 {vddl} {code_step} {vddl} {code_step + 1n} 0)
 Va1 a1_source vss PWL(0 {vddl} {code_step} {vddl} {code_step + 1n} 0)
@@ -20,7 +20,7 @@ Vbt0 bt0_source vss PWL(0 {vddl} {code_step} {vddl} {code_step + 1n} 0)
 Vbt1 bt1_source vss PWL(0 {vddl} {code_step} {vddl} {code_step + 1n} 0)
 Vbt2 bt2_source vss PWL(0 {vddl} {code_step} {vddl} {code_step + 1n} 0)
 
-* quiet input at its source common mode
+* hold the input quiet at its source common mode
 Vchp chp vss 0.6
 Vchn chn vss 0.6
 

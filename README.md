@@ -22,8 +22,8 @@ from enable in under 200 ns.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), as printed by `signoff run
-signoff/rodlink_eq.toml` in a CI run of `.ci/run` on this machine (8 cores, 8 minutes 13 seconds of wall time,
-60 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
+signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 5 minutes 15 seconds of wall time,
+38 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
 (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners and records that its bench runs.
 
 | Figure | Bench | Limit | Result | Where |
