@@ -25,10 +25,17 @@ def precursor(folder):
 
 
 def postcursor(folder):
-    figures = response.postcursor_figures(data.read_codes(folder, "postcursor_ac", CODES))
-    for code, (gain, peak) in enumerate(figures["rows"]):
+    responses = data.read_codes(folder, "postcursor_ac", CODES)
+    rows = [response.peaking(frequency, value) for frequency, value in responses]
+    for code, (gain, peak) in enumerate(rows):
         print(f"code b = {code:2d}: peaking {gain:.3f} dB at {peak / 1e9:.3f} GHz")
-    for name in ("peaking_range_db", "f_peak_min_ghz", "f_peak_max_ghz"):
+    gains = [gain for gain, _ in rows]
+    print(f"peaking_range_db = {max(gains) - min(gains):.4g}")
+    if max(gains) < 1.0:
+        print("no code peaks by 1 dB, so there is no peak frequency to judge")
+        return
+    figures = response.postcursor_figures(responses)
+    for name in ("f_peak_min_ghz", "f_peak_max_ghz"):
         print(f"{name} = {figures[name]:.4g}")
 
 

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,9 +17,8 @@ def run(*args):
 def figures(text):
     found = {}
     for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found.setdefault(name, []).append(float(value))
+        if match := re.fullmatch(r"(\w+) = (\S+)", line):
+            found.setdefault(match[1], []).append(float(match[2]))
     return found
 
 
@@ -62,3 +62,30 @@ def test_wake_figures_need_three_records(tmp_path):
 @pytest.mark.parametrize("bench", ["precursor", "postcursor", "link", "wake"])
 def test_missing_results_fail(tmp_path, bench):
     assert run(bench, "--folder", str(tmp_path)).returncode != 0
+
+
+def write_codes(folder, gains):
+    frequency = np.geomspace(10e6, 20e9, 400)
+    for code, gain in enumerate(gains):
+        s = 2j * np.pi * frequency
+        response = (1 - gain / (1 + s / (2 * np.pi * 0.9e9))) / (1 + s / (2 * np.pi * 4e9))
+        rows = [" frequency h h"] + [f" {f:.8e} {h.real:.8e} {h.imag:.8e}" for f, h in zip(frequency, response)]
+        (folder / f"postcursor_ac_{code}.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_postcursor_figures_from_files(tmp_path):
+    write_codes(tmp_path, np.linspace(0.5, 0.9, 16))
+    done = run("postcursor", "--folder", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["peaking_range_db"][0] == pytest.approx(20 * np.log10(10) - 20 * np.log10(2), abs=1.5)
+    assert 1.0 < found["f_peak_min_ghz"][0] <= found["f_peak_max_ghz"][0] < 3.0
+
+
+def test_flat_postcursor_prints_no_peak_frequency(tmp_path):
+    write_codes(tmp_path, np.zeros(16))
+    done = run("postcursor", "--folder", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["peaking_range_db"][0] == pytest.approx(0, abs=0.01)
+    assert "f_peak_min_ghz" not in found and "f_peak_max_ghz" not in found
