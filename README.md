@@ -22,8 +22,8 @@ from enable in under 200 ns.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), as printed by `signoff run
-signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 5 minutes 15 seconds of wall time,
-38 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
+signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 6 minutes 32 seconds of wall time,
+45 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
 (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners and records that its bench runs.
 
 | Figure | Bench | Limit | Result | Where |
@@ -51,6 +51,14 @@ signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine 
 | Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.96 | tt |
 | Input 1-dB compression (stretch) | compression | 400 mVppd or more | 450 mVppd | fast_hot |
 | Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.96 mVrms | fast_hot |
+
+Two planted faults are patches in `tests/faults/`, which `signoff run` applies to a copy of the project. Each must
+make a passing row fail.
+
+| Fault | Row that catches it | Figure with the fault (same run) |
+| --- | --- | --- |
+| Replica units drawn at a 0.26 um channel | unit_gm_corners | -44.8% at slow_cold |
+| Postcursor P half takes its low-pass path from yn | postcursor_peaking_range | 0 dB at every corner |
 
 The model rows, the sequencer's logic rows and the layouts are not built yet. They are listed in
 `signoff/pending`, which CI prints, with every other open item.
