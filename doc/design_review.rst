@@ -6,7 +6,8 @@ the specification and the plan. Each finding below names the case that fails, ho
 architecture now carries, and the test or run that covers it. The second table holds the cases of a later review
 of the plan. The status column says what runs today. "Covered" means the named bench runs in CI and prints the
 figure that the case needs. It does not mean that the figure meets its limit, because those that miss are listed
-in ``signoff/pending``.
+in ``signoff/pending``. Figures quoted here are from the schematic, as printed by ``signoff run`` in the last run
+of ``.ci/run`` on a fresh clone.
 
 First review
 ------------

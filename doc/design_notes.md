@@ -1,6 +1,8 @@
 # Design notes
 
-Each entry is a design failure met while building the first cut, with its cause and the fix that was made.
+Each entry is a design failure met while building the first cut, with its cause and the fix that was made. The
+figures come from the schematic, from `signoff sim signoff/rodlink_eq.toml BENCH --corner CORNER` runs of the bench
+that each entry names, or from plain ngspice runs of the same cells where an entry says so.
 
 ## Unit cell junction areas a million times too large
 The bias loop showed a phase margin of 3 degrees and a unity gain near 1 MHz at every corner. The unit cell gave
