@@ -34,7 +34,7 @@ The co-simulated sequencer's outputs came 1 ns after the clock edge on top of th
 own delay parameter, which defaults to 1 ns. It is now set to 20 ps, like the bridges.
 
 ## Level shifter too weak at low logic supply
-The first level shifter (4 um pull-downs, 0.5/0.6 um PMOS) failed at ss, -20 C and 3.6 V with the logic supply at
+In plain ngspice runs of the level shifter alone, the first version (4 um pull-downs, 0.5/0.6 um PMOS) failed at ss, -20 C and 3.6 V with the logic supply at
 0.9 V, because the gate drive was close to the sg13_hv threshold (about 0.61 V there). The pull-downs are now
 8 um and the cross-coupled PMOS 0.4/1 um, which switch down to 0.85 V.
 
@@ -61,7 +61,7 @@ The first link stimulus put 100 mV on each side, which is 400 mVppd differential
 it. The amplitude is now 50 mV a side, and a unit test checks 200 mVppd.
 
 ## Link and wake benches too slow for CI
-The first whole-circuit transient ran at about 1.8 s of CPU per ns of wake and would have taken an hour a corner.
+In plain ngspice runs of the signoff deck cut to 30 ns, the first whole-circuit transient ran at about 1.8 s of CPU per ns of wake and would have taken an hour a corner.
 Three causes were found and fixed. The arrays had one instance a unit (about 1,100 PSP devices), and each code
 group is now one instance with m, so a mismatch run draws one sample a group. ngspice reduces trtol to 1 when
 XSPICE devices are present, and the benches set xtrtol to 7, its value for analog circuits. The channel stimulus
