@@ -61,7 +61,7 @@ The first link stimulus put 100 mV on each side, which is 400 mVppd differential
 it. The amplitude is now 50 mV a side, and a unit test checks 200 mVppd.
 
 ## Link and wake benches too slow for CI
-In plain ngspice runs of the signoff deck cut to 30 ns, the first whole-circuit transient ran at about 1.8 s of CPU per ns of wake and would have taken an hour a corner.
+In plain ngspice runs of the signoff deck cut to 30 ns, the first whole-circuit transient took 69 s of CPU for 30 ns of wake and would have taken an hour a corner.
 Three causes were found and fixed. The arrays had one instance a unit (about 1,100 PSP devices), and each code
 group is now one instance with m, so a mismatch run draws one sample a group. ngspice reduces trtol to 1 when
 XSPICE devices are present, and the benches set xtrtol to 7, its value for analog circuits. The channel stimulus
