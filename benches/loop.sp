@@ -2,9 +2,13 @@ bias loop gain at both code extremes
 
 * supplies and static controls
 vdd33 vdd33 0 {vdd}
-ven en_h 0 {vdd}
-venb enb_h 0 0
-vcharge charge_h 0 0
+vddl_supply vddl 0 {vddl}
+ven_logic en_logic 0 {vddl}
+vlogic_low logic_low 0 0
+* shift enable, charge and bypass as the chip does
+xen_shift en_logic en_h enb_h vddl vdd33 0 level_shifter
+xcharge_shift logic_low charge_h charge_unused vddl vdd33 0 level_shifter
+xbypass_shift logic_low bypass_h bypass_unused vddl vdd33 0 level_shifter
 
 * set code levels and a quiet input
 vcode_on code_on 0 {vddl}
@@ -15,7 +19,7 @@ rquiet quiet_source quiet 25
 * load the rail with the whole chain at maximum codes
 xref_max iref_max en_h enb_h vdd33 0 cgm_ref
 xreg_max iref_max vreg_max en_h enb_h charge_h vdd33 0 rail_regulator
-xin_max quiet quiet xp_max xn_max code_off vreg_max 0 input_bias
+xin_max quiet quiet xp_max xn_max bypass_h vreg_max 0 input_bias
 xpre_max xp_max xn_max yp_max yn_max code_on code_on code_on code_on code_on vreg_max 0 precursor
 xpost_max yp_max yn_max outp_max outn_max code_on code_on code_on code_on code_on vreg_max 0 postcursor
 xslicer_max outp_max outn_max vreg_max 0 slicer_load
@@ -23,7 +27,7 @@ xslicer_max outp_max outn_max vreg_max 0 slicer_load
 * repeat at minimum codes
 xref_min iref_min en_h enb_h vdd33 0 cgm_ref
 xreg_min iref_min vreg_min en_h enb_h charge_h vdd33 0 rail_regulator
-xin_min quiet quiet xp_min xn_min code_off vreg_min 0 input_bias
+xin_min quiet quiet xp_min xn_min bypass_h vreg_min 0 input_bias
 xpre_min xp_min xn_min yp_min yn_min code_off code_off code_off code_off code_off vreg_min 0 precursor
 xpost_min yp_min yn_min outp_min outn_min code_off code_off code_off code_off code_off vreg_min 0 postcursor
 xslicer_min outp_min outn_min vreg_min 0 slicer_load

@@ -4,9 +4,13 @@ output noise of the whole chain
 .param vddl = 1.2
 VDD33 vdd33 0 {vdd}
 * rail from the chip's own reference and regulator, enabled
-VENH en_h 0 {vdd}
-VENBH enb_h 0 0
-VCHARGE charge_h 0 0
+VDDL vddl 0 {vddl}
+VENL en_logic 0 {vddl}
+VLOW logic_low 0 0
+* shift enable, charge and bypass as the chip does
+XENSHIFT en_logic en_h enb_h vddl vdd33 vss level_shifter
+XCHARGESHIFT logic_low charge_h charge_unused vddl vdd33 vss level_shifter
+XBYPASSSHIFT logic_low bypass_h bypass_unused vddl vdd33 vss level_shifter
 XREF iref en_h enb_h vdd33 vss cgm_ref
 XRAIL iref vreg en_h enb_h charge_h vdd33 vss rail_regulator
 VSS vss 0 0
@@ -17,8 +21,6 @@ VSN srcn 0 dc 0 ac -0.5
 RSP srcp inp 50
 RSN srcn inn 50
 
-* hold the bypass open
-VBYP bypass_h 0 0
 
 * hold the datasheet codes, a = 0 and b = 15
 VA0 a0 0 0

@@ -2,18 +2,21 @@ unit gm under the regulated rail
 
 * supplies and static controls
 vdd33 vdd33 0 {vdd}
-ven en_h 0 {vdd}
-venb enb_h 0 0
-vcharge charge_h 0 0
+vddl_supply vddl 0 {vddl}
+ven_logic en_logic 0 {vddl}
+vlogic_low logic_low 0 0
+* shift enable, charge and bypass as the chip does
+xen_shift en_logic en_h enb_h vddl vdd33 0 level_shifter
+xcharge_shift logic_low charge_h charge_unused vddl vdd33 0 level_shifter
+xbypass_shift logic_low bypass_h bypass_unused vddl vdd33 0 level_shifter
 
 * load the chip's rail with the chain at maximum codes
 xref iref en_h enb_h vdd33 0 cgm_ref
 xreg iref vreg en_h enb_h charge_h vdd33 0 rail_regulator
 vcode_on code_on 0 {vddl}
-vcode_off code_off 0 0
 vquiet quiet_source 0 0.6
 rquiet quiet_source quiet 25
-xin quiet quiet xp xn code_off vreg 0 input_bias
+xin quiet quiet xp xn bypass_h vreg 0 input_bias
 xpre xp xn yp yn code_on code_on code_on code_on code_on vreg 0 precursor
 xpost yp yn outp outn code_on code_on code_on code_on code_on vreg 0 postcursor
 xslicer outp outn vreg 0 slicer_load

@@ -34,7 +34,7 @@ XPD lpp lpp vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, 0.81 GHz po
 XPC lpp vss cap_cmim w=6.06u l=6.06u $ 55 fF, pole near 0.8 GHz centres the peaks in band
 
 * subtract the P low-pass path
-XPS lpp outp vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, low-pass gain half the flat gain at code 0
+XPS lpp outp vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, the fixed part of the low-pass second stage
 
 * add code b units, P half
 XPB0 lpp outp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one unit
@@ -61,7 +61,7 @@ XND lpn lpn vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, 0.81 GHz po
 XNC lpn vss cap_cmim w=6.06u l=6.06u $ 55 fF, pole near 0.8 GHz centres the peaks in band
 
 * subtract the N low-pass path
-XNS lpn outn vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, low-pass gain half the flat gain at code 0
+XNS lpn outn vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, the fixed part of the low-pass second stage
 
 * add code b units, N half
 XNB0 lpn outn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one unit
