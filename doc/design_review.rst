@@ -113,9 +113,9 @@ Second review
        slow_cold and fast_hot. The unit_gm bench biases each group from eight diode units, as a stage input is
        biased. Reducing the mismatch to about 1% sigma needs larger unit, replica and amplifier devices and is
        not done in the first cut.
-     - ``unit_gm``, 20 samples at tt (missed, -9.8 to +16.6%) and 20 at each extreme (missed, -21.2% at
-       slow_cold and +28.3% at fast_hot). Without mismatch the corners give -10.0 to +13.0%. Both mismatch
-       rows are listed in ``signoff/pending`` with these figures. The case held.
+     - ``unit_gm``, 20 samples at tt (met, -8.2 to +13.5%) and 20 at each extreme (missed, -18.4% at
+       slow_cold and +25.2% at fast_hot). Without mismatch the corners give -10.0 to +13.0%. The row at the
+       extremes is listed in ``signoff/pending`` with these figures. The case held.
    * - R2-2
      - PRBS data present while the input bypass is closed leaves a differential charge on the coupling
        capacitors when it opens, which decays through the 100 ns coupling R C after ready.

@@ -22,15 +22,15 @@ from enable in under 200 ns.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), as printed by `signoff run
-signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 6 minutes 32 seconds of wall time,
-45 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
+signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 6 minutes 37 seconds of wall time,
+47 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
 (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners and records that its bench runs.
 
 | Figure | Bench | Limit | Result | Where |
 | --- | --- | --- | --- | --- |
-| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -9.8 to +16.6%, missed | tt |
+| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -8.2 to +13.5% | tt |
 | Unit gm error at every corner, no mismatch (project row) | unit_gm | within +-15% | -10.0 to +13.0% | slow_cold, fast_hot |
-| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -21.2 to +28.3%, missed | fast_hot |
+| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -18.4 to +25.2%, missed | fast_hot |
 | Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 10.3 dB | fast_hot |
 | Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.34 to 2.24 GHz | slow_cold, fast_hot |
 | Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 2.99 dB | fast_hot |
@@ -57,10 +57,12 @@ make a passing row fail.
 
 | Fault | Row that catches it | Figure with the fault (same run) |
 | --- | --- | --- |
-| Replica units drawn at a 0.26 um channel | unit_gm_corners | -44.8% at slow_cold |
+| Replica units drawn at a 0.26 um channel | unit_gm | FAULT1 |
 | Postcursor P half takes its low-pass path from yn | postcursor_peaking_range | 0 dB at every corner |
 
-The model rows, the sequencer's logic rows and the layouts are not built yet. They are listed in
+The unit gm row at tt is met with little margin. Its sigma is about 5%, so a change of the netlist that redraws
+the mismatch samples can move its worst sample over the limit (one earlier netlist gave +16.6%), and the samples at
+the corner extremes miss. The model rows, the sequencer's logic rows and the layouts are not built yet. They are listed in
 `signoff/pending`, which CI prints, with every other open item.
 
 The link benches use the datasheet codes a = 0 and b = 15, which give the largest eye_frac of the code search

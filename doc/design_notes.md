@@ -87,8 +87,10 @@ input) at minimum and maximum codes. The phase margin moved from 61.9 to 64.2 de
 (fast_hot).
 
 ## Unit gm mismatch over the limit
-With 20 mismatch samples the unit gm error spans -9.8 to +16.6% at tt, against +-15%, with a sigma near 5% and a
-rail that spreads by 14 mV (sigma) between samples. Each group of the unit_gm bench is biased from eight diode
+With 20 mismatch samples the unit gm error spanned -9.8 to +16.6% at tt, against +-15%, with a sigma near 5% and a
+rail that spreads by 14 mV (sigma) between samples. Once the block benches drove their controls through the level
+shifter, the samples were drawn anew and gave -8.2 to +13.5%, inside the limit by chance rather than by design, and
+the samples at the corner extremes give -18.4 to +25.2%. Each group of the unit_gm bench is biased from eight diode
 units, as a stage input is, and the rail is loaded by the whole signal chain. Two attempts were run at tt with
 `signoff sim signoff/rodlink_eq.toml unit_gm --corner tt` on copies of the project, and neither is adopted yet.
 
@@ -98,5 +100,5 @@ units, as a stage input is, and the rail is loaded by the whole signal chain. Tw
 | 2 | reference devices at four times the area (L = 2 um) | 9.8 mV | 4.7% | nominal unit gm moved by -7% |
 
 The rest of the spread is the units' own mismatch. A unit's devices are 0.3 and 0.5 um wide at 0.13 um, so the
-units themselves must grow, which costs bandwidth at the stage outputs. The rows stay listed in
+units themselves must grow, which costs bandwidth at the stage outputs. The row at the extremes stays listed in
 `signoff/pending` until that is done.
