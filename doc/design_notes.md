@@ -99,6 +99,6 @@ units, as a stage input is, and the rail is loaded by the whole signal chain. Tw
 | 1 | replica of 16 units, amplifier pair and load at four times the area | 14.1 mV | unchanged | phase margin at tt fell to 56.8 degrees |
 | 2 | reference devices at four times the area (L = 2 um) | 9.8 mV | 4.7% | nominal unit gm moved by -7% |
 
-The rest of the spread is the units' own mismatch. A unit's devices are 0.3 and 0.5 um wide at 0.13 um, so the
+Neither attempt isolated the units' own mismatch, which is the likely rest of the spread, because a unit's devices are 0.3 and 0.5 um wide at 0.13 um. If so, the
 units themselves must grow, which costs bandwidth at the stage outputs. The row at the extremes stays listed in
 `signoff/pending` until that is done.
