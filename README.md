@@ -22,7 +22,7 @@ from enable in under 200 ns.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), as printed by `signoff run
-signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 6 minutes 37 seconds of wall time,
+signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 6 minutes 18 seconds of wall time,
 47 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
 (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners and records that its bench runs.
 
@@ -57,7 +57,7 @@ make a passing row fail.
 
 | Fault | Row that catches it | Figure with the fault (same run) |
 | --- | --- | --- |
-| Replica units drawn at a 0.26 um channel | unit_gm | FAULT1 |
+| Replica units drawn at a 0.26 um channel | unit_gm | -29.2% at tt |
 | Postcursor P half takes its low-pass path from yn | postcursor_peaking_range | 0 dB at every corner |
 
 The unit gm row at tt is met with little margin. Its sigma is about 5%, so a change of the netlist that redraws
