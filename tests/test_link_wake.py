@@ -20,8 +20,52 @@ def test_clean_nrz_has_an_eye_of_full_swing():
 def test_inverted_output_needs_the_stated_polarity():
     time, wave = transmitted(7)
     assert link.eye_fraction(time, -wave, 7, -1)[0] == pytest.approx(1.0, abs=1e-6)
+    assert link.eye_fraction(time, -wave, 7, 1)[0] < 0
+
+
+def postcursor_isi(order, weight):
+    """Flat bits of +-1 plus weight times the bit before, so every sample in a bit's middle is exact."""
+    bits, _ = signals.record_bits(order, link.LEAD_PERIODS[order])
+    symbols = 2.0 * bits - 1.0
+    levels = symbols + weight * np.concatenate([[symbols[-1]], symbols[:-1]])
+    wave = np.repeat(levels, signals.STEPS_PER_UI)
+    return np.arange(len(wave)) * signals.UNIT_INTERVAL / signals.STEPS_PER_UI, wave
+
+
+def test_known_isi_gives_its_eye_fraction():
+    time, wave = postcursor_isi(9, 0.25)
+    fraction, opening, swing, _ = link.eye_fraction(time, 0.1 * wave, 9, 1)
+    assert opening == pytest.approx(0.15, rel=1e-6)
+    assert swing == pytest.approx(0.25, rel=1e-6)
+    assert fraction == pytest.approx(0.6, rel=1e-6)
+    assert link.eye_fraction(time, 0.1 * postcursor_isi(9, 0.5)[1], 9, 1)[0] == pytest.approx(1 / 3, rel=1e-6)
+
+
+def test_over_peaked_output_stays_under_one():
+    time, wave = transmitted(9)
+    tau = 4 * signals.UNIT_INTERVAL
+    peaked = signals.through(wave, lambda f: 1 - 0.7 / (1 + 2j * np.pi * f * tau))
+    fraction, opening, swing, offset = link.eye_fraction(time, peaked, 9, 1)
+    ones_last = link.first_measured_bit(9) + (511 + signals.RUN_BITS - 1) * signals.UNIT_INTERVAL + offset
+    settled = np.interp(ones_last, time, peaked) - np.interp(ones_last + signals.RUN_BITS * signals.UNIT_INTERVAL, time, peaked)
+    assert opening > settled
+    assert 0 < fraction < 1
+
+
+def test_eye_fraction_refuses_a_short_or_broken_record():
+    time, wave = transmitted(7)
+    cut = time < link.first_measured_bit(7) + 100 * signals.UNIT_INTERVAL
     with pytest.raises(ValueError):
-        link.eye_fraction(time, -wave, 7, 1)
+        link.eye_fraction(time[cut], wave[cut], 7, 1)
+    wave = wave.copy()
+    wave[len(wave) // 2] = np.nan
+    with pytest.raises(ValueError):
+        link.eye_fraction(time, wave, 7, 1)
+
+
+def test_channel_alone_gives_half_of_full_swing_on_prbs9():
+    time, _, _, received = link.channel_record(9)
+    assert link.eye_fraction(time, received, 9, 1)[0] == pytest.approx(0.50, abs=0.01)
 
 
 def test_channel_closes_the_eye_but_not_fully():

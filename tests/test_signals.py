@@ -69,14 +69,20 @@ def test_best_eye_refuses_short_or_broken_waveforms():
         signals.best_eye(time, wave, bits[:20], 0.0)
 
 
-def test_full_swing_and_its_sign():
-    time = np.linspace(0, 10e-9, 1001)
-    value = np.where(time < 5e-9, 0.3, -0.2)
-    assert signals.full_swing(time, value, 4.9e-9, 9.9e-9) == pytest.approx(0.5)
-    assert signals.full_swing(time, value, 9.9e-9, 4.9e-9) == pytest.approx(-0.5)
-    assert signals.full_swing(time, value, 4.9e-9, 9.9e-9, polarity=-1) == pytest.approx(-0.5)
+def test_full_swing_is_the_outer_eye_at_the_sampling_phase():
+    levels = np.array([0.3, 0.9, 0.3, 0.3, -0.2, -0.6, -0.2, -0.2])
+    time = np.arange(4 * len(levels)) * UI / 4
+    value = np.zeros(len(time))
+    value[1::4] = levels
+    value[0::4] = 0.5 * levels
+    assert signals.full_swing(time, value, 0.0, 8, UI / 4) == pytest.approx(1.5)
+    assert signals.full_swing(time, value, 0.0, 8, 0.0) == pytest.approx(0.75)
+    assert signals.full_swing(time, -value, 0.0, 8, UI / 4) == pytest.approx(1.5)
+    assert signals.full_swing(time, value[::-1].copy(), 0.0, 7, 2 * UI / 4) == pytest.approx(1.5)
     with pytest.raises(ValueError):
-        signals.full_swing(time, value, 4.9e-9, 20e-9)
+        signals.full_swing(time, value, 0.0, 9, UI / 4)
+    with pytest.raises(ValueError):
+        signals.full_swing(time, value, 0.0, 1, 0.0)
 
 
 TIME = np.linspace(0, 600e-9, 60001)

@@ -23,15 +23,19 @@ def first_measured_bit(order):
 
 
 def eye_fraction(time, value, order, polarity, search_bits=12):
-    """eye over full swing of a waveform driven by the record of this order, with bit 0 sent at time 0."""
+    """eye over full swing of a waveform driven by the record of this order, with bit 0 sent at time 0.
+
+    The eye is the inner opening at the best sampling phase over the measured PRBS period. Full swing is the
+    highest minus the lowest sample at that phase over the measured period and the runs of ones and zeros after
+    it, so the fraction never exceeds 1 and overshoot lowers it. Returns (fraction, opening, swing, offset).
+    """
     bits, period = signals.record_bits(order, LEAD_PERIODS[order])
     first = first_measured_bit(order)
     measured = bits[LEAD_PERIODS[order] * period:(LEAD_PERIODS[order] + 1) * period]
     opening, offset = signals.best_eye(time, value, measured, first, polarity, search_bits)
-    ones_last = first + (period + signals.RUN_BITS - 1) * signals.UNIT_INTERVAL + offset
-    swing = signals.full_swing(time, value, ones_last, ones_last + signals.RUN_BITS * signals.UNIT_INTERVAL, polarity)
+    swing = signals.full_swing(time, value, first, period + 2 * signals.RUN_BITS, offset)
     if swing <= 0:
-        raise ValueError(f"full swing {swing:.4g} is not positive, so the polarity or the record is wrong")
+        raise ValueError("the record has no swing at the sampling phase")
     return opening / swing, opening, swing, offset
 
 

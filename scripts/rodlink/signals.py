@@ -64,35 +64,40 @@ def eye(samples, bits, polarity=1):
     return values[bits == 1].min() - values[bits == 0].max()
 
 
+def sample_grid(time, value, first_bit_time, count, offsets):
+    """Samples at first_bit_time + offset + k UI for each offset (rows) and k < count (columns)."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 2 or len(time) != len(value) or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(value)):
+        raise ValueError("waveform must have increasing times and finite values")
+    at = first_bit_time + np.asarray(offsets, dtype=float)[:, None] + np.arange(count)[None, :] * UNIT_INTERVAL
+    if at.min() < time[0] or at.max() > time[-1]:
+        raise ValueError("waveform does not cover every sampled bit")
+    return np.interp(at, time, value)
+
+
 def best_eye(time, value, bits, first_bit_time, polarity=1, search_bits=8):
     """Best inner opening over every phase in one UI and every latency up to search_bits.
 
     time, value: the waveform. bits: the measured bits, bit k driven from first_bit_time + k UI.
     Returns (opening, sample time offset from first_bit_time).
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if len(time) < 2 or len(time) != len(value) or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(value)):
-        raise ValueError("waveform must have increasing times and finite values")
-    best = (-np.inf, 0.0)
-    for offset in np.arange(0, search_bits * STEPS_PER_UI) * UNIT_INTERVAL / STEPS_PER_UI:
-        at = first_bit_time + offset + np.arange(len(bits)) * UNIT_INTERVAL
-        if at[-1] > time[-1]:
-            raise ValueError("waveform ends before the last measured bit")
-        opening = eye(np.interp(at, time, value), bits, polarity)
-        if opening > best[0]:
-            best = (opening, offset)
-    return best
+    bits = np.asarray(bits)
+    if not (bits == 1).any() or not (bits == 0).any():
+        raise ValueError("eye needs both bit values")
+    offsets = np.arange(0, search_bits * STEPS_PER_UI) * UNIT_INTERVAL / STEPS_PER_UI
+    values = polarity * sample_grid(time, value, first_bit_time, len(bits), offsets)
+    openings = values[:, bits == 1].min(axis=1) - values[:, bits == 0].max(axis=1)
+    best = int(openings.argmax())
+    return float(openings[best]), float(offsets[best])
 
 
-def full_swing(time, value, ones_last, zeros_last, polarity=1):
-    """Difference of the levels sampled at the last bit of the run of ones and of the run of zeros."""
-    time = np.asarray(time, dtype=float)
-    value = polarity * np.asarray(value, dtype=float)
-    for at in (ones_last, zeros_last):
-        if not time[0] <= at <= time[-1]:
-            raise ValueError(f"no samples at {at:.4g} s")
-    return float(np.interp(ones_last, time, value) - np.interp(zeros_last, time, value))
+def full_swing(time, value, first_bit_time, count, offset):
+    """Outer eye at the decision instant: highest minus lowest of count samples taken offset after each bit."""
+    if count < 2:
+        raise ValueError("full swing needs two samples or more")
+    samples = sample_grid(time, value, first_bit_time, count, [offset])[0]
+    return float(samples.max() - samples.min())
 
 
 def settling_time(time, value, enable_time, band=0.01, final_window=20e-9, drift_window=100e-9, drift_limit=0.001,
