@@ -38,7 +38,7 @@ link: build
 	$(PYTHON) scripts/plot_eye.py build/signoff/rodlink_eq.sim.link_prbs9 build/plots --order 9 --polarity -1
 
 code-search:
-	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) | tee doc/code_search.txt
+	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) > doc/code_search.txt
 
 clean:
 	rm -rf build
