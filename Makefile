@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rodlink_eq.toml
 
-.PHONY: all setup build rtl stimulus unit-test test signoff link code-search clean
+.PHONY: all setup build rtl stimulus unit-test test signoff link code-search datasheet-codes crossed-corners clean
 
 all: build
 
@@ -39,6 +39,17 @@ link: build
 
 code-search:
 	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) > doc/code_search.txt
+
+datasheet-codes: build
+	signoff sim $(CONFIG) precursor_ac --corner tt --samples 0
+	signoff sim $(CONFIG) postcursor_ac --corner tt --samples 0
+	(echo "Written by make datasheet-codes, which runs python3 scripts/datasheet_codes.py on the tt stage responses"; \
+	 $(PYTHON) scripts/datasheet_codes.py build/signoff/rodlink_eq.sim.precursor_ac/spec/precursor_ac/tt \
+	 build/signoff/rodlink_eq.sim.postcursor_ac/spec/postcursor_ac/tt) > doc/datasheet_codes.txt
+
+crossed-corners: build
+	(echo "Written by make crossed-corners, which runs python3 scripts/crossed_corners.py"; \
+	 $(PYTHON) scripts/crossed_corners.py) > doc/crossed_corners.txt
 
 clean:
 	rm -rf build

@@ -53,6 +53,8 @@ def link_eye(folder, order, polarity):
     print(f"eye opening {opening * 1e3:.2f} mV, full swing {swing * 1e3:.2f} mV, channel alone eye_frac {channel:.4f}")
     print(f"baseline_frac = {baseline / swing:.4g}")
     print(f"eye_at_zero_frac = {about_zero / swing:.4g}")
+    print(f"eye_mv = {opening * 1e3:.4g}")
+    print(f"full_swing_mv = {swing * 1e3:.4g}")
     print(f"eye_frac = {fraction:.4g}")
     print(f"eye_ratio = {fraction / channel:.4g}")
 
