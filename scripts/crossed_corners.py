@@ -53,12 +53,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--folder", type=Path, default=Path("build/crossed"))
+    parser.add_argument("--benches", nargs="+", choices=list(BENCHES), default=list(BENCHES))
+    parser.add_argument("--corners", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     args = parser.parse_args()
     args.folder.mkdir(parents=True, exist_ok=True)
     configs = {name: write_config(args.folder, name, corner) for name, corner in CORNERS.items()}
     for name, corner in CORNERS.items():
         print(f"corner {name}: " + ", ".join(f"{key} {value}" for key, value in corner.items()))
-    jobs = [(configs[name], bench, name) for bench in BENCHES for name in CORNERS]
+    jobs = [(configs[name], bench, name) for bench in args.benches for name in args.corners]
     print(f"running {len(jobs)} bench runs on {args.jobs} workers", flush=True)
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
