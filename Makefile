@@ -1,9 +1,12 @@
 # rodlink_bias_equalizer
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
+ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus unit-test test signoff link code-search clean
+.PHONY: all setup build rtl stimulus layout layout-pictures unit-test test signoff link code-search clean
 
 all: build
 
@@ -23,17 +26,32 @@ stimulus: build/stimulus/link_prbs9.inc
 build/stimulus/link_prbs9.inc: scripts/make_stimulus.py scripts/rodlink/link.py scripts/rodlink/signals.py
 	$(PYTHON) scripts/make_stimulus.py build/stimulus
 
+layout: $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/schematic/%.sp)
+
+build/gds/precursor.gds build/gds/postcursor.gds &: scripts/layout/draw_arrays.py cells/gm_unit.sp $(ARRAYS:%=cells/%.sp)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/layout/draw_arrays.py cells build/gds
+
+# The drawn cells' schematics carry gm_unit, which the analog configurations need beside each stage.
+build/schematic/%.sp: cells/gm_unit.sp cells/%.sp
+	mkdir -p build/schematic
+	(echo "* $*, with gm_unit: written by make layout from $^"; cat $^) > $@
+
+layout-pictures: layout
+	$(PYTHON_EXE) scripts/layout/plot_arrays.py build/gds doc
+
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	signoff run $(CONFIG)
+	signoff run signoff/precursor.toml
+	signoff run signoff/postcursor.toml
 
-test: build unit-test signoff
+test: build layout unit-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-link: build
+link: build layout
 	signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0
 	$(PYTHON) scripts/plot_eye.py build/signoff/rodlink_eq.sim.link_prbs9 build/plots --order 9 --polarity -1
 

@@ -46,9 +46,6 @@ XPT2_ lpp outp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for ea
 * load outp
 XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes set the output level near VREG/2
 
-* add P wire loads
-XPW1 outp vss cparasitic c=5f $ output to the slicer
-XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
 
 * invert yn onto outn
 XNF yn outn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units on 12 diodes, flat gain near 1
@@ -72,8 +69,4 @@ XNT2_ lpn outn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for ea
 
 * load outn
 XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes set the output level near VREG/2
-
-* add N wire loads
-XNW1 outn vss cparasitic c=5f $ output to the slicer
-XNW2 lpn vss cparasitic c=3f $ low-pass node inside the array
 .ends

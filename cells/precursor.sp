@@ -46,10 +46,6 @@ XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 * load yp
 XPY yp yp vreg vss vreg vss gm_unit wscale=8 $ eight diodes set the stage gains
 
-* add P wire loads
-XPW1 yp vss cparasitic c=3f $ output inside the array
-XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
-
 * drive the N low-pass node
 XNL xn lpn vreg vss vreg vss gm_unit wscale=13 $ 13 units on three diodes, stage gain about 3.3
 
@@ -72,8 +68,4 @@ XNT2A xn yn at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 
 * load yn
 XNY yn yn vreg vss vreg vss gm_unit wscale=8 $ eight diodes set the stage gains
-
-* add N wire loads
-XNW1 yn vss cparasitic c=3f $ output inside the array
-XNW2 lpn vss cparasitic c=3f $ low-pass node inside the array
 .ends
