@@ -1,5 +1,4 @@
 # Precursor and postcursor unit arrays
-import math
 import os
 import re
 import sys
@@ -11,12 +10,13 @@ sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
-LABELS = {"Metal2": (10, 25), "Metal3": (30, 25)}
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "NWell": (31, 0),
+          "Metal5": (67, 0), "TopMetal1": (126, 0)}
+LABELS = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
-# Tile columns (um from the device origin): source/drain strips left and right of the gate, gate contacts beyond
-PITCH, TRACK, SIGNAL, ROW_GAP = 1.6, 0.42, 1.0, 0.7
+# Tile pitch, track pitches and columns, in um from each device's origin
+PITCH, TRACK, SIGNAL, ROW_GAP = 1.6, 0.42, 1.4, 0.7
 LEFT, RIGHT, GATE = (0.045, 0.255), (0.555, 0.765), (0.945, 1.155)
 POLY = (0.34, 0.47)
 
@@ -69,11 +69,11 @@ class Stage:
         self.unit_ports = unit["ports"]
         self.slots = {}
         for device in unit["elements"]:
-            drain, gate, source, _ = device["nodes"]
+            drain, _, source, _ = device["nodes"]
             supply = "vreg" if "pmos" in device["model"] else "vss"
             role = ("top" if supply == "vreg" else "bottom") if supply in (drain, source) else ("upper" if supply == "vreg" else "lower")
             self.slots[role] = {"model": device["model"], "w": device["values"]["w"], "l": device["values"]["l"],
-                                "m": device["values"].get("m", "1"), "gate": gate}
+                                "m": device["values"].get("m", "1")}
         self.groups, self.caps, self.loose = [], [], []
         defaults = {key: number(text) for key, text in unit["params"].items()}
         for element in stage["elements"]:
@@ -117,7 +117,8 @@ def centroid_places(groups, rows):
             places[odd[0]["name"]].append((0, 0))
             free.discard((0, 0))
         for group in odd[1:]:
-            # An odd group takes three places whose vectors sum to zero
+            # give every other odd group three places whose vectors sum to zero
+            assert group["count"] >= 3, group["name"] + ": only one single unit can take the centre"
             triple = next(((p, q, (-p[0] - q[0], -p[1] - q[1])) for p in order for q in order
                            if p != q and p in free and q in free and (-p[0] - q[0], -p[1] - q[1]) in free - {p, q}), None)
             if triple is None:
@@ -128,7 +129,7 @@ def centroid_places(groups, rows):
         need = {group["name"]: (group["count"] - len(places[group["name"]])) // 2 for group in groups}
         if sum(need.values()) > len(pairs) or any(len(places[g["name"]]) % 2 != g["count"] % 2 for g in groups):
             continue
-        # Deal the pairs so that every group spreads from the centre outwards
+        # deal the pairs so that every group spreads from the centre outwards
         total = dict(need)
         for pair in pairs:
             name = max((n for n in need if need[n]), key=lambda n: (need[n] / max(total[n], 1), total[n]), default=None)
@@ -171,24 +172,29 @@ class Drawing:
     def via2(self, x, y):
         self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
+    def via3(self, x, y):
+        self.box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
 
 class Row:
-    """Heights in a tile row: rails, four device slots and three bands of Metal2 tracks.
+    """Heights in a tile row: rails, four device slots and three bands of tracks.
 
-    The signal band sits above the inverter pair, so that its gate and drain links stay short."""
+    The signal band runs over the inverter pair, in Metal3 for the units, so that the gate and drain links
+    stay short and the signal tracks stay clear of the other columns."""
 
-    def __init__(self, widths, tracks):
-        self.widths, self.tracks = widths, tracks
-        self.spacing = {"sp": TRACK, "m": SIGNAL, "sn": TRACK}
+    def __init__(self, widths, tracks, metal="Metal3"):
+        self.widths, self.tracks, self.metal = widths, tracks, metal
+        self.spacing = {"sp": TRACK, "m": SIGNAL if metal == "Metal3" else TRACK, "sn": TRACK}
         w = {slot: widths.get(slot, 0.0) for slot in ("top", "upper", "lower", "bottom")}
         self.base = {"bottom": 1.0}
         self.gate = {"bottom": 1.0 + w["bottom"] + 0.135}
         self.band = {"sn": self.gate["bottom"] + 0.4}
         self.base["lower"] = self.band["sn"] + max(len(tracks["sn"]), 1) * TRACK + 0.15
         self.gate["lower"] = self.base["lower"] + w["lower"] + 0.135
-        self.base["upper"] = self.base["lower"] + w["lower"] + 0.7
-        self.band["m"] = self.base["upper"] + w["upper"] + 0.35
-        self.band["sp"] = self.band["m"] + max(len(tracks["m"]), 1) * SIGNAL + 0.1
+        self.band["m"] = self.base["lower"]
+        self.base["upper"] = max(self.base["lower"] + w["lower"] + 0.7,
+                                 self.band["m"] + (len(tracks["m"]) - 1) * self.spacing["m"] + 0.2 - w["upper"])
+        self.band["sp"] = self.base["upper"] + w["upper"] + 0.45
         self.base["top"] = self.band["sp"] + max(len(tracks["sp"]), 1) * TRACK + 0.35
         self.gate["top"] = self.base["top"] - 0.135
         self.height = self.base["top"] + w["top"] + 0.9
@@ -245,8 +251,10 @@ def draw_tile(drawing, row, x, y, devices, nets):
     in_gate = y + row.gate["lower"]
     drawing.box("GatPoly", x + POLY[0], base["lower"] + w["lower"], x + POLY[1], base["upper"])
     gate_contact("lower", in_gate)
-    column(LEFT, base["lower"], max(base["upper"] + w["upper"], y + row.track("m", nets["out"]) + 0.15))
-    column(GATE, in_gate - 0.13, y + row.track("m", nets["in"]) + 0.15)
+    reach = y + row.track("m", nets["out"])
+    column(LEFT, min(base["lower"], reach - 0.145), max(base["upper"] + w["upper"], reach + 0.145))
+    reach = y + row.track("m", nets["in"])
+    column(GATE, min(in_gate - 0.13, reach - 0.145), max(in_gate + 0.32, reach + 0.145))
     vias = [(LEFT, "m", nets["out"]), (GATE, "m", nets["in"])]
     if "top" in devices:
         gate_contact("top", y + row.gate["top"])
@@ -265,7 +273,11 @@ def draw_tile(drawing, row, x, y, devices, nets):
     else:
         column(RIGHT, bottom, base["lower"] + w["lower"])
     for span, band, net in vias:
-        drawing.via1(x + (span[0] + span[1]) / 2, y + row.track(band, net))
+        centre, level = x + (span[0] + span[1]) / 2, y + row.track(band, net)
+        drawing.via1(centre, level)
+        if band == "m" and row.metal == "Metal3":
+            drawing.box("Metal2", centre - 0.18, level - 0.21, centre + 0.18, level + 0.21)
+            drawing.via2(centre, level)
     return vias
 
 
@@ -299,6 +311,9 @@ def draw_stage(name, cells, rows=3):
             for r, c in sorted(places[group["name"]]):
                 tiles[(r + active_rows // 2 + 1, c + columns // 2 + 1)] = dict(group["nets"])
         halves[letter] = {"tiles": tiles, "rows": active_rows + 2, "columns": columns + 2}
+        offset = max(abs(sum(p[axis] for p in places[g["name"]])) / g["count"] for g in groups for axis in (0, 1))
+        print(f"  {letter} half: {sum(g['count'] for g in groups)} tiles of {len(groups)} groups on {active_rows} x {columns}"
+              f" places, largest centroid offset {offset:.3f} places")
 
     # order the tracks, shared nets first so that both halves agree
     roles = {"sp": ("sp", "enb"), "m": ("in", "out"), "sn": ("sn", "en")}
@@ -332,6 +347,10 @@ def draw_stage(name, cells, rows=3):
     channel = width + 0.8
     # keep the signal spines apart from each other and from the rest
     signals = set(tracks["P"]["m"] + tracks["N"]["m"])
+
+    def spine_metal(net):
+        return "Metal4" if net in signals else "Metal3"
+
     spine_x, x = {}, channel + 0.1 - TRACK
     for k, net in enumerate(spines):
         x += SIGNAL if net in signals or (k and spines[k - 1] in signals) else TRACK
@@ -346,7 +365,8 @@ def draw_stage(name, cells, rows=3):
             element = inverter[slot]
             inverter[slot] = {"model": element["model"], "w": element["values"]["w"], "l": element["values"]["l"]}
     driver_row = Row({slot: max(float(number(i[slot]["w"]) * 1e6) for i in inverters) for slot in ("upper", "lower")},
-                     {"sp": [], "sn": [], "m": list(dict.fromkeys(net for i in inverters for net in (i["in"], i["out"])))})
+                     {"sp": [], "sn": [], "m": list(dict.fromkeys(net for i in inverters for net in (i["in"], i["out"])))},
+                     metal="Metal2")
     driver_y = total_rows * row.pitch
     mid = (spine_x[spines[0]] + spine_x[spines[-1]]) / 2
     driver_x = [mid - len(inverters) * PITCH / 2 + k * PITCH for k in range(len(inverters))]
@@ -385,8 +405,9 @@ def draw_stage(name, cells, rows=3):
                     end = drawing.axis - spine_x[net] if drawing.mirror else spine_x[net]
                     start = stack_x - 0.35 if cap and net == cap["nodes"][0] and r == cap_row else -0.2
                     track_y = y + row.track(band, net)
-                    drawing.box("Metal2", start, track_y - 0.1, end + 0.15, track_y + 0.1)
-                    drawing.via2(end, track_y)
+                    metal = row.metal if band == "m" else "Metal2"
+                    drawing.box(metal, start, track_y - 0.1, end + 0.15, track_y + 0.1)
+                    (drawing.via3 if metal == "Metal3" else drawing.via2)(end, track_y)
 
         # place the cap with its top plate on its node's track
         if cap:
@@ -394,7 +415,7 @@ def draw_stage(name, cells, rows=3):
             y = cap_row * row.pitch + row.track("m", cap["nodes"][0])
             cap_x = -2.8 - w
             drawing.pcell("cmim", cap_x, y - l / 2, w=cap["values"]["w"], l=cap["values"]["l"])
-            drawing.pcell("via_stack", stack_x, y, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+            drawing.pcell("via_stack", stack_x, y, b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
             drawing.box("TopMetal1", cap_x + 0.32, y - 0.82, stack_x, y + 0.82)
 
             # tie the bottom plate to the ground rail below
@@ -422,7 +443,7 @@ def draw_stage(name, cells, rows=3):
         if net in spine_x:
             reach[net] = (reach[net][0], driver_y + driver_row.track("m", net) + 0.3)
     for net, (y1, y2) in reach.items():
-        drawing.box("Metal3", spine_x[net] - 0.1, y1, spine_x[net] + 0.1, y2)
+        drawing.box(spine_metal(net), spine_x[net] - 0.1, y1, spine_x[net] + 0.1, y2)
 
     # draw the code drivers
     draw_rails(drawing, driver_row, driver_y, left, drawing.axis - left, driver_x)
@@ -446,7 +467,7 @@ def draw_stage(name, cells, rows=3):
     # label the ports on their spines
     for net in stage.ports:
         if net in spine_x:
-            drawing.label("Metal3", net, spine_x[net], reach[net][0] + 0.2)
+            drawing.label(spine_metal(net), net, spine_x[net], reach[net][0] + 0.2)
     return drawing
 
 
