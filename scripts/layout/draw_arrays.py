@@ -184,6 +184,7 @@ class Row:
 
     def __init__(self, widths, tracks, metal="Metal3"):
         self.widths, self.tracks, self.metal = widths, tracks, metal
+        self.lower = set()
         self.spacing = {"sp": TRACK, "m": SIGNAL if metal == "Metal3" else TRACK, "sn": TRACK}
         w = {slot: widths.get(slot, 0.0) for slot in ("top", "upper", "lower", "bottom")}
         self.base = {"bottom": 1.0}
@@ -275,7 +276,7 @@ def draw_tile(drawing, row, x, y, devices, nets):
     for span, band, net in vias:
         centre, level = x + (span[0] + span[1]) / 2, y + row.track(band, net)
         drawing.via1(centre, level)
-        if band == "m" and row.metal == "Metal3":
+        if band == "m" and row.metal == "Metal3" and net not in row.lower:
             drawing.box("Metal2", centre - 0.18, level - 0.21, centre + 0.18, level + 0.21)
             drawing.via2(centre, level)
     return vias
@@ -348,6 +349,10 @@ def draw_stage(name, cells, rows=3):
     # keep the signal spines apart from each other and from the rest
     signals = set(tracks["P"]["m"] + tracks["N"]["m"])
 
+    # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
+    for letter in halves:
+        rows_of[letter].lower = set(tracks["P"]["m"]) & set(tracks["N"]["m"])
+
     def spine_metal(net):
         return "Metal4" if net in signals else "Metal3"
 
@@ -405,9 +410,12 @@ def draw_stage(name, cells, rows=3):
                     end = drawing.axis - spine_x[net] if drawing.mirror else spine_x[net]
                     start = stack_x - 0.35 if cap and net == cap["nodes"][0] and r == cap_row else -0.2
                     track_y = y + row.track(band, net)
-                    metal = row.metal if band == "m" else "Metal2"
+                    metal = row.metal if band == "m" and net not in row.lower else "Metal2"
                     drawing.box(metal, start, track_y - 0.1, end + 0.15, track_y + 0.1)
                     (drawing.via3 if metal == "Metal3" else drawing.via2)(end, track_y)
+                    if band == "m" and metal == "Metal2":
+                        drawing.box("Metal3", end - 0.15, track_y - 0.25, end + 0.15, track_y + 0.25)
+                        drawing.via3(end, track_y)
 
         # place the cap with its top plate on its node's track
         if cap:
