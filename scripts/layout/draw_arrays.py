@@ -344,18 +344,18 @@ def draw_stage(name, cells, rows=3):
     spines = [net for net in nets["P"] if net not in shared + ["vreg", "vss"]]
     spines += ["vss"] + shared + ["vreg"]
     spines += [net for net in reversed(nets["N"]) if net not in spines]
-    width = halves["P"]["columns"] * PITCH
-    channel = width + 0.8
-    # keep the signal spines apart from each other and from the rest
     signals = set(tracks["P"]["m"] + tracks["N"]["m"])
+
+    def spine_metal(net):
+        return "Metal4" if net in signals else "Metal3"
 
     # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
     for letter in halves:
         rows_of[letter].lower = set(tracks["P"]["m"]) & set(tracks["N"]["m"])
 
-    def spine_metal(net):
-        return "Metal4" if net in signals else "Metal3"
-
+    # keep the signal spines apart from each other and from the rest
+    width = halves["P"]["columns"] * PITCH
+    channel = width + 0.8
     spine_x, x = {}, channel + 0.1 - TRACK
     for k, net in enumerate(spines):
         x += SIGNAL if net in signals or (k and spines[k - 1] in signals) else TRACK
