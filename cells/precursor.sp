@@ -24,17 +24,16 @@ XDat2N2 at2_en at2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDat2P2 at2_en at2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * drive the P low-pass node
-XPL xp lpp vreg vss vreg vss gm_unit wscale=13 $ 13 units on three diodes, stage gain about 3.3
+XPL xp lpp vreg vss vreg vss gm_unit wscale=24 $ 24 units on 14 diodes, low-pass gain about 1.6
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=3 $ 3 diode units, 0.58 mS for the pole
-XPC lpp vss cap_cmim w=3.16u l=3.16u $ 15 fF, with the devices a fitted low-pass pole near 2 GHz at tt
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=14 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
 
 * invert again onto yp
-XPS lpp yp vreg vss vreg vss gm_unit wscale=4 $ low-pass gain 20/12 into eight diodes
+XPS lpp yp vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 13 code units; fewer units would need a slower low-pass node
 
 * subtract the P flat path
-XPF xp yp vreg vss vreg vss gm_unit wscale=4 $ four fixed units of the flat path
+XPF xp yp vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
 
 * add code a units, P half
 XPA0 xp yp a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
@@ -44,24 +43,23 @@ XPT1A xp yp at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yp
-XPY yp yp vreg vss vreg vss gm_unit wscale=8 $ eight diodes set the stage gains
+XPY yp yp vreg vss vreg vss gm_unit wscale=14.5 $ 14.5 diodes, about 0.063 a code unit with the output pole near 3.9 GHz
 
 * add P wire loads
 XPW1 yp vss cparasitic c=3f $ output inside the array
 XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
 
 * drive the N low-pass node
-XNL xn lpn vreg vss vreg vss gm_unit wscale=13 $ 13 units on three diodes, stage gain about 3.3
+XNL xn lpn vreg vss vreg vss gm_unit wscale=24 $ 24 units on 14 diodes, low-pass gain about 1.6
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=3 $ 3 diode units, 0.58 mS for the pole
-XNC lpn vss cap_cmim w=3.16u l=3.16u $ 15 fF, with the devices a fitted low-pass pole near 2 GHz at tt
+XND lpn lpn vreg vss vreg vss gm_unit wscale=14 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
 
 * invert again onto yn
-XNS lpn yn vreg vss vreg vss gm_unit wscale=4 $ low-pass gain 20/12 into eight diodes
+XNS lpn yn vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 13 code units; fewer units would need a slower low-pass node
 
 * subtract the N flat path
-XNF xn yn vreg vss vreg vss gm_unit wscale=4 $ four fixed units of the flat path
+XNF xn yn vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
 
 * add code a units, N half
 XNA0 xn yn a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
@@ -71,7 +69,7 @@ XNT1A xn yn at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XNT2A xn yn at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yn
-XNY yn yn vreg vss vreg vss gm_unit wscale=8 $ eight diodes set the stage gains
+XNY yn yn vreg vss vreg vss gm_unit wscale=14.5 $ 14.5 diodes, about 0.063 a code unit with the output pole near 3.9 GHz
 
 * add N wire loads
 XNW1 yn vss cparasitic c=3f $ output inside the array
