@@ -24,54 +24,54 @@ XDbt2N2 bt2_en bt2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDbt2P2 bt2_en bt2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * invert yp onto outp
-XPF yp outp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units on 12 diodes, flat gain near 1
+XPF yp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.15
 
 * drive the P low-pass node
-XPL yp lpp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, light load on the precursor output
+XPL yp lpp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c(b) runs from 0.30 to 0.65
+
+* add code b units to the P low-pass drive
+XPB0 yp lpp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
+XPB1_ yp lpp b1_en b1_enb vreg vss gm_unit wscale=1 $ two half units
+XPT0_ yp lpp bt0_en bt0_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XPT1_ yp lpp bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XPT2_ yp lpp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, 0.81 GHz pole with the cap
-XPC lpp vss cap_cmim w=6.06u l=6.06u $ 55 fF, pole near 0.8 GHz centres the peaks in band
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.25 to 2.5 over code b
+XPC lpp vss cap_cmim w=8.33u l=8.33u $ about 104 fF, zero near 1 GHz puts the tt peaks at 1.5 to 1.95 GHz
 
 * subtract the P low-pass path
-XPS lpp outp vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, the fixed part of the low-pass second stage
-
-* add code b units, P half
-XPB0 lpp outp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one unit
-XPB1_ lpp outp b1_en b1_enb vreg vss gm_unit wscale=1 $ two half units
-XPT0_ lpp outp bt0_en bt0_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
-XPT1_ lpp outp bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
-XPT2_ lpp outp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.30 at b = 0
 
 * load outp
-XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes set the output level near VREG/2
+XPY outp outp vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, output pole near 4 GHz
 
 * add P wire loads
 XPW1 outp vss cparasitic c=5f $ output to the slicer
 XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
 
 * invert yn onto outn
-XNF yn outn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units on 12 diodes, flat gain near 1
+XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.15
 
 * drive the N low-pass node
-XNL yn lpn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, light load on the precursor output
+XNL yn lpn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c(b) runs from 0.30 to 0.65
+
+* add code b units to the N low-pass drive
+XNB0 yn lpn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
+XNB1_ yn lpn b1_en b1_enb vreg vss gm_unit wscale=1 $ two half units
+XNT0_ yn lpn bt0_en bt0_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XNT1_ yn lpn bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XNT2_ yn lpn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, 0.81 GHz pole with the cap
-XNC lpn vss cap_cmim w=6.06u l=6.06u $ 55 fF, pole near 0.8 GHz centres the peaks in band
+XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.25 to 2.5 over code b
+XNC lpn vss cap_cmim w=8.33u l=8.33u $ about 104 fF, zero near 1 GHz puts the tt peaks at 1.5 to 1.95 GHz
 
 * subtract the N low-pass path
-XNS lpn outn vreg vss vreg vss gm_unit wscale=8.5 $ 17 half units, the fixed part of the low-pass second stage
-
-* add code b units, N half
-XNB0 lpn outn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one unit
-XNB1_ lpn outn b1_en b1_enb vreg vss gm_unit wscale=1 $ two half units
-XNT0_ lpn outn bt0_en bt0_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
-XNT1_ lpn outn bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
-XNT2_ lpn outn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
+XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.30 at b = 0
 
 * load outn
-XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes set the output level near VREG/2
+XNY outn outn vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, output pole near 4 GHz
 
 * add N wire loads
 XNW1 outn vss cparasitic c=5f $ output to the slicer
