@@ -22,12 +22,12 @@ RSP srcp inp 50
 RSN srcn inn 50
 
 
-* hold code a at 4, step code b below
-VA0 a0 0 0
+* hold code a at its datasheet value (a = 6.5), step code b below
+VA0 a0 0 {vddl}
 VA1 a1 0 0
 VAT0 at0 0 {vddl}
 VAT1 at1 0 {vddl}
-VAT2 at2 0 0
+VAT2 at2 0 {vddl}
 VB0 b0 0 0
 VB1 b1 0 0
 VBT0 bt0 0 0
@@ -45,6 +45,9 @@ XWXP xp vss cparasitic c=8f
 XWXN xn vss cparasitic c=8f
 XWYP yp vss cparasitic c=8f
 XWYN yn vss cparasitic c=8f
+
+* inject into outp for the output pole, off during the code sweep
+IOUT 0 outp dc 0 ac 0
 
 .include slicer_load.inc
 
@@ -92,5 +95,14 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let f_peak_ghz = vecmax(real(frequency) * (magnitude ge top)) / 1e9
   echo "code b = $k: peaking $&peaking dB at $&f_peak_ghz GHz"
 end
+
+* find the outp pole from its admittance at 2.5 GHz, at code b = 15
+alter VSP ac = 0
+alter VSN ac = 0
+alter IOUT ac = 1
+ac lin 1 2.5g 2.5g
+let admittance = 1 / v(outp)
+let output_pole = real(frequency) * real(admittance) / imag(admittance) / 1e9
+echo "output_pole_ghz = $&output_pole"
 .endc
 .end
