@@ -24,10 +24,10 @@ XDbt2N2 bt2_en bt2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDbt2P2 bt2_en bt2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * invert yp onto outp
-XPF yp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.15
+XPF yp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.2
 
 * drive the P low-pass node
-XPL yp lpp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c(b) runs from 0.30 to 0.65
+XPL yp lpp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c rises 2.2 times over code b
 
 * add code b units to the P low-pass drive
 XPB0 yp lpp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -37,11 +37,11 @@ XPT1_ yp lpp bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each
 XPT2_ yp lpp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.25 to 2.5 over code b
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.1 to 2.5 over code b
 XPC lpp vss cap_cmim w=8.33u l=8.33u $ about 104 fF, zero near 1 GHz puts the tt peaks at 1.5 to 1.95 GHz
 
 * subtract the P low-pass path
-XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.30 at b = 0
+XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.28 at b = 0 and 0.62 at b = 15
 
 * load outp
 XPY outp outp vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, output pole near 4 GHz
@@ -51,10 +51,10 @@ XPW1 outp vss cparasitic c=5f $ output to the slicer
 XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
 
 * invert yn onto outn
-XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.15
+XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.2
 
 * drive the N low-pass node
-XNL yn lpn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c(b) runs from 0.30 to 0.65
+XNL yn lpn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c rises 2.2 times over code b
 
 * add code b units to the N low-pass drive
 XNB0 yn lpn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -64,11 +64,11 @@ XNT1_ yn lpn bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each
 XNT2_ yn lpn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.25 to 2.5 over code b
+XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.1 to 2.5 over code b
 XNC lpn vss cap_cmim w=8.33u l=8.33u $ about 104 fF, zero near 1 GHz puts the tt peaks at 1.5 to 1.95 GHz
 
 * subtract the N low-pass path
-XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.30 at b = 0
+XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.28 at b = 0 and 0.62 at b = 15
 
 * load outn
 XNY outn outn vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, output pole near 4 GHz
