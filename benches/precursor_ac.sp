@@ -22,13 +22,13 @@ RSP srcp inp 50
 RSN srcn inn 50
 
 
-* step code a below, hold code b at its datasheet value (b = 1)
+* step code a below, hold code b at its datasheet value (b = 0)
 VA0 a0 0 0
 VA1 a1 0 0
 VAT0 at0 0 0
 VAT1 at1 0 0
 VAT2 at2 0 0
-VB0 b0 0 {vddl}
+VB0 b0 0 0
 VB1 b1 0 0
 VBT0 bt0 0 0
 VBT1 bt1 0 0
@@ -48,13 +48,13 @@ XWYN yn vss cparasitic c=8f
 
 .include slicer_load.inc
 
-.save v(xp) v(xn) v(yp) v(yn) v(b0)
+.save v(xp) v(xn) v(yp) v(yn) v(vddl)
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-let logic = v(b0)
+let logic = v(vddl)
 set vlogic = "$&logic"
 set h25_low = 1000
 set h25_high = -1000

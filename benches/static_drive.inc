@@ -1,7 +1,7 @@
 * enable and static code pins for the link and power benches
 .param t_enable=5n
-.param a_index=0
-.param b_index=15
+.param a_index=13
+.param b_index=0
 
 Ven en_source vss PWL(0 0 {t_enable} 0 {t_enable + 50p} {vddl})
 
