@@ -24,13 +24,13 @@ XDat2N2 at2_en at2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDat2P2 at2_en at2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * drive the P low-pass node
-XPL xp lpp vreg vss vreg vss gm_unit wscale=24 $ 24 units on 14 diodes, low-pass gain about 1.6
+XPL xp lpp vreg vss vreg vss gm_unit wscale=28 $ 28 units on 16.5 diodes, low-pass gain about 1.6
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=14 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=16.5 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
 
 * invert again onto yp
-XPS lpp yp vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 13 code units; fewer units would need a slower low-pass node
+XPS lpp yp vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units would need a slower low-pass node
 
 * subtract the P flat path
 XPF xp yp vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
@@ -50,13 +50,13 @@ XPW1 yp vss cparasitic c=3f $ output inside the array
 XPW2 lpp vss cparasitic c=3f $ low-pass node inside the array
 
 * drive the N low-pass node
-XNL xn lpn vreg vss vreg vss gm_unit wscale=24 $ 24 units on 14 diodes, low-pass gain about 1.6
+XNL xn lpn vreg vss vreg vss gm_unit wscale=28 $ 28 units on 16.5 diodes, low-pass gain about 1.6
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=14 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
+XND lpn lpn vreg vss vreg vss gm_unit wscale=16.5 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
 
 * invert again onto yn
-XNS lpn yn vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 13 code units; fewer units would need a slower low-pass node
+XNS lpn yn vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units would need a slower low-pass node
 
 * subtract the N flat path
 XNF xn yn vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
