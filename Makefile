@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners clean
+.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners clean
 
 all: build
 
@@ -36,36 +36,43 @@ build/schematic/%.sp: cells/gm_unit.sp cells/%.sp
 	mkdir -p build/schematic
 	(echo "* $*, with gm_unit: written by make layout from $^"; cat $^) > $@
 
+# Merge the extracted fingers into devices with m, because one device a finger made the transients several times slower.
+extracted: $(ARRAYS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds build/schematic/%.sp scripts/layout/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/layout/merge_parallel.py build/extracted/$*.spice $@
+
 layout-pictures: layout
 	$(PYTHON_EXE) scripts/layout/plot_arrays.py build/gds doc
 
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build layout
+signoff: build extracted
 	signoff run $(CONFIG)
 	signoff run signoff/precursor.toml
 	signoff run signoff/postcursor.toml
 
-test: build layout unit-test signoff
+test: build extracted unit-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-link: build layout
+link: build extracted
 	signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0
 	$(PYTHON) scripts/plot_eye.py build/signoff/rodlink_eq.sim.link_prbs9 build/plots --order 9 --polarity -1
 
 code-search:
 	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) > doc/code_search.txt
 
-datasheet-codes: build layout
+datasheet-codes: build extracted
 	signoff sim $(CONFIG) precursor_ac --corner tt --samples 0
 	signoff sim $(CONFIG) postcursor_ac --corner tt --samples 0
 	(echo "Written by make datasheet-codes, which runs python3 scripts/datasheet_codes.py on the tt stage responses"; \
 	 $(PYTHON) scripts/datasheet_codes.py build/signoff/rodlink_eq.sim.precursor_ac/spec/precursor_ac/tt \
 	 build/signoff/rodlink_eq.sim.postcursor_ac/spec/postcursor_ac/tt) > doc/datasheet_codes.txt
 
-crossed-corners: build layout
+crossed-corners: build extracted
 	(echo "Written by make crossed-corners, which runs python3 scripts/crossed_corners.py"; \
 	 $(PYTHON) scripts/crossed_corners.py) > doc/crossed_corners.txt
 
