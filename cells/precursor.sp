@@ -30,7 +30,7 @@ XPL xp lpp vreg vss vreg vss gm_unit wscale=28 $ 28 units on 16.5 diodes, low-pa
 XPD lpp lpp vreg vss vreg vss gm_unit wscale=16.5 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
 
 * invert again onto yp
-XPS lpp yp vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units would need a slower low-pass node
+XPS lpp yp vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units here would need more gain, so a slower low-pass node
 
 * subtract the P flat path
 XPF xp yp vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
@@ -56,7 +56,7 @@ XNL xn lpn vreg vss vreg vss gm_unit wscale=28 $ 28 units on 16.5 diodes, low-pa
 XND lpn lpn vreg vss vreg vss gm_unit wscale=16.5 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
 
 * invert again onto yn
-XNS lpn yn vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units would need a slower low-pass node
+XNS lpn yn vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units here would need more gain, so a slower low-pass node
 
 * subtract the N flat path
 XNF xn yn vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
