@@ -102,3 +102,74 @@ units, as a stage input is, and the rail is loaded by the whole signal chain. Tw
 Neither attempt isolated the units' own mismatch, which is the likely rest of the spread, because a unit's devices are 0.3 and 0.5 um wide at 0.13 um. If so, the
 units themselves must grow, which costs bandwidth at the stage outputs. The row at the extremes stays listed in
 `signoff/pending` until that is done.
+
+## Eye figure that rewarded too much peaking
+The first eye figure divided the inner eye by the levels settled at the end of 16-bit runs. A stage with too much
+peaking settles below its own inner eye, so the figure exceeded 1 and grew with the peaking: at a = 0, b = 15 the
+link bench printed eye_frac 1.34 while the PRBS-9 output at tt had a 10.5 mV inner eye inside a 90 mV outer swing.
+Full swing is now the highest minus the lowest sample at the sampling phase over the measured record, so
+eye_frac never exceeds 1 and overshoot lowers it. The channel alone gives 0.50 for PRBS-9. Under this figure the
+first-cut stages reach 0.649 at their best codes (`make datasheet-codes` on the first-cut tt responses), so the
+stage targets were searched again (`doc/code_search.txt`).
+
+## Stage output poles traded against gain
+With the searched gains (0.1 per code unit of a, postcursor flat gain 1 or more), yp could not reach 4 GHz at any
+width. The flat-path and code units always load yp with their drains, and a disabled unit adds 1.35 fF against
+1.36 fF enabled (plain ngspice op and ac of one unit at VREG = 1.13 V). The second low-pass stage, the wire and the
+postcursor input come on top. At 0.1 per code unit the node has about 1.5 mS, which would leave about 5 fF for
+the postcursor. Each node's gain was therefore traded for its pole. The figures below are the node admittance at
+2 GHz from plain ngspice runs of the chain on the schematic at tt, with slow_cold in parentheses.
+
+| Node | Diodes | Gain | Pole |
+| --- | --- | --- | --- |
+| yp | 12.5 | 0.073 per code unit | 3.29 (2.95) GHz |
+| yp | 14.5, used | 0.063 | 3.64 (3.26) GHz |
+| yp | 16.5 | 0.056 | 3.97 GHz |
+| outp | 7 half | 1.39 | 3.60 (3.15) GHz |
+| outp | 8 half, used | 1.23 | 3.94 (3.45) GHz |
+| outp | 9 half | 1.11 | 4.27 GHz |
+
+Gain times pole stays within about 8% in each set. Widening every unit at the same current density moves
+neither, because every conductance and capacitance on the node scales alike. With the chosen loads the absolute
+PRBS-9 eye at tt on the schematic is 23.1 mV, under the 40 mV row (link_prbs9 at tt, `signoff sim`).
+
+## Postcursor code units on the output
+In the first cut the code b units and 17 fixed half units drove outp from the low-pass node. Their drains loaded
+outp at every code, and an estimate for flat gain 1 put the outp pole near 2.4 GHz. The code units now drive the
+low-pass node from yp on top of 13 fixed half units. The 104 fF MIM capacitor absorbs their drains, and 3 half
+units carry the low-pass node to outp. c still rises 2.2 times over the code. postcursor_ac on the schematic gives
+an outp pole of 3.99 GHz at tt and 3.49 GHz at slow_cold.
+
+## One-pole fit of the postcursor
+The one-pole fit that precursor_ac uses gave 2.2 to 2.9 GHz and a flat gain of 1.4 to 1.6 on the postcursor
+response. The dc gains at b = 0 and 15 give a flat gain of 1.23, and the outp admittance gives about 4 GHz. The
+form does not describe this stage well, so postcursor_ac prints the pole from the outp admittance at 2.5 GHz.
+
+## Slow_cold eye just under its row
+With the precursor low-pass node at 24 units on 14 diodes, link_prbs7 at slow_cold gave eye_ratio 1.495 on the
+schematic. At 28 units on 16.5 diodes the low-pass gain is the same but the node is faster. This gave 1.513 at
+slow_cold, 1.548 at tt and 1.623 at fast_hot, for 13 more units a half. Active power went from 5.27 to 5.57 mW.
+
+## Wire loads inside the stage netlists
+LVS of the first drawn precursor stopped because the cparasitic wire loads inside the stage netlists are elements
+that cannot be drawn. They were removed from both stages, and the extraction now carries the wiring.
+
+## PCell implants and small vias
+KLayout's DRC of the first drawn array found 569 pSD.b errors, because each PMOS PCell draws its own pSD 0.15 um
+from the next tile's. One pSD strip now covers each PMOS slot along the row. A 2 by 1 via stack at the MIM
+capacitor's ground tie left pads under the minimum area (M2.d to M4.d), so it is now 2 by 2, and a spine that
+ended at its first via broke M3.c1, so spines now start 0.1 um below the first track.
+
+## Extracted stages far slower than the schematic
+Magic extracts one device for every finger, even where the fingers of a group are exactly parallel, so the first
+extracted precursor held 1,182 devices and link_prbs7 at tt took 10 min 41 s against 1 min 28 s on the schematic.
+`make extracted` now merges exactly parallel fingers into devices with m and drops dummies whose four terminals
+share one net (`scripts/layout/merge_parallel.py`), and the configurations simulate that netlist. The precursor
+went from 1,560 devices to 100, and precursor_ac at tt from 3 min 25 s to 28 s.
+
+## Array wiring that halves the stage bandwidth
+The first extraction put about 50 fF of wiring on each signal net of the arrays (xp, yp, the low-pass nodes and
+outp), against 3 to 8 fF of estimated wire load in the schematic. Most of it came from track length (three rows of
+about 46 um) and gate poly over the substrate, and side-by-side tracks at minimum pitch added coupling between xp
+and lpp. Metal3 tracks over the inverter pairs at 1.4 um pitch and Metal4 spines took the coupling out, but the
+total stayed near 50 fF.
