@@ -40,7 +40,7 @@ build/schematic/%.sp: cells/gm_unit.sp cells/%.sp
 extracted: $(ARRAYS:%=build/merged/%.spice)
 
 build/merged/%.spice: build/gds/%.gds build/schematic/%.sp scripts/layout/merge_parallel.py
-	signoff extract signoff/$*.toml $*
+	signoff extract -D merged= signoff/$*.toml $*
 	$(PYTHON) scripts/layout/merge_parallel.py build/extracted/$*.spice $@
 
 layout-pictures: layout
