@@ -399,16 +399,21 @@ def draw_stage(name, cells, rows=3):
             for c in range(half["columns"]):
                 draw_tile(drawing, row, x_of[c], y, {slot: devices[slot] for slot in edge}, half["tiles"].get((r, c)))
 
-        # run each net's tracks to its spine
+        # run each net's tracks from its outermost tile in the row to its spine
         cap = caps.get(letter)
+        first = {}
+        for (r, c), tile in sorted(half["tiles"].items(), reverse=True):
+            for band, names in roles.items():
+                for role in names:
+                    first[(r, band, tile[role])] = x_of[c] - 0.2
         for r in range(1, half["rows"] - 1):
             y = r * row.pitch
             for band in roles:
                 for net in row.tracks[band]:
-                    if net is None:
+                    start = stack_x - 0.35 if cap and net == cap["nodes"][0] and r == cap_row else first.get((r, band, net))
+                    if start is None:
                         continue
                     end = drawing.axis - spine_x[net] if drawing.mirror else spine_x[net]
-                    start = stack_x - 0.35 if cap and net == cap["nodes"][0] and r == cap_row else -0.2
                     track_y = y + row.track(band, net)
                     metal = row.metal if band == "m" and net not in row.lower else "Metal2"
                     drawing.box(metal, start, track_y - 0.1, end + 0.15, track_y + 0.1)
