@@ -16,9 +16,9 @@ LABELS = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Tile pitch, track pitches and columns, in um from each device's origin
-PITCH, TRACK, SIGNAL, ROW_GAP = 1.6, 0.42, 1.4, 0.7
-LEFT, RIGHT, GATE = (0.045, 0.255), (0.555, 0.765), (0.945, 1.155)
-POLY = (0.34, 0.47)
+PITCH, TRACK, SIGNAL, ROW_GAP = 1.9, 0.42, 1.4, 0.7
+LEFT, CENTRE, RIGHT, GATE = (0.045, 0.255), (0.555, 0.765), (1.065, 1.275), (1.455, 1.665)
+POLY, SECOND_POLY, PAD = (0.34, 0.47), (0.85, 0.98), (1.41, 1.71)
 
 
 def number(text):
@@ -205,74 +205,88 @@ class Row:
         return self.band[band] + 0.1 + self.tracks[band].index(net) * self.spacing[band]
 
 
-def draw_tile(drawing, row, x, y, devices, nets):
-    """One column of devices. nets is None for a dummy, whose every terminal goes to its own rail."""
+def draw_tile(drawing, row, x, y, devices, nets, fingers=2):
+    """One unit (two fingers sharing the output diffusion) or one half unit.
+
+    nets is None for a dummy, whose every terminal goes to its own rail. The sources sit in the outer columns
+    and the output, or the rail of a switch, in the centre column."""
     w = {slot: float(number(device["w"]) * 1e6) for slot, device in devices.items()}
     base = {slot: y + row.base[slot] for slot in devices}
+    outer, strips = (LEFT, RIGHT)[:fingers], (POLY, SECOND_POLY)[:fingers]
     for slot, device in devices.items():
         kind = "pmos" if "pmos" in device["model"] else "nmos"
-        drawing.pcell(kind, x, base[slot], model=device["model"], w=device["w"], l=device["l"], ng="1")
+        drawing.pcell(kind, x, base[slot], model=device["model"], w=f"{round(w[slot] * fingers, 3)}u", l=device["l"],
+                      ng=str(fingers))
         if kind == "pmos":
             drawing.box("pSD", x - 0.2, base[slot] - 0.3, x + PITCH, base[slot] + w[slot] + 0.3)
-        drawing.box("Metal1", x + LEFT[0], base[slot], x + LEFT[1], base[slot] + w[slot])
-        drawing.box("Metal1", x + RIGHT[0], base[slot], x + RIGHT[1], base[slot] + w[slot])
+        for span in outer + (CENTRE,):
+            drawing.box("Metal1", x + span[0], base[slot], x + span[1], base[slot] + w[slot])
     top, bottom = y + row.height, y
 
-    def gate_contact(slot, centre):
-        drawing.box("GatPoly", x + POLY[0], centre - 0.065, x + 0.9, centre + 0.065)
-        drawing.box("GatPoly", x + 0.9, centre - 0.15, x + 1.2, centre + 0.15)
-        drawing.box("Cont", x + 0.97, centre - 0.08, x + 1.13, centre + 0.08)
+    def gate_contact(centre):
+        drawing.box("GatPoly", x + POLY[0], centre - 0.065, x + PAD[0], centre + 0.065)
+        drawing.box("GatPoly", x + PAD[0], centre - 0.15, x + PAD[1], centre + 0.15)
+        drawing.box("Cont", x + PAD[0] + 0.07, centre - 0.08, x + PAD[0] + 0.23, centre + 0.08)
 
-    def column(span, x1, x2):
-        drawing.box("Metal1", x + span[0], x1, x + span[1], x2)
+    def column(span, y1, y2):
+        drawing.box("Metal1", x + span[0], y1, x + span[1], y2)
+
+    def join_gates(y1, y2):
+        for strip in strips:
+            drawing.box("GatPoly", x + strip[0], y1, x + strip[1], y2)
 
     if nets is None:
         # tie every dummy terminal to its rail
         pmos = [slot for slot in ("upper", "top") if slot in devices]
         nmos = [slot for slot in ("bottom", "lower") if slot in devices]
-        if pmos:
-            for span in (LEFT, RIGHT):
+        for span in outer + (CENTRE,):
+            if pmos:
                 column(span, base[pmos[0]], top)
-        if nmos:
-            for span in (LEFT, RIGHT):
+            if nmos:
                 column(span, bottom, base[nmos[-1]] + w[nmos[-1]])
         if "top" in devices:
-            gate_contact("top", y + row.gate["top"])
+            gate_contact(y + row.gate["top"])
             column(GATE, y + row.gate["top"] - 0.13, top)
             if "upper" in devices:
-                drawing.box("GatPoly", x + POLY[0], base["upper"] + w["upper"], x + POLY[1], base["top"])
+                join_gates(base["upper"] + w["upper"], base["top"])
         if "bottom" in devices:
-            gate_contact("bottom", y + row.gate["bottom"])
+            gate_contact(y + row.gate["bottom"])
             column(GATE, bottom, y + row.gate["bottom"] + 0.13)
             if "lower" in devices:
-                drawing.box("GatPoly", x + POLY[0], base["bottom"] + w["bottom"], x + POLY[1], base["lower"])
+                join_gates(base["bottom"] + w["bottom"], base["lower"])
         return []
 
     # join the inverter gates and drains
     in_gate = y + row.gate["lower"]
-    drawing.box("GatPoly", x + POLY[0], base["lower"] + w["lower"], x + POLY[1], base["upper"])
-    gate_contact("lower", in_gate)
+    join_gates(base["lower"] + w["lower"], base["upper"])
+    gate_contact(in_gate)
     reach = y + row.track("m", nets["out"])
-    column(LEFT, min(base["lower"], reach - 0.145), max(base["upper"] + w["upper"], reach + 0.145))
+    column(CENTRE, min(base["lower"], reach - 0.145), max(base["upper"] + w["upper"], reach + 0.145))
     reach = y + row.track("m", nets["in"])
     column(GATE, min(in_gate - 0.13, reach - 0.145), max(in_gate + 0.32, reach + 0.145))
-    vias = [(LEFT, "m", nets["out"]), (GATE, "m", nets["in"])]
+    vias = [(CENTRE, "m", nets["out"]), (GATE, "m", nets["in"])]
+
+    # take the sources to the switches, or to the rails in a driver
     if "top" in devices:
-        gate_contact("top", y + row.gate["top"])
-        column(RIGHT, base["upper"], base["top"] + w["top"])
-        column(LEFT, base["top"], top)
+        gate_contact(y + row.gate["top"])
+        for span in outer:
+            column(span, base["upper"], base["top"] + w["top"])
+        column(CENTRE, base["top"], top)
         column(GATE, y + row.band["sp"] - 0.05, y + row.gate["top"] + 0.13)
-        vias += [(RIGHT, "sp", nets["sp"]), (GATE, "sp", nets["enb"])]
+        vias += [(span, "sp", nets["sp"]) for span in outer] + [(GATE, "sp", nets["enb"])]
     else:
-        column(RIGHT, base["upper"], top)
+        for span in outer:
+            column(span, base["upper"], top)
     if "bottom" in devices:
-        gate_contact("bottom", y + row.gate["bottom"])
-        column(RIGHT, base["bottom"], base["lower"] + w["lower"])
-        column(LEFT, bottom, base["bottom"] + w["bottom"])
+        gate_contact(y + row.gate["bottom"])
+        for span in outer:
+            column(span, base["bottom"], base["lower"] + w["lower"])
+        column(CENTRE, bottom, base["bottom"] + w["bottom"])
         column(GATE, y + row.gate["bottom"] - 0.13, y + row.band["sn"] + len(row.tracks["sn"]) * TRACK - 0.17)
-        vias += [(RIGHT, "sn", nets["sn"]), (GATE, "sn", nets["en"])]
+        vias += [(span, "sn", nets["sn"]) for span in outer] + [(GATE, "sn", nets["en"])]
     else:
-        column(RIGHT, bottom, base["lower"] + w["lower"])
+        for span in outer:
+            column(span, bottom, base["lower"] + w["lower"])
     for span, band, net in vias:
         centre, level = x + (span[0] + span[1]) / 2, y + row.track(band, net)
         drawing.via1(centre, level)
@@ -302,19 +316,32 @@ def draw_stage(name, cells, rows=3):
     drawing = Drawing(name)
     devices = {slot: stage.slots[slot] for slot in ("top", "upper", "lower", "bottom")}
 
-    # place every half's units in common centroid
+    # split every group into whole units in pairs about the centre and a few half units
     halves = {}
     for letter in "PN":
         groups = stage.half(letter)
-        places, active_rows, columns = centroid_places(groups, rows)
-        tiles = {}
+        odd = min((group["count"] for group in groups if group["count"] % 2), default=None)
+        parts = []
         for group in groups:
-            for r, c in sorted(places[group["name"]]):
-                tiles[(r + active_rows // 2 + 1, c + columns // 2 + 1)] = dict(group["nets"])
+            single = group["count"] % 4
+            # only the smallest odd group can take the centre, so the others need three half units or more
+            if single == 1 and group["count"] > odd:
+                single = 5
+            for fingers, count in ((1, single), (2, (group["count"] - single) // 2)):
+                if count:
+                    parts.append({"name": (group["name"], fingers), "count": count, "nets": group["nets"], "fingers": fingers})
+
+        # place the parts in common centroid
+        places, active_rows, columns = centroid_places(parts, rows)
+        tiles = {}
+        for part in parts:
+            for r, c in sorted(places[part["name"]]):
+                tiles[(r + active_rows // 2 + 1, c + columns // 2 + 1)] = dict(part["nets"], fingers=part["fingers"])
         halves[letter] = {"tiles": tiles, "rows": active_rows + 2, "columns": columns + 2}
-        offset = max(abs(sum(p[axis] for p in places[g["name"]])) / g["count"] for g in groups for axis in (0, 1))
-        print(f"  {letter} half: {sum(g['count'] for g in groups)} tiles of {len(groups)} groups on {active_rows} x {columns}"
-              f" places, largest centroid offset {offset:.3f} places")
+        offset = max(abs(sum(part["fingers"] * p[axis] for part in parts if part["name"][0] == group["name"]
+                             for p in places[part["name"]])) / group["count"] for group in groups for axis in (0, 1))
+        print(f"  {letter} half: {sum(g['count'] for g in groups)} fingers of {len(groups)} groups in {len(tiles)} tiles"
+              f" on {active_rows} x {columns} places, largest centroid offset {offset:.3f} places")
 
     # order the tracks, shared nets first so that both halves agree
     roles = {"sp": ("sp", "enb"), "m": ("in", "out"), "sn": ("sn", "en")}
@@ -397,7 +424,8 @@ def draw_stage(name, cells, rows=3):
             # keep only the slot next to the array in the outer dummy rows
             edge = {0: ["top"], half["rows"] - 1: ["bottom"]}.get(r, list(devices))
             for c in range(half["columns"]):
-                draw_tile(drawing, row, x_of[c], y, {slot: devices[slot] for slot in edge}, half["tiles"].get((r, c)))
+                tile = half["tiles"].get((r, c))
+                draw_tile(drawing, row, x_of[c], y, {slot: devices[slot] for slot in edge}, tile, tile["fingers"] if tile else 2)
 
         # run each net's tracks from its outermost tile in the row to its spine
         cap = caps.get(letter)
@@ -461,7 +489,7 @@ def draw_stage(name, cells, rows=3):
     # draw the code drivers
     draw_rails(drawing, driver_row, driver_y, left, drawing.axis - left, driver_x)
     for x, inverter in zip(driver_x, inverters):
-        draw_tile(drawing, driver_row, x, driver_y, {"upper": inverter["upper"], "lower": inverter["lower"]}, inverter)
+        draw_tile(drawing, driver_row, x, driver_y, {"upper": inverter["upper"], "lower": inverter["lower"]}, inverter, 1)
     for net in driver_row.tracks["m"]:
         y = driver_y + driver_row.track("m", net)
         x1 = min(driver_x[0], min(spine_x.values())) - 0.3
