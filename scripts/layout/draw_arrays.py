@@ -256,14 +256,16 @@ def draw_tile(drawing, row, x, y, devices, nets, fingers=2):
                 join_gates(base["bottom"] + w["bottom"], base["lower"])
         return []
 
-    # join the inverter gates and drains
-    in_gate = y + row.gate["lower"]
-    join_gates(base["lower"] + w["lower"], base["upper"])
+    # join the inverter gates in Metal1, which keeps the input poly away from the output column
+    in_gate, upper_gate = y + row.gate["lower"], base["upper"] - 0.135
     gate_contact(in_gate)
+    gate_contact(upper_gate)
+    if upper_gate - in_gate < 0.48:
+        drawing.box("GatPoly", x + PAD[0], in_gate, x + PAD[1], upper_gate)
     reach = y + row.track("m", nets["out"])
     column(CENTRE, min(base["lower"], reach - 0.145), max(base["upper"] + w["upper"], reach + 0.145))
     reach = y + row.track("m", nets["in"])
-    column(GATE, min(in_gate - 0.13, reach - 0.145), max(in_gate + 0.32, reach + 0.145))
+    column(GATE, min(in_gate - 0.13, reach - 0.145), max(upper_gate + 0.13, reach + 0.145))
     vias = [(CENTRE, "m", nets["out"]), (GATE, "m", nets["in"])]
 
     # take the sources to the switches, or to the rails in a driver
