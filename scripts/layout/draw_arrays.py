@@ -355,6 +355,10 @@ def draw_stage(name, cells, rows=3):
                     net = half["tiles"][key][role]
                     if net not in used[letter][band]:
                         used[letter][band].append(net)
+    # keep the stage input and output tracks apart, with the inner nodes between them
+    outputs = {tile["out"] for half in halves.values() for tile in half["tiles"].values()}
+    for letter in halves:
+        used[letter]["m"].sort(key=lambda net: 1 if net not in stage.ports else 2 if net in outputs else 0)
     tracks = {}
     for letter in halves:
         tracks[letter] = {}
