@@ -417,6 +417,7 @@ def draw_stage(name, cells, rows=3):
                 for letter, cap in caps.items()}
     left = min([-2.8 - size[0] - 1.6 for size in cap_size.values()] + [-1.0])
     drawing.axis = far + width
+    ends = {}
 
     for letter in "PN":
         drawing.mirror = letter == "N"
@@ -449,6 +450,7 @@ def draw_stage(name, cells, rows=3):
                         continue
                     end = drawing.axis - spine_x[net] if drawing.mirror else spine_x[net]
                     track_y = y + row.track(band, net)
+                    ends.setdefault(net, []).append(track_y)
                     metal = row.metal if band == "m" and net not in row.lower else "Metal2"
                     drawing.box(metal, start, track_y - 0.1, end + 0.15, track_y + 0.1)
                     (drawing.via3 if metal == "Metal3" else drawing.via2)(end, track_y)
@@ -478,7 +480,7 @@ def draw_stage(name, cells, rows=3):
         drawing.box("Metal1", left, r * row.pitch + row.height - 0.5, drawing.axis - left, r * row.pitch + row.height)
 
     # draw the spines and their rail vias
-    reach = {net: (row.pitch + row.band["sn"] - 0.1, (total_rows - 1) * row.pitch) for net in spines}
+    reach = {net: (min(ends[net]) - 0.4, max(ends[net]) + 0.4) for net in spines}
     for net in ("vreg", "vss"):
         reach[net] = (0.0, driver_y + driver_row.height)
         for r in range(total_rows):
