@@ -16,7 +16,7 @@ LABELS = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Tile pitch, track pitches and columns, in um from each device's origin
-PITCH, TRACK, SIGNAL, ROW_GAP = 1.9, 0.42, 1.4, 0.7
+PITCH, TRACK, SIGNAL, SPINE, ROW_GAP = 1.9, 0.42, 0.7, 1.4, 0.7
 LEFT, CENTRE, RIGHT, GATE = (0.045, 0.255), (0.555, 0.765), (1.065, 1.275), (1.455, 1.665)
 POLY, SECOND_POLY, PAD = (0.34, 0.47), (0.85, 0.98), (1.41, 1.71)
 
@@ -295,6 +295,9 @@ def draw_tile(drawing, row, x, y, devices, nets, fingers=2):
         if band == "m" and row.metal == "Metal3" and net not in row.lower:
             drawing.box("Metal2", centre - 0.18, level - 0.21, centre + 0.18, level + 0.21)
             drawing.via2(centre, level)
+            if row.metals[net] == "Metal4":
+                drawing.box("Metal3", centre - 0.18, level - 0.21, centre + 0.18, level + 0.21)
+                drawing.via3(centre, level)
     return vias
 
 
@@ -371,8 +374,19 @@ def draw_stage(name, cells, rows=3):
                for letter in halves}
     row = rows_of["P"]
 
-    # order the spines in the channel between the halves
-    nets = {letter: [net for band in ("m", "sp", "sn") for net in tracks[letter][band]] for letter in halves}
+    # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
+    shared_signals = set(tracks["P"]["m"]) & set(tracks["N"]["m"])
+
+    # alternate a half's own signal tracks between Metal3 and Metal4, so that close tracks still couple little
+    for half_row in rows_of.values():
+        half_row.lower = shared_signals
+        own = [net for net in half_row.tracks["m"] if net is not None and net not in shared_signals]
+        half_row.metals = {net: "Metal4" if k % 2 else "Metal3" for k, net in enumerate(own)}
+        assert len(own) < 4, name + ": a second Metal4 track would cross the first one's spine"
+
+    # order the spines in the channel between the halves, with the Metal4 track's nearest to its half
+    nets = {letter: sorted(tracks[letter]["m"], key=lambda net: rows_of[letter].metals.get(net) != "Metal4")
+            + tracks[letter]["sp"] + tracks[letter]["sn"] for letter in halves}
     shared = [net for net in nets["P"] if net in nets["N"] and net not in ("vreg", "vss")]
     spines = [net for net in nets["P"] if net not in shared + ["vreg", "vss"]]
     spines += ["vss"] + shared + ["vreg"]
@@ -382,16 +396,12 @@ def draw_stage(name, cells, rows=3):
     def spine_metal(net):
         return "Metal4" if net in signals else "Metal3"
 
-    # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
-    for letter in halves:
-        rows_of[letter].lower = set(tracks["P"]["m"]) & set(tracks["N"]["m"])
-
     # keep the signal spines apart from each other and from the rest
     width = halves["P"]["columns"] * PITCH
     channel = width + 0.8
     spine_x, x = {}, channel + 0.1 - TRACK
     for k, net in enumerate(spines):
-        x += SIGNAL if net in signals or (k and spines[k - 1] in signals) else TRACK
+        x += SPINE if net in signals or (k and spines[k - 1] in signals) else TRACK
         spine_x[net] = x
     far = spine_x[spines[-1]] + 0.9
     total_rows = max(half["rows"] for half in halves.values())
@@ -451,9 +461,10 @@ def draw_stage(name, cells, rows=3):
                     end = drawing.axis - spine_x[net] if drawing.mirror else spine_x[net]
                     track_y = y + row.track(band, net)
                     ends.setdefault(net, []).append(track_y)
-                    metal = row.metal if band == "m" and net not in row.lower else "Metal2"
+                    metal = row.metals[net] if band == "m" and net not in row.lower else "Metal2"
                     drawing.box(metal, start, track_y - 0.1, end + 0.15, track_y + 0.1)
-                    (drawing.via3 if metal == "Metal3" else drawing.via2)(end, track_y)
+                    if metal != "Metal4":
+                        (drawing.via3 if metal == "Metal3" else drawing.via2)(end, track_y)
                     if band == "m" and metal == "Metal2":
                         drawing.box("Metal3", end - 0.15, track_y - 0.25, end + 0.15, track_y + 0.25)
                         drawing.via3(end, track_y)
@@ -464,7 +475,7 @@ def draw_stage(name, cells, rows=3):
             y = cap_row * row.pitch + row.track("m", cap["nodes"][0])
             cap_x = -2.8 - w
             drawing.pcell("cmim", cap_x, y - l / 2, w=cap["values"]["w"], l=cap["values"]["l"])
-            drawing.pcell("via_stack", stack_x, y, b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+            drawing.pcell("via_stack", stack_x, y, b_layer=row.metals[cap["nodes"][0]], t_layer="TopMetal1", vn_columns=2, vn_rows=2)
             drawing.box("TopMetal1", cap_x + 0.32, y - 0.82, stack_x, y + 0.82)
 
             # tie the bottom plate to the ground rail below
