@@ -179,8 +179,8 @@ class Drawing:
 class Row:
     """Heights in a tile row: rails, four device slots and three bands of tracks.
 
-    The signal band runs over the inverter pair, in Metal3 for the units, so that the gate and drain links
-    stay short and the signal tracks stay clear of the other columns."""
+    The signal band runs over the inverter pair, in Metal3 and Metal4 for the units, so that the gate and drain
+    links stay short and the signal tracks stay clear of the other columns."""
 
     def __init__(self, widths, tracks, metal="Metal3"):
         self.widths, self.tracks, self.metal = widths, tracks, metal
@@ -260,6 +260,7 @@ def draw_tile(drawing, row, x, y, devices, nets, fingers=2):
     in_gate, upper_gate = y + row.gate["lower"], base["upper"] - 0.135
     gate_contact(in_gate)
     gate_contact(upper_gate)
+    # merge the two gate pads where they would sit closer than the poly spacing
     if upper_gate - in_gate < 0.48:
         drawing.box("GatPoly", x + PAD[0], in_gate, x + PAD[1], upper_gate)
     reach = y + row.track("m", nets["out"])
@@ -491,7 +492,7 @@ def draw_stage(name, cells, rows=3):
         drawing.box("Metal1", left, r * row.pitch + row.height - 0.5, drawing.axis - left, r * row.pitch + row.height)
 
     # draw the spines and their rail vias
-    reach = {net: (min(ends[net]) - 0.4, max(ends[net]) + 0.4) for net in spines}
+    reach = {net: (min(ends[net]) - 0.4, max(ends[net]) + 0.4) for net in spines if net in ends}
     for net in ("vreg", "vss"):
         reach[net] = (0.0, driver_y + driver_row.height)
         for r in range(total_rows):
