@@ -326,12 +326,12 @@ def draw_stage(name, cells, rows=3):
     halves = {}
     for letter in "PN":
         groups = stage.half(letter)
-        odd = min((group["count"] for group in groups if group["count"] % 2), default=None)
+        centre = min((group for group in groups if group["count"] % 2), key=lambda group: group["count"], default=None)
         parts = []
         for group in groups:
             single = group["count"] % 4
             # only the smallest odd group can take the centre, so the others need three half units or more
-            if single == 1 and group["count"] > odd:
+            if single == 1 and group is not centre and group["count"] >= 5:
                 single = 5
             for fingers, count in ((1, single), (2, (group["count"] - single) // 2)):
                 if count:
