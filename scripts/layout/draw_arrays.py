@@ -16,9 +16,9 @@ LABELS = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Tile pitch, track pitches and columns, in um from each device's origin
-PITCH, TRACK, SIGNAL, ROW_GAP = 1.6, 0.42, 1.4, 0.7
-LEFT, RIGHT, GATE = (0.045, 0.255), (0.555, 0.765), (0.945, 1.155)
-POLY = (0.34, 0.47)
+PITCH, TRACK, SIGNAL, SPINE, ROW_GAP = 1.9, 0.42, 0.7, 1.4, 0.7
+LEFT, CENTRE, RIGHT, GATE = (0.045, 0.255), (0.555, 0.765), (1.065, 1.275), (1.455, 1.665)
+POLY, SECOND_POLY, PAD = (0.34, 0.47), (0.85, 0.98), (1.41, 1.71)
 
 
 def number(text):
@@ -179,8 +179,8 @@ class Drawing:
 class Row:
     """Heights in a tile row: rails, four device slots and three bands of tracks.
 
-    The signal band runs over the inverter pair, in Metal3 for the units, so that the gate and drain links
-    stay short and the signal tracks stay clear of the other columns."""
+    The signal band runs over the inverter pair, in Metal3 and Metal4 for the units, so that the gate and drain
+    links stay short and the signal tracks stay clear of the other columns."""
 
     def __init__(self, widths, tracks, metal="Metal3"):
         self.widths, self.tracks, self.metal = widths, tracks, metal
@@ -205,80 +205,100 @@ class Row:
         return self.band[band] + 0.1 + self.tracks[band].index(net) * self.spacing[band]
 
 
-def draw_tile(drawing, row, x, y, devices, nets):
-    """One column of devices. nets is None for a dummy, whose every terminal goes to its own rail."""
+def draw_tile(drawing, row, x, y, devices, nets, fingers=2):
+    """One unit (two fingers sharing the output diffusion) or one half unit.
+
+    nets is None for a dummy, whose every terminal goes to its own rail. The sources sit in the outer columns
+    and the output, or the rail of a switch, in the centre column."""
     w = {slot: float(number(device["w"]) * 1e6) for slot, device in devices.items()}
     base = {slot: y + row.base[slot] for slot in devices}
+    outer, strips = (LEFT, RIGHT)[:fingers], (POLY, SECOND_POLY)[:fingers]
     for slot, device in devices.items():
         kind = "pmos" if "pmos" in device["model"] else "nmos"
-        drawing.pcell(kind, x, base[slot], model=device["model"], w=device["w"], l=device["l"], ng="1")
+        drawing.pcell(kind, x, base[slot], model=device["model"], w=f"{round(w[slot] * fingers, 3)}u", l=device["l"],
+                      ng=str(fingers))
         if kind == "pmos":
             drawing.box("pSD", x - 0.2, base[slot] - 0.3, x + PITCH, base[slot] + w[slot] + 0.3)
-        drawing.box("Metal1", x + LEFT[0], base[slot], x + LEFT[1], base[slot] + w[slot])
-        drawing.box("Metal1", x + RIGHT[0], base[slot], x + RIGHT[1], base[slot] + w[slot])
+        for span in outer + (CENTRE,):
+            drawing.box("Metal1", x + span[0], base[slot], x + span[1], base[slot] + w[slot])
     top, bottom = y + row.height, y
 
-    def gate_contact(slot, centre):
-        drawing.box("GatPoly", x + POLY[0], centre - 0.065, x + 0.9, centre + 0.065)
-        drawing.box("GatPoly", x + 0.9, centre - 0.15, x + 1.2, centre + 0.15)
-        drawing.box("Cont", x + 0.97, centre - 0.08, x + 1.13, centre + 0.08)
+    def gate_contact(centre):
+        drawing.box("GatPoly", x + POLY[0], centre - 0.065, x + PAD[0], centre + 0.065)
+        drawing.box("GatPoly", x + PAD[0], centre - 0.15, x + PAD[1], centre + 0.15)
+        drawing.box("Cont", x + PAD[0] + 0.07, centre - 0.08, x + PAD[0] + 0.23, centre + 0.08)
 
-    def column(span, x1, x2):
-        drawing.box("Metal1", x + span[0], x1, x + span[1], x2)
+    def column(span, y1, y2):
+        drawing.box("Metal1", x + span[0], y1, x + span[1], y2)
+
+    def join_gates(y1, y2):
+        for strip in strips:
+            drawing.box("GatPoly", x + strip[0], y1, x + strip[1], y2)
 
     if nets is None:
         # tie every dummy terminal to its rail
         pmos = [slot for slot in ("upper", "top") if slot in devices]
         nmos = [slot for slot in ("bottom", "lower") if slot in devices]
-        if pmos:
-            for span in (LEFT, RIGHT):
+        for span in outer + (CENTRE,):
+            if pmos:
                 column(span, base[pmos[0]], top)
-        if nmos:
-            for span in (LEFT, RIGHT):
+            if nmos:
                 column(span, bottom, base[nmos[-1]] + w[nmos[-1]])
         if "top" in devices:
-            gate_contact("top", y + row.gate["top"])
+            gate_contact(y + row.gate["top"])
             column(GATE, y + row.gate["top"] - 0.13, top)
             if "upper" in devices:
-                drawing.box("GatPoly", x + POLY[0], base["upper"] + w["upper"], x + POLY[1], base["top"])
+                join_gates(base["upper"] + w["upper"], base["top"])
         if "bottom" in devices:
-            gate_contact("bottom", y + row.gate["bottom"])
+            gate_contact(y + row.gate["bottom"])
             column(GATE, bottom, y + row.gate["bottom"] + 0.13)
             if "lower" in devices:
-                drawing.box("GatPoly", x + POLY[0], base["bottom"] + w["bottom"], x + POLY[1], base["lower"])
+                join_gates(base["bottom"] + w["bottom"], base["lower"])
         return []
 
-    # join the inverter gates and drains
-    in_gate = y + row.gate["lower"]
-    drawing.box("GatPoly", x + POLY[0], base["lower"] + w["lower"], x + POLY[1], base["upper"])
-    gate_contact("lower", in_gate)
+    # join the inverter gates in Metal1, which keeps the input poly away from the output column
+    in_gate, upper_gate = y + row.gate["lower"], base["upper"] - 0.135
+    gate_contact(in_gate)
+    gate_contact(upper_gate)
+    # merge the two gate pads where they would sit closer than the poly spacing
+    if upper_gate - in_gate < 0.48:
+        drawing.box("GatPoly", x + PAD[0], in_gate, x + PAD[1], upper_gate)
     reach = y + row.track("m", nets["out"])
-    column(LEFT, min(base["lower"], reach - 0.145), max(base["upper"] + w["upper"], reach + 0.145))
+    column(CENTRE, min(base["lower"], reach - 0.145), max(base["upper"] + w["upper"], reach + 0.145))
     reach = y + row.track("m", nets["in"])
-    column(GATE, min(in_gate - 0.13, reach - 0.145), max(in_gate + 0.32, reach + 0.145))
-    vias = [(LEFT, "m", nets["out"]), (GATE, "m", nets["in"])]
+    column(GATE, min(in_gate - 0.13, reach - 0.145), max(upper_gate + 0.13, reach + 0.145))
+    vias = [(CENTRE, "m", nets["out"]), (GATE, "m", nets["in"])]
+
+    # take the sources to the switches, or to the rails in a driver
     if "top" in devices:
-        gate_contact("top", y + row.gate["top"])
-        column(RIGHT, base["upper"], base["top"] + w["top"])
-        column(LEFT, base["top"], top)
+        gate_contact(y + row.gate["top"])
+        for span in outer:
+            column(span, base["upper"], base["top"] + w["top"])
+        column(CENTRE, base["top"], top)
         column(GATE, y + row.band["sp"] - 0.05, y + row.gate["top"] + 0.13)
-        vias += [(RIGHT, "sp", nets["sp"]), (GATE, "sp", nets["enb"])]
+        vias += [(span, "sp", nets["sp"]) for span in outer] + [(GATE, "sp", nets["enb"])]
     else:
-        column(RIGHT, base["upper"], top)
+        for span in outer:
+            column(span, base["upper"], top)
     if "bottom" in devices:
-        gate_contact("bottom", y + row.gate["bottom"])
-        column(RIGHT, base["bottom"], base["lower"] + w["lower"])
-        column(LEFT, bottom, base["bottom"] + w["bottom"])
+        gate_contact(y + row.gate["bottom"])
+        for span in outer:
+            column(span, base["bottom"], base["lower"] + w["lower"])
+        column(CENTRE, bottom, base["bottom"] + w["bottom"])
         column(GATE, y + row.gate["bottom"] - 0.13, y + row.band["sn"] + len(row.tracks["sn"]) * TRACK - 0.17)
-        vias += [(RIGHT, "sn", nets["sn"]), (GATE, "sn", nets["en"])]
+        vias += [(span, "sn", nets["sn"]) for span in outer] + [(GATE, "sn", nets["en"])]
     else:
-        column(RIGHT, bottom, base["lower"] + w["lower"])
+        for span in outer:
+            column(span, bottom, base["lower"] + w["lower"])
     for span, band, net in vias:
         centre, level = x + (span[0] + span[1]) / 2, y + row.track(band, net)
         drawing.via1(centre, level)
         if band == "m" and row.metal == "Metal3" and net not in row.lower:
             drawing.box("Metal2", centre - 0.18, level - 0.21, centre + 0.18, level + 0.21)
             drawing.via2(centre, level)
+            if row.metals[net] == "Metal4":
+                drawing.box("Metal3", centre - 0.18, level - 0.21, centre + 0.18, level + 0.21)
+                drawing.via3(centre, level)
     return vias
 
 
@@ -302,19 +322,32 @@ def draw_stage(name, cells, rows=3):
     drawing = Drawing(name)
     devices = {slot: stage.slots[slot] for slot in ("top", "upper", "lower", "bottom")}
 
-    # place every half's units in common centroid
+    # split every group into whole units in pairs about the centre and a few half units
     halves = {}
     for letter in "PN":
         groups = stage.half(letter)
-        places, active_rows, columns = centroid_places(groups, rows)
-        tiles = {}
+        centre = min((group for group in groups if group["count"] % 2), key=lambda group: group["count"], default=None)
+        parts = []
         for group in groups:
-            for r, c in sorted(places[group["name"]]):
-                tiles[(r + active_rows // 2 + 1, c + columns // 2 + 1)] = dict(group["nets"])
+            single = group["count"] % 4
+            # only the smallest odd group can take the centre, so the others need three half units or more
+            if single == 1 and group is not centre and group["count"] >= 5:
+                single = 5
+            for fingers, count in ((1, single), (2, (group["count"] - single) // 2)):
+                if count:
+                    parts.append({"name": (group["name"], fingers), "count": count, "nets": group["nets"], "fingers": fingers})
+
+        # place the parts in common centroid
+        places, active_rows, columns = centroid_places(parts, rows)
+        tiles = {}
+        for part in parts:
+            for r, c in sorted(places[part["name"]]):
+                tiles[(r + active_rows // 2 + 1, c + columns // 2 + 1)] = dict(part["nets"], fingers=part["fingers"])
         halves[letter] = {"tiles": tiles, "rows": active_rows + 2, "columns": columns + 2}
-        offset = max(abs(sum(p[axis] for p in places[g["name"]])) / g["count"] for g in groups for axis in (0, 1))
-        print(f"  {letter} half: {sum(g['count'] for g in groups)} tiles of {len(groups)} groups on {active_rows} x {columns}"
-              f" places, largest centroid offset {offset:.3f} places")
+        offset = max(abs(sum(part["fingers"] * p[axis] for part in parts if part["name"][0] == group["name"]
+                             for p in places[part["name"]])) / group["count"] for group in groups for axis in (0, 1))
+        print(f"  {letter} half: {sum(g['count'] for g in groups)} fingers of {len(groups)} groups in {len(tiles)} tiles"
+              f" on {active_rows} x {columns} places, largest centroid offset {offset:.3f} places")
 
     # order the tracks, shared nets first so that both halves agree
     roles = {"sp": ("sp", "enb"), "m": ("in", "out"), "sn": ("sn", "en")}
@@ -326,6 +359,10 @@ def draw_stage(name, cells, rows=3):
                     net = half["tiles"][key][role]
                     if net not in used[letter][band]:
                         used[letter][band].append(net)
+    # keep the stage input and output tracks apart, with the inner nodes between them
+    outputs = {tile["out"] for half in halves.values() for tile in half["tiles"].values()}
+    for letter in halves:
+        used[letter]["m"].sort(key=lambda net: 1 if net not in stage.ports else 2 if net in outputs else 0)
     tracks = {}
     for letter in halves:
         tracks[letter] = {}
@@ -338,8 +375,19 @@ def draw_stage(name, cells, rows=3):
                for letter in halves}
     row = rows_of["P"]
 
-    # order the spines in the channel between the halves
-    nets = {letter: [net for band in ("m", "sp", "sn") for net in tracks[letter][band]] for letter in halves}
+    # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
+    shared_signals = set(tracks["P"]["m"]) & set(tracks["N"]["m"])
+
+    # alternate a half's own signal tracks between Metal3 and Metal4, so that close tracks still couple little
+    for half_row in rows_of.values():
+        half_row.lower = shared_signals
+        own = [net for net in half_row.tracks["m"] if net is not None and net not in shared_signals]
+        half_row.metals = {net: "Metal4" if k % 2 else "Metal3" for k, net in enumerate(own)}
+        assert len(own) < 4, name + ": a second Metal4 track would cross the first one's spine"
+
+    # order the spines in the channel between the halves, with the Metal4 track's nearest to its half
+    nets = {letter: sorted(tracks[letter]["m"], key=lambda net: rows_of[letter].metals.get(net) != "Metal4")
+            + tracks[letter]["sp"] + tracks[letter]["sn"] for letter in halves}
     shared = [net for net in nets["P"] if net in nets["N"] and net not in ("vreg", "vss")]
     spines = [net for net in nets["P"] if net not in shared + ["vreg", "vss"]]
     spines += ["vss"] + shared + ["vreg"]
@@ -349,16 +397,12 @@ def draw_stage(name, cells, rows=3):
     def spine_metal(net):
         return "Metal4" if net in signals else "Metal3"
 
-    # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
-    for letter in halves:
-        rows_of[letter].lower = set(tracks["P"]["m"]) & set(tracks["N"]["m"])
-
     # keep the signal spines apart from each other and from the rest
     width = halves["P"]["columns"] * PITCH
     channel = width + 0.8
     spine_x, x = {}, channel + 0.1 - TRACK
     for k, net in enumerate(spines):
-        x += SIGNAL if net in signals or (k and spines[k - 1] in signals) else TRACK
+        x += SPINE if net in signals or (k and spines[k - 1] in signals) else TRACK
         spine_x[net] = x
     far = spine_x[spines[-1]] + 0.9
     total_rows = max(half["rows"] for half in halves.values())
@@ -384,6 +428,7 @@ def draw_stage(name, cells, rows=3):
                 for letter, cap in caps.items()}
     left = min([-2.8 - size[0] - 1.6 for size in cap_size.values()] + [-1.0])
     drawing.axis = far + width
+    ends = {}
 
     for letter in "PN":
         drawing.mirror = letter == "N"
@@ -397,22 +442,30 @@ def draw_stage(name, cells, rows=3):
             # keep only the slot next to the array in the outer dummy rows
             edge = {0: ["top"], half["rows"] - 1: ["bottom"]}.get(r, list(devices))
             for c in range(half["columns"]):
-                draw_tile(drawing, row, x_of[c], y, {slot: devices[slot] for slot in edge}, half["tiles"].get((r, c)))
+                tile = half["tiles"].get((r, c))
+                draw_tile(drawing, row, x_of[c], y, {slot: devices[slot] for slot in edge}, tile, tile["fingers"] if tile else 2)
 
-        # run each net's tracks to its spine
+        # run each net's tracks from its outermost tile in the row to its spine
         cap = caps.get(letter)
+        first = {}
+        for (r, c), tile in sorted(half["tiles"].items(), reverse=True):
+            for band, names in roles.items():
+                for role in names:
+                    first[(r, band, tile[role])] = x_of[c] - 0.2
         for r in range(1, half["rows"] - 1):
             y = r * row.pitch
             for band in roles:
                 for net in row.tracks[band]:
-                    if net is None:
+                    start = stack_x - 0.35 if cap and net == cap["nodes"][0] and r == cap_row else first.get((r, band, net))
+                    if start is None:
                         continue
                     end = drawing.axis - spine_x[net] if drawing.mirror else spine_x[net]
-                    start = stack_x - 0.35 if cap and net == cap["nodes"][0] and r == cap_row else -0.2
                     track_y = y + row.track(band, net)
-                    metal = row.metal if band == "m" and net not in row.lower else "Metal2"
+                    ends.setdefault(net, []).append(track_y)
+                    metal = row.metals[net] if band == "m" and net not in row.lower else "Metal2"
                     drawing.box(metal, start, track_y - 0.1, end + 0.15, track_y + 0.1)
-                    (drawing.via3 if metal == "Metal3" else drawing.via2)(end, track_y)
+                    if metal != "Metal4":
+                        (drawing.via3 if metal == "Metal3" else drawing.via2)(end, track_y)
                     if band == "m" and metal == "Metal2":
                         drawing.box("Metal3", end - 0.15, track_y - 0.25, end + 0.15, track_y + 0.25)
                         drawing.via3(end, track_y)
@@ -423,7 +476,7 @@ def draw_stage(name, cells, rows=3):
             y = cap_row * row.pitch + row.track("m", cap["nodes"][0])
             cap_x = -2.8 - w
             drawing.pcell("cmim", cap_x, y - l / 2, w=cap["values"]["w"], l=cap["values"]["l"])
-            drawing.pcell("via_stack", stack_x, y, b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+            drawing.pcell("via_stack", stack_x, y, b_layer=row.metals[cap["nodes"][0]], t_layer="TopMetal1", vn_columns=2, vn_rows=2)
             drawing.box("TopMetal1", cap_x + 0.32, y - 0.82, stack_x, y + 0.82)
 
             # tie the bottom plate to the ground rail below
@@ -439,7 +492,7 @@ def draw_stage(name, cells, rows=3):
         drawing.box("Metal1", left, r * row.pitch + row.height - 0.5, drawing.axis - left, r * row.pitch + row.height)
 
     # draw the spines and their rail vias
-    reach = {net: (row.pitch + row.band["sn"] - 0.1, (total_rows - 1) * row.pitch) for net in spines}
+    reach = {net: (min(ends[net]) - 0.4, max(ends[net]) + 0.4) for net in spines if net in ends}
     for net in ("vreg", "vss"):
         reach[net] = (0.0, driver_y + driver_row.height)
         for r in range(total_rows):
@@ -456,7 +509,7 @@ def draw_stage(name, cells, rows=3):
     # draw the code drivers
     draw_rails(drawing, driver_row, driver_y, left, drawing.axis - left, driver_x)
     for x, inverter in zip(driver_x, inverters):
-        draw_tile(drawing, driver_row, x, driver_y, {"upper": inverter["upper"], "lower": inverter["lower"]}, inverter)
+        draw_tile(drawing, driver_row, x, driver_y, {"upper": inverter["upper"], "lower": inverter["lower"]}, inverter, 1)
     for net in driver_row.tracks["m"]:
         y = driver_y + driver_row.track("m", net)
         x1 = min(driver_x[0], min(spine_x.values())) - 0.3
