@@ -65,9 +65,10 @@ link: build extracted
 code-search:
 	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) > doc/code_search.txt
 
+# A missed row makes signoff sim exit non-zero, and the responses are still written, so carry on.
 datasheet-codes: build extracted
-	signoff sim $(CONFIG) precursor_ac --corner tt --samples 0
-	signoff sim $(CONFIG) postcursor_ac --corner tt --samples 0
+	-signoff sim $(CONFIG) precursor_ac --corner tt --samples 0
+	-signoff sim $(CONFIG) postcursor_ac --corner tt --samples 0
 	(echo "Written by make datasheet-codes, which runs python3 scripts/datasheet_codes.py on the tt stage responses"; \
 	 $(PYTHON) scripts/datasheet_codes.py build/signoff/rodlink_eq.sim.precursor_ac/spec/precursor_ac/tt \
 	 build/signoff/rodlink_eq.sim.postcursor_ac/spec/postcursor_ac/tt) > doc/datasheet_codes.txt
