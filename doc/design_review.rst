@@ -125,3 +125,105 @@ Second review
      - ``link_prbs9`` and ``link_prbs7`` run data from time zero, through the whole wake, and measure the eye
        only after ready. They print ``baseline_frac``, the mean differential output over the measured bits as
        a share of full swing. Covered.
+
+Review of the first cut
+-----------------------
+
+The first whole-circuit cut was read as netlists and waveforms, and the eye figures were recomputed from the link
+benches' own output waveforms. One reviewer then read the changed plan against the specification with short
+numeric checks of ideal stages. The status column names the run that covers each case. Figures are quoted in
+``README.md`` with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR12
+     - Full swing from the settled levels of 16-bit runs rewards too much peaking. At a = 0, b = 15 the link
+       bench printed eye_frac 1.34 while the output had a 10.5 mV inner eye inside a 90 mV outer swing.
+     - serious
+     - Full swing is the highest minus the lowest sample at the sampling phase over the measured record, so
+       eye_frac never exceeds 1. The stage targets were searched again by that figure.
+     - ``tests/test_link_wake.py`` (known ISI, an over-peaked waveform whose settled levels sit inside its eye,
+       a short or broken record, the channel alone at 0.50), then ``link_prbs9`` and ``link_prbs7``. Covered.
+   * - DR13
+     - No row shows that the Nyquist gain holds over PVT, and no row bounds the level at the slicer.
+     - serious
+     - A ``nyquist`` bench prints the whole chain's gain at 2.5 GHz against its stated tt value, with the same
+       chain on a fixed 1.2 V bench rail beside it. The link benches print the absolute eye in mV.
+     - Project rows ``nyquist_gain_tracking`` (every corner) and ``link_absolute_eye`` (tt). Covered.
+   * - DR14
+     - The unit gm budget cannot close: the resistor alone takes -9.1 to +11.1%, and the first cut's sigma was
+       about 5%.
+     - serious
+     - Each share of the spread is measured with mismatch in one part alone and sized to its budget, and the
+       measured group holds 16 separately drawn units.
+     - ``unit_gm`` with 20 samples at tt (locked row) and at slow_cold and fast_hot (project row), and the
+       share runs of ``make mismatch-shares``.
+   * - DR15
+     - The precursor output pole was 2.3 GHz at tt and 1.9 GHz at slow_cold against a 3 GHz budget.
+     - moderate
+     - The stage targets include the real parasitic poles, and each node's gain and pole are budgeted
+       together (DR18).
+     - ``precursor_ac`` prints the fitted pole at every corner, on the extracted array.
+   * - DR16
+     - Every block was tried only at the three locked corners, while the sf and fs crossings and crossed
+       passives are where gm tracking breaks.
+     - moderate
+     - Each block's shortest bench runs once at six crossed corners outside CI.
+     - ``make crossed-corners``, whose printed result is ``doc/crossed_corners.txt``.
+   * - DR17
+     - With full swing over every time step, ideal stages that meet the peak window reach at most eye_ratio
+       1.45 at slow_cold, and a 2 GHz postcursor pole puts the peak at 3.35 GHz at fast_hot.
+     - serious
+     - Full swing is the outer eye at the sampling phase. The code search is constrained by every binding
+       row at all three gm/C factors, with the tt codes held at the other corners.
+     - ``make code-search`` (``doc/code_search.txt``), then ``postcursor_ac`` at fast_hot and ``link_prbs7``
+       at slow_cold with the tt codes.
+   * - DR18
+     - Widening every unit at a fixed current density cannot raise a stage output pole.
+     - serious
+     - Each node's gain and pole are budgeted together through the load conductance over the node capacitance,
+       and the trade is recorded in the design notes.
+     - ``precursor_ac``'s fitted pole at slow_cold: 1.93 GHz on the first cut (schematic), and the value after
+       the node budget on the extracted array.
+   * - DR19
+     - A reference core enlarged 16 times at the same current puts about 2 pF on its gate node, and its 1%
+       settling grows to about 300 ns.
+     - serious
+     - The core current scales with its area, so the node's C over gm stays put, and that current is counted
+       in the power budget.
+     - ``wake`` at slow_cold on the enlarged reference (``t_ref_settle_ns``).
+   * - DR20
+     - With the resistor at +10% at fast_hot and 3% of other systematic error, little is left for mismatch,
+       and the amplifier's load was missing from the shares.
+     - serious
+     - Systematic error other than the resistor is budgeted at 1.5% at each extreme, sigma at 1.2% with
+       0.5% shares for the reference core, mirrors, amplifier pair and amplifier load.
+     - ``unit_gm`` at fast_hot with 20 samples, with mismatch in each part alone and then in all
+       (``make mismatch-shares``).
+   * - DR21
+     - Against a stated constant, the extracted tt run carries the layout's shift, and interleaved arrays may
+       put 20 to 40 fF on the signal nets.
+     - serious
+     - One stated tt value for each netlist kind. Units are in common centroid within each half, and the
+       wiring is budgeted with the parasitic poles.
+     - ``nyquist`` at tt in the models configuration on the extracted arrays, and the per-net capacitances in
+       the design notes.
+   * - DR22
+     - Codes typed in from a schematic search go stale once the arrays are extracted.
+     - moderate
+     - The datasheet codes come from the measured stage responses passed through the reference channel.
+     - ``make datasheet-codes`` on the extracted tt responses (``doc/datasheet_codes.txt``), whose codes the
+       link benches use.
+   * - DR23
+     - The bypass release leaves a differential offset that drifts through the measured record.
+     - moderate
+     - The link benches run data through the wake, and the eye about zero is a project row under the new full
+       swing.
+     - ``link_eye_at_threshold_prbs9`` and ``link_eye_at_threshold_prbs7``.

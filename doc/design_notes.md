@@ -173,3 +173,21 @@ outp), against 3 to 8 fF of estimated wire load in the schematic. Most of it cam
 about 46 um) and gate poly over the substrate, and side-by-side tracks at minimum pitch added coupling between xp
 and lpp. Metal3 tracks over the inverter pairs at 1.4 um pitch and Metal4 spines took the coupling out, but the
 total stayed near 50 fF.
+
+## Extraction that re-merged its own output
+Once the configurations named the merged netlist as their extraction, `signoff extract` checked and copied that
+file instead of writing Magic's netlist, so `make extracted` re-merged the last merged netlist ("100 devices merged
+into 100") and a clean build stopped with "there is no file build/merged/precursor.spice". The key now reads a
+variable, and `make extracted` clears it with `-D merged=` to get Magic's own netlist.
+
+## Unit tiles and wiring capacitance
+With one finger in each 1.6 um tile, every signal net of the precursor array carried 83 to 91 fF of wiring. Each
+tile on a net brought a drain or gate column, a via stack and a poly run, and the tracks ran the full width of
+each row. Each tile now holds a whole unit, two fingers sharing the output diffusion, with half-unit tiles only
+for a group's odd half. The gates are joined in Metal1 instead of poly, signal tracks alternate Metal3 and Metal4
+at a 0.7 um pitch, and tracks and spines stop at their outermost tile. The precursor nets fell to 47 to 54 fF and
+the postcursor nets to 20 to 30 fF, and the fitted precursor pole at tt rose from 2.17 to 2.74 GHz on the
+extraction. Doubling the tile pitch as a test added only about 14 fF to a precursor net, so most of what is left
+scales with the number of tiles on the net. Five or seven rows, Metal5 spines and other track pitches were each
+worse. The first unit-tile layout failed LVS with 322 layout devices against 50, because only the left source
+column had a via to its track and every right-hand finger's source floated, so both outer columns now get a via.
