@@ -22,7 +22,7 @@ xpost yp yn outp outn code_on code_on code_on code_on code_on vreg 0 postcursor
 xslicer outp outn vreg 0 slicer_load
 .include slicer_load.inc
 
-* full-width group: trip-point bias of eight diode units as at a stage input, eight units, ammeter to the same trip voltage
+* full-width group: trip-point bias of eight diode units as at a stage input, sixteen units, ammeter to the same trip voltage
 vsense_full vreg vreg_full 0
 xbias_full1 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
 xbias_full2 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit
@@ -42,6 +42,14 @@ xfull5 in_full out_full vreg 0 vreg 0 gm_unit
 xfull6 in_full out_full vreg 0 vreg 0 gm_unit
 xfull7 in_full out_full vreg 0 vreg 0 gm_unit
 xfull8 in_full out_full vreg 0 vreg 0 gm_unit
+xfull9 in_full out_full vreg 0 vreg 0 gm_unit
+xfull10 in_full out_full vreg 0 vreg 0 gm_unit
+xfull11 in_full out_full vreg 0 vreg 0 gm_unit
+xfull12 in_full out_full vreg 0 vreg 0 gm_unit
+xfull13 in_full out_full vreg 0 vreg 0 gm_unit
+xfull14 in_full out_full vreg 0 vreg 0 gm_unit
+xfull15 in_full out_full vreg 0 vreg 0 gm_unit
+xfull16 in_full out_full vreg 0 vreg 0 gm_unit
 vam_full out_full trip_full 0
 
 * half-width group
@@ -64,6 +72,14 @@ xhalf5 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
 xhalf6 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
 xhalf7 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
 xhalf8 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf9 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf10 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf11 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf12 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf13 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf14 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf15 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
+xhalf16 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
 vam_half out_half trip_half 0
 
 .control
@@ -87,8 +103,8 @@ print half_nmos_vov_mv half_pmos_vov_mv half_nmos_gm_id half_pmos_gm_id
 
 * small-signal gm into the ac short
 ac lin 1 1k 1k
-let gm_full_us = -real(i(vam_full))/8*1e6
-let gm_half_us = -real(i(vam_half))/8*1e6
+let gm_full_us = -real(i(vam_full))/16*1e6
+let gm_half_us = -real(i(vam_half))/16*1e6
 print gm_full_us gm_half_us
 
 * error against the nominal unit gm, the tt schematic value of a full-width unit
