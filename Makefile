@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rodlink_eq.toml
 
-.PHONY: all setup build rtl stimulus unit-test test signoff link code-search clean
+.PHONY: all setup build rtl stimulus unit-test test signoff link code-search mismatch-shares clean
 
 all: build
 
@@ -39,6 +39,9 @@ link: build
 
 code-search:
 	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) | tee doc/code_search.txt
+
+mismatch-shares: build
+	$(PYTHON) scripts/mismatch_shares.py --corner fast_hot --samples 20 --jobs 3
 
 clean:
 	rm -rf build
