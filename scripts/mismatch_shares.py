@@ -19,7 +19,7 @@ FIXED_UNIT = "gm_unit_fixed"
 # Every other kit device gets mm_ok=0, and every other gm_unit instance becomes a copy with mm_ok=0.
 PARTS = {
     "reference core": ["cgm_ref/xm1", "cgm_ref/xm2", "cgm_ref/xm3", "cgm_ref/xm4", "cgm_ref/xr1"],
-    "mirrors": ["cgm_ref/xm5", "rail_regulator/xm1", "rail_regulator/xm2"],
+    "mirrors": ["cgm_ref/xm5", "cgm_ref/xr5", "rail_regulator/xm1", "rail_regulator/xm2"],
     "amplifier pair": ["rail_regulator/xm5", "rail_regulator/xm6"],
     "amplifier load": ["rail_regulator/xm7", "rail_regulator/xm8"],
     "replica": ["replica_row/xu*"],
@@ -31,8 +31,10 @@ DETAIL_PARTS = {
     "core nmos": ["cgm_ref/xm1", "cgm_ref/xm2"],
     "core pmos": ["cgm_ref/xm3", "cgm_ref/xm4"],
     "core resistor": ["cgm_ref/xr1"],
-    "mirror nmos": ["cgm_ref/xm5"],
+    "mirror nmos": ["cgm_ref/xm5", "cgm_ref/xr5"],
     "mirror pmos": ["rail_regulator/xm1", "rail_regulator/xm2"],
+    "group units": ["/xfull*", "/xhalf*"],
+    "group bias": ["/xbias_*"],
 }
 
 
@@ -145,7 +147,8 @@ def main():
         rows.append(f"| {part} | {sigma(full):.2f} | {sigma(half):.2f} | {statistics.mean(full):+.2f} "
                     f"| {max(full + half, key=abs):+.2f} |")
     table = "\n".join(rows) + "\n"
-    (out / f"shares_{args.corner}.md").write_text(table)
+    suffix = "" if args.parts == parser.get_default("parts") else "_detail"
+    (out / f"shares_{args.corner}{suffix}.md").write_text(table)
     print(table)
 
 
