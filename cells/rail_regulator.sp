@@ -39,9 +39,9 @@ XU8 rep vss replica_row
 XCW1 rep vss cparasitic c=40f
 
 * error amplifier first stage
-XM4 tail iref vdd33 vdd33 sg13_hv_pmos w=12u l=1u m=2 ad=3.6p as=3.6p pd=24.6u ps=24.6u
-XM5 na rep tail vdd33 sg13_hv_pmos w=10u l=1u m=4 ad=3p as=3p pd=20.6u ps=20.6u
-XM6 out1 vreg tail vdd33 sg13_hv_pmos w=10u l=1u m=4 ad=3p as=3p pd=20.6u ps=20.6u
+XM4 tail iref vdd33 vdd33 sg13_hv_pmos w=12u l=1u m=3 ad=3.6p as=3.6p pd=24.6u ps=24.6u
+XM5 na rep tail vdd33 sg13_hv_pmos w=10u l=2u m=3 ad=3p as=3p pd=20.6u ps=20.6u
+XM6 out1 vreg tail vdd33 sg13_hv_pmos w=10u l=2u m=3 ad=3p as=3p pd=20.6u ps=20.6u
 XM7 na na vss vss sg13_hv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u $ long and strongly inverted, so its offset over the pair's gm stays small
 XM8 out1 na vss vss sg13_hv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
@@ -49,7 +49,7 @@ XM8 out1 na vss vss sg13_hv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XM9 pg out1 vss vss sg13_hv_nmos w=13.4u l=1u ad=4p as=4p pd=27.4u ps=27.4u
 XM10 pg iref vdd33 vdd33 sg13_hv_pmos w=40u l=1u ad=12p as=12p pd=80.6u ps=80.6u
 XR1 out1 cz vss rppd w=1u l=20u $ zero nulling
-XC1 cz pg cap_cmim w=19u l=19u $ Miller
+XC1 cz pg cap_cmim w=18u l=18u $ Miller
 
 * pass device and decoupling
 XR2 pg pgate vss rppd w=1u l=4u $ gate stopper, also the loop-gain break
