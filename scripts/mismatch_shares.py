@@ -39,8 +39,8 @@ DETAIL_PARTS = {
 
 
 def add_parameter(line, parameter):
-    code, hash_mark, comment = line.partition(" $ ")
-    return f"{code.rstrip()} {parameter}" + (f" $ {comment}" if hash_mark else "")
+    code, marker, comment = line.partition(" $ ")
+    return f"{code.rstrip()} {parameter}" + (f" $ {comment}" if marker else "")
 
 
 def unit_copy(cells_text):
