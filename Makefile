@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners clean
+.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares clean
 
 all: build
 
@@ -76,6 +76,9 @@ datasheet-codes: build extracted
 crossed-corners: build extracted
 	(echo "Written by make crossed-corners, which runs python3 scripts/crossed_corners.py"; \
 	 $(PYTHON) scripts/crossed_corners.py) > doc/crossed_corners.txt
+
+mismatch-shares: build
+	$(PYTHON) scripts/mismatch_shares.py --corner fast_hot --samples 20 --jobs 3
 
 clean:
 	rm -rf build
