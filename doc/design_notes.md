@@ -99,9 +99,8 @@ units, as a stage input is, and the rail is loaded by the whole signal chain. Tw
 | 1 | replica of 16 units, amplifier pair and load at four times the area | 14.1 mV | unchanged | phase margin at tt fell to 56.8 degrees |
 | 2 | reference devices at four times the area (L = 2 um) | 9.8 mV | 4.7% | nominal unit gm moved by -7% |
 
-Neither attempt isolated the units' own mismatch, which is the likely rest of the spread, because a unit's devices are 0.3 and 0.5 um wide at 0.13 um. If so, the
-units themselves must grow, which costs bandwidth at the stage outputs. The row at the extremes stays listed in
-`signoff/pending` until that is done.
+Neither attempt isolated the units' own mismatch. The share runs below did, and they showed that the reference
+core, the amplifier load and the eight-unit replica weighed more than the units.
 
 ## Eye figure that rewarded too much peaking
 The first eye figure divided the inner eye by the levels settled at the end of 16-bit runs. A stage with too much
@@ -191,3 +190,84 @@ extraction. Doubling the tile pitch as a test added only about 14 fF to a precur
 scales with the number of tiles on the net. Five or seven rows, Metal5 spines and other track pitches were each
 worse. The first unit-tile layout failed LVS with 322 layout devices against 50, because only the left source
 column had a via to its track and every right-hand finger's source floated, so both outer columns now get a via.
+
+## Unit gm mismatch split by part
+Each share of the unit gm spread is found by a run with mismatch in one part alone. The kit switches mismatch per
+instance with the parameter mm_ok of its device subcircuits (in the `*_mod_mismatch.lib` files), and `signoff sim
+... --samples 20` only selects the mismatch corner sections and one seed for each sample. `make mismatch-shares`
+(`scripts/mismatch_shares.py`) lets signoff write the 20 sample decks of unit_gm, then reruns each deck with
+mm_ok=0 on every kit device outside the part, and with a copy of gm_unit that has mm_ok=0 for every unit outside
+it. It runs outside CI. A device that is switched off draws no random number, so a share run does not get the
+same samples as the run with mismatch everywhere, and each sigma from 20 samples is uncertain by about 16%.
+
+The shares at fast_hot for the cells as committed (`python3 scripts/mismatch_shares.py --corner fast_hot
+--samples 20 --jobs 2`, schematic) are below. The figure is the worst unit gm of both groups, with 16 separate
+units in each group and eight diode units for the bias.
+
+| Mismatch in | Devices | Sigma, full-width group (%) | Sigma, half-width group (%) | Budget (%) |
+| --- | --- | --- | --- | --- |
+| Reference core | cgm_ref XM1 to XM4, XR1 | 0.36 | 0.36 | 0.5 |
+| Mirrors | cgm_ref XM5, XR5, rail_regulator XM1, XM2 | 0.45 | 0.45 | 0.5 |
+| Amplifier pair | rail_regulator XM5, XM6 | 0.30 | 0.30 | 0.5 |
+| Amplifier load | rail_regulator XM7, XM8 | 0.46 | 0.46 | 0.5 |
+| Replica, 128 units | replica_row units | 0.52 | 0.52 | about 0.5 |
+| Measured group | unit_gm xfull, xhalf, xbias | 1.22 | 2.10 | the rest |
+| Every part | | 1.08 | 1.73 | 1.2 |
+
+## Reference and mirrors over the mismatch budget
+With the first cut's sizes, 20 samples at fast_hot put 4.1% of sigma on the reference core (3.9% from XM1 and
+XM2, 2.5% from the PMOS mirror), 1.2% on the mirrors, 0.7% on the amplifier pair, 2.1% on the amplifier load and
+2.1% on the eight-unit replica. A 1 mV offset forced on each device showed why XM1 weighed most. The sink XM5
+copied the gate voltage of XM1, so XM1's offset moved iref once through the core and once more through the sink.
+
+The core now runs at 32 times its current with K = 8 (XM1 160 um wide, XM2 1280 um), so its gate node's C over gm
+stays put, and the PMOS mirror is 256 um wide. The sink is a copy of XM2 on a copy of XR1, which degenerates its
+own offset, and XM1's offset reaches iref only through the core. XR1 is set so that the tt unit gm stays at
+149.9 uS. The replica is 128 units in eight rows of sixteen, fed 7.5 times Iref.
+
+| Attempt | Change | Core (%) | Mirrors (%) | Wake at slow_cold |
+| --- | --- | --- | --- | --- |
+| First cut | | 4.12 | 1.17 | reference 53.7 ns, rail 78.2 ns |
+| 1 | core 32 times with K = 8, sink equal to XM1 | 0.78 | 0.57 | not run on the whole chip |
+| 2 | source resistors under XM1, XM5, XM3 and XM4 | 0.45 | 0.49 | reference 185 ns, rail 140 ns |
+| 3 | sink as a copy of XM2 on a copy of XR1, PMOS mirror doubled | 0.36 | 0.46 | reference 80 ns, rail at the 600 ns record length |
+| 4 | as 3, with XM12 pulling the regulator's mirror gate down at start-up | 0.36 | 0.45 | reference 65 ns, rail 113 ns |
+
+Attempt 2 was dropped, because the degeneration raised the core's loop gain near its operating point, so iref
+crept to its final value and the start-up overshot to twice that value.
+
+## Replica late for the charge phase
+The 128-unit replica needs a 960 um mirror, so the regulator's mirror gate carries about 1,160 um2 of gate area,
+which is held at vdd33 while en is low. At slow_cold it took about 30 ns after the reference started to slew
+down, so the replica rose only at the end of the charge phase. The charger stops at the replica voltage, so it
+could not lift VREG, and the first wake record never settled (t_rail_settle_ns at the 600 ns record length). XM12
+in cgm_ref now pulls that gate down while the start-up node is high, and the replica is up about 40 ns after en.
+VREG still sags for about 40 ns after the loop is released and settles at 113 ns at slow_cold, against 78 ns in
+the first cut (wake bench, schematic). Every wake row is met, but the architecture's 100 ns rail budget is not.
+
+## Error amplifier offset
+The first cut's amplifier load (2 um by 1 um NMOS at gm/Id near 8 S/A) put 2.0% of sigma on the unit gm, because
+1 mV of rail offset moves the unit gm by about 0.33%. The load is now 4 um by 4 um and strongly inverted, the pair
+is 30 um by 2 um on three times the tail current, and the Miller capacitor is 18 um by 18 um, which holds the
+unity gain at 20 MHz at tt.
+
+| Attempt | Pair | Load | Tail | Miller | Pair (%) | Load (%) | Phase margin, worst (deg) | Rail wake, slow_cold (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| First cut | 10 um by 1 um | 2 um by 1 um | 1 | 12 um | 0.70 | 2.05 | 64.2 | 78.2 |
+| 1 | 40 um by 1 um | 4 um by 4 um | 2 | 19 um | 0.37 | 0.30 | 60.3 | 137 |
+| 2 | 20 um by 2 um | 4 um by 4 um | 2 | 15 um | 0.35 | 0.55 | 58.9 | 114 |
+| 3 | 20 um by 2 um | 6 um by 6 um | 2 | 15 um | | | 53.1 | |
+| 4 | 30 um by 2 um | 4 um by 4 um | 3 | 18 um | 0.30 | 0.46 | 60.8 | 113 |
+
+A second stage at the load's 4 um length (tried in attempt 1) cut the phase margin to 42.6 degrees at fast_hot,
+so XM9 stays at 1 um.
+
+## Units' own mismatch over the budget
+The measured group is the largest share, 1.22% (full width) and 2.10% (half width) in one draw, and 1.44% and
+1.27% in another, while the other shares leave about 0.7% for it. A half unit is one finger (0.3 um by 0.13 um
+NMOS), so the half-width group rests on 16 single fingers. The sigma of the unit gm figure is 1.5 to 1.7% at every
+corner (20 samples, schematic), so the 1.2% budget is missed while every unit gm row is met. To reach about 0.7%
+the unit needs about 5.4 times its gate area. At the same W/L and current that is 5.4 times the gate capacitance
+at the same gm, which would pull the stage output poles from about 4 GHz toward 1 GHz. At the same L it is 5.4
+times the current, which would put the active power about 16 mW over the limit (both estimated, not simulated).
+The units are unchanged.
