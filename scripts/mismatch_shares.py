@@ -88,10 +88,23 @@ def run_sample(source, target, keep):
     (target / "run.sp").write_text(deck)
     with open(target / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, stdout=log, stderr=subprocess.STDOUT, check=False)
-    errors = re.findall(r"gm_error_pct\s*=\s*(\S+)", (target / "run.log").read_text())
+    return read_errors((target / "run.log").read_text(), target)
+
+
+def read_errors(log, where):
+    """The two gm_error_pct values (full-width group, half-width group) that a unit_gm run prints."""
+    errors = re.findall(r"gm_error_pct\s*=\s*(\S+)", log)
     if len(errors) != 2:
-        sys.exit(f"{target}: expected two gm_error_pct values, found {len(errors)}")
-    return [float(value) for value in errors]
+        sys.exit(f"{where}: expected two gm_error_pct values, found {len(errors)}")
+    try:
+        return [float(value) for value in errors]
+    except ValueError:
+        sys.exit(f"{where}: a gm_error_pct value is not a number: {errors}")
+
+
+def worst(values):
+    """The value farthest from zero."""
+    return max(values, key=abs)
 
 
 def sigma(values):
@@ -136,7 +149,7 @@ def main():
             half = [pair[1] for pair in results[part]]
             print(f"{part:16s} sigma full {sigma(full):5.2f}%  half {sigma(half):5.2f}%  "
                   f"mean {statistics.mean(full):+6.2f}% {statistics.mean(half):+6.2f}%  "
-                  f"worst {max(full + half, key=abs):+6.2f}%", flush=True)
+                  f"worst {worst(full + half):+6.2f}%", flush=True)
 
     # Write the table
     rows = ["| Mismatch in | Sigma, full width (%) | Sigma, half width (%) | Mean, full width (%) | Worst sample (%) |",
@@ -145,7 +158,7 @@ def main():
         full = [pair[0] for pair in pairs]
         half = [pair[1] for pair in pairs]
         rows.append(f"| {part} | {sigma(full):.2f} | {sigma(half):.2f} | {statistics.mean(full):+.2f} "
-                    f"| {max(full + half, key=abs):+.2f} |")
+                    f"| {worst(full + half):+.2f} |")
     table = "\n".join(rows) + "\n"
     suffix = "" if args.parts == parser.get_default("parts") else "_detail"
     (out / f"shares_{args.corner}{suffix}.md").write_text(table)
