@@ -24,7 +24,7 @@ XDbt2N2 bt2_en bt2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDbt2P2 bt2_en bt2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * invert yp onto outp
-XPF yp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.2
+XPF yp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 12 diodes, flat gain about 0.8
 
 * drive the P low-pass node
 XPL yp lpp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c rises 2.2 times over code b
@@ -38,16 +38,16 @@ XPT2_ yp lpp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each
 
 * load the P low-pass node
 XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.1 to 2.5 over code b
-XPC lpp vss cap_cmim w=8.33u l=8.33u $ about 104 fF, zero near 1 GHz puts the tt peaks at 1.5 to 1.95 GHz
+XPC lpp vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.7 to 2.0 GHz
 
 * subtract the P low-pass path
-XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.28 at b = 0 and 0.62 at b = 15
+XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.23 of the flat gain at b = 0 to 0.52 at b = 15
 
 * load outp
-XPY outp outp vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, output pole near 4 GHz
+XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.8 GHz at tt on the extraction
 
 * invert yn onto outn
-XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 8 diodes, flat gain about 1.2
+XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 12 diodes, flat gain about 0.8
 
 * drive the N low-pass node
 XNL yn lpn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c rises 2.2 times over code b
@@ -61,11 +61,11 @@ XNT2_ yn lpn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each
 
 * load the N low-pass node
 XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.1 to 2.5 over code b
-XNC lpn vss cap_cmim w=8.33u l=8.33u $ about 104 fF, zero near 1 GHz puts the tt peaks at 1.5 to 1.95 GHz
+XNC lpn vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.7 to 2.0 GHz
 
 * subtract the N low-pass path
-XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c = 0.28 at b = 0 and 0.62 at b = 15
+XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.23 of the flat gain at b = 0 to 0.52 at b = 15
 
 * load outn
-XNY outn outn vreg vss vreg vss gm_unit wscale=4 $ 8 half-unit diodes, output pole near 4 GHz
+XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.8 GHz at tt on the extraction
 .ends

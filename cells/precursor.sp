@@ -24,16 +24,16 @@ XDat2N2 at2_en at2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDat2P2 at2_en at2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * drive the P low-pass node
-XPL xp lpp vreg vss vreg vss gm_unit wscale=28 $ 28 units on 16.5 diodes, low-pass gain about 1.6
+XPL xp lpp vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.25 with fewer drains and less array wiring on the node
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=16.5 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=19 $ gain traded for the pole, about 2.9 GHz at tt on the extraction, with no MIM cap
 
 * invert again onto yp
-XPS lpp yp vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units here would need more gain, so a slower low-pass node
+XPS lpp yp vreg vss vreg vss gm_unit wscale=7.5 $ low-pass path cancels the flat path at dc near a = 7, so the best tt code sits near a = 5
 
 * subtract the P flat path
-XPF xp yp vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
+XPF xp yp vreg vss vreg vss gm_unit wscale=1.5 $ fixed flat part, 1.5 code units, which keeps the best code inside the range
 
 * add code a units, P half
 XPA0 xp yp a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
@@ -43,19 +43,19 @@ XPT1A xp yp at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yp
-XPY yp yp vreg vss vreg vss gm_unit wscale=14.5 $ 14.5 diodes, about 0.063 a code unit with the output pole near 3.9 GHz
+XPY yp yp vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.1 GHz at tt on the extraction
 
 * drive the N low-pass node
-XNL xn lpn vreg vss vreg vss gm_unit wscale=28 $ 28 units on 16.5 diodes, low-pass gain about 1.6
+XNL xn lpn vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.25 with fewer drains and less array wiring on the node
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=16.5 $ diodes alone set the pole near 3.7 GHz, so the node has no MIM cap
+XND lpn lpn vreg vss vreg vss gm_unit wscale=19 $ gain traded for the pole, about 2.9 GHz at tt on the extraction, with no MIM cap
 
 * invert again onto yn
-XNS lpn yn vreg vss vreg vss gm_unit wscale=8 $ low-pass gain about 12.5 code units; fewer units here would need more gain, so a slower low-pass node
+XNS lpn yn vreg vss vreg vss gm_unit wscale=7.5 $ low-pass path cancels the flat path at dc near a = 7, so the best tt code sits near a = 5
 
 * subtract the N flat path
-XNF xn yn vreg vss vreg vss gm_unit wscale=2.5 $ fixed flat part, 2.5 code units
+XNF xn yn vreg vss vreg vss gm_unit wscale=1.5 $ fixed flat part, 1.5 code units, which keeps the best code inside the range
 
 * add code a units, N half
 XNA0 xn yn a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
@@ -65,5 +65,5 @@ XNT1A xn yn at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XNT2A xn yn at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yn
-XNY yn yn vreg vss vreg vss gm_unit wscale=14.5 $ 14.5 diodes, about 0.063 a code unit with the output pole near 3.9 GHz
+XNY yn yn vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.1 GHz at tt on the extraction
 .ends
