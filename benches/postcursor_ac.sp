@@ -22,12 +22,12 @@ RSP srcp inp 50
 RSN srcn inn 50
 
 
-* hold code a at its datasheet value (a = 6.5), step code b below
-VA0 a0 0 {vddl}
-VA1 a1 0 0
+* hold code a at its datasheet value (a = 5), step code b below
+VA0 a0 0 0
+VA1 a1 0 {vddl}
 VAT0 at0 0 {vddl}
 VAT1 at1 0 {vddl}
-VAT2 at2 0 {vddl}
+VAT2 at2 0 0
 VB0 b0 0 0
 VB1 b1 0 0
 VBT0 bt0 0 0
