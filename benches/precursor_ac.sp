@@ -22,14 +22,14 @@ RSP srcp inp 50
 RSN srcn inn 50
 
 
-* step code a below, hold code b at its datasheet value (b = 1)
+* step code a below, hold code b at its datasheet value (b = 2)
 VA0 a0 0 0
 VA1 a1 0 0
 VAT0 at0 0 0
 VAT1 at1 0 0
 VAT2 at2 0 0
-VB0 b0 0 {vddl}
-VB1 b1 0 0
+VB0 b0 0 0
+VB1 b1 0 {vddl}
 VBT0 bt0 0 0
 VBT1 bt1 0 0
 VBT2 bt2 0 0

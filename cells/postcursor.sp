@@ -27,7 +27,7 @@ XDbt2P2 bt2_en bt2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=
 XPF yp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 12 diodes, flat gain about 0.8
 
 * drive the P low-pass node
-XPL yp lpp vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c rises 2.2 times over code b
+XPL yp lpp vreg vss vreg vss gm_unit wscale=5 $ 10 half units, the base that code b adds to, so c rises 2.5 times over code b and the best tt code sits near b = 2
 
 * add code b units to the P low-pass drive
 XPB0 yp lpp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -37,11 +37,11 @@ XPT1_ yp lpp bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each
 XPT2_ yp lpp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.1 to 2.5 over code b
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 0.85 to 2.2 over code b
 XPC lpp vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.7 to 2.0 GHz
 
 * subtract the P low-pass path
-XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.23 of the flat gain at b = 0 to 0.52 at b = 15
+XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.18 of the flat gain at b = 0 to 0.46 at b = 15
 
 * load outp
 XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.8 GHz at tt on the extraction
@@ -50,7 +50,7 @@ XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain tra
 XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 12 diodes, flat gain about 0.8
 
 * drive the N low-pass node
-XNL yn lpn vreg vss vreg vss gm_unit wscale=6.5 $ 13 half units, the base that code b adds to, so c rises 2.2 times over code b
+XNL yn lpn vreg vss vreg vss gm_unit wscale=5 $ 10 half units, the base that code b adds to, so c rises 2.5 times over code b and the best tt code sits near b = 2
 
 * add code b units to the N low-pass drive
 XNB0 yn lpn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -60,11 +60,11 @@ XNT1_ yn lpn bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each
 XNT2_ yn lpn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 1.1 to 2.5 over code b
+XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 0.85 to 2.2 over code b
 XNC lpn vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.7 to 2.0 GHz
 
 * subtract the N low-pass path
-XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.23 of the flat gain at b = 0 to 0.52 at b = 15
+XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.18 of the flat gain at b = 0 to 0.46 at b = 15
 
 * load outn
 XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.8 GHz at tt on the extraction
