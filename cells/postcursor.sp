@@ -38,13 +38,13 @@ XPT2_ yp lpp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each
 
 * load the P low-pass node
 XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 0.85 to 2.2 over code b
-XPC lpp vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.7 to 2.0 GHz
+XPC lpp vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.6 to 2.0 GHz
 
 * subtract the P low-pass path
 XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.18 of the flat gain at b = 0 to 0.46 at b = 15
 
 * load outp
-XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.8 GHz at tt on the extraction
+XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.9 GHz at tt on the extraction
 
 * invert yn onto outn
 XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 12 diodes, flat gain about 0.8
@@ -61,11 +61,11 @@ XNT2_ yn lpn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each
 
 * load the N low-pass node
 XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 0.85 to 2.2 over code b
-XNC lpn vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.7 to 2.0 GHz
+XNC lpn vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.6 to 2.0 GHz
 
 * subtract the N low-pass path
 XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.18 of the flat gain at b = 0 to 0.46 at b = 15
 
 * load outn
-XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.8 GHz at tt on the extraction
+XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.9 GHz at tt on the extraction
 .ends

@@ -43,7 +43,7 @@ XPT1A xp yp at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yp
-XPY yp yp vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.1 GHz at tt on the extraction
+XPY yp yp vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.2 GHz at tt on the extraction
 
 * drive the N low-pass node
 XNL xn lpn vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.25 with fewer drains and less array wiring on the node
@@ -65,5 +65,5 @@ XNT1A xn yn at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XNT2A xn yn at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yn
-XNY yn yn vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.1 GHz at tt on the extraction
+XNY yn yn vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.2 GHz at tt on the extraction
 .ends
