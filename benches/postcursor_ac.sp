@@ -50,6 +50,14 @@ XWYN yn vss cparasitic c=8f
 IOUT 0 outp dc 0 ac 0
 
 .include slicer_load.inc
+* take the blocks around the stage from their schematics where the configuration does not supply them
+.include ../cells/gm_unit.sp
+.include ../cells/level_shifter.sp
+.include ../cells/cgm_ref.sp
+.include ../cells/rail_regulator.sp
+.include ../cells/input_bias.sp
+.include ../cells/precursor.sp
+
 
 .save v(yp) v(yn) v(outp) v(outn) v(at0)
 

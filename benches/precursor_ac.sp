@@ -47,6 +47,14 @@ XWYP yp vss cparasitic c=8f
 XWYN yn vss cparasitic c=8f
 
 .include slicer_load.inc
+* take the blocks around the stage from their schematics where the configuration does not supply them
+.include ../cells/gm_unit.sp
+.include ../cells/level_shifter.sp
+.include ../cells/cgm_ref.sp
+.include ../cells/rail_regulator.sp
+.include ../cells/input_bias.sp
+.include ../cells/postcursor.sp
+
 
 .save v(xp) v(xn) v(yp) v(yn) v(vddl)
 

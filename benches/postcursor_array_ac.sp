@@ -1,104 +1,0 @@
-postcursor stage ac response over code b, drawn array
-
-* supplies, rail and ground
-.param vddl = 1.2
-VDD33 vdd33 0 {vdd}
-* rail from the chip's own reference and regulator, enabled
-VDDL vddl 0 {vddl}
-VENL en_logic 0 {vddl}
-VLOW logic_low 0 0
-* shift enable, charge and bypass as the chip does
-XENSHIFT en_logic en_h enb_h vddl vdd33 vss level_shifter
-XCHARGESHIFT logic_low charge_h charge_unused vddl vdd33 vss level_shifter
-XBYPASSSHIFT logic_low bypass_h bypass_unused vddl vdd33 vss level_shifter
-XREF iref en_h enb_h vdd33 vss cgm_ref
-XRAIL iref vreg en_h enb_h charge_h vdd33 vss rail_regulator
-VSS vss 0 0
-
-* drive 50 ohm per side
-VSP srcp 0 dc 0 ac 0.5
-VSN srcn 0 dc 0 ac -0.5
-RSP srcp inp 50
-RSN srcn inn 50
-
-
-* hold code a at 4, step code b below
-VA0 a0 0 0
-VA1 a1 0 0
-VAT0 at0 0 {vddl}
-VAT1 at1 0 {vddl}
-VAT2 at2 0 0
-VB0 b0 0 0
-VB1 b1 0 0
-VBT0 bt0 0 0
-VBT1 bt1 0 0
-VBT2 bt2 0 0
-
-* build the chain
-XIN inp inn xp xn bypass_h vreg vss input_bias
-XPRE xp xn yp yn a0 a1 at0 at1 at2 vreg vss precursor
-XPOST yp yn outp outn b0 b1 bt0 bt1 bt2 vreg vss postcursor
-XLOAD outp outn vreg vss slicer_load
-
-* add wire loads between blocks, as in the top cell
-XWXP xp vss cparasitic c=8f
-XWXN xn vss cparasitic c=8f
-XWYP yp vss cparasitic c=8f
-XWYN yn vss cparasitic c=8f
-
-.include slicer_load.inc
-
-* take the blocks around the drawn stage from their schematics
-.include ../cells/gm_unit.sp
-.include ../cells/level_shifter.sp
-.include ../cells/cgm_ref.sp
-.include ../cells/rail_regulator.sp
-.include ../cells/input_bias.sp
-.include ../cells/precursor.sp
-
-.save v(yp) v(yn) v(outp) v(outn) v(at0)
-
-.control
-set wr_singlescale
-set wr_vecnames
-set suffix = ".dat"
-op
-
-* report the slicer input devices at their operating point
-let nmos_overdrive = @n.xload.xmn1.nsg13_lv_nmos[vgt]
-let pmos_overdrive = @n.xload.xmp1.nsg13_lv_pmos[vgt]
-let nmos_cgg_ff = 1e15 * @n.xload.xmn1.nsg13_lv_nmos[cgg]
-let pmos_cgg_ff = 1e15 * @n.xload.xmp1.nsg13_lv_pmos[cgg]
-let out_cm = v(outp)
-echo "out_cm_v = $&out_cm"
-echo "slicer_nmos_overdrive_v = $&nmos_overdrive"
-echo "slicer_pmos_overdrive_v = $&pmos_overdrive"
-echo "slicer_nmos_cgg_ff = $&nmos_cgg_ff"
-echo "slicer_pmos_cgg_ff = $&pmos_cgg_ff"
-let logic = v(at0)
-set vlogic = "$&logic"
-
-* step code b and write each response
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let code = $k
-  let level0 = $vlogic * (code - 2 * floor(code / 2))
-  let level1 = $vlogic * (floor(code / 2) - 2 * floor(code / 4))
-  let therm0 = $vlogic * (code gt 3.5)
-  let therm1 = $vlogic * (code gt 7.5)
-  let therm2 = $vlogic * (code gt 11.5)
-  alter VB0 dc = level0
-  alter VB1 dc = level1
-  alter VBT0 dc = therm0
-  alter VBT1 dc = therm1
-  alter VBT2 dc = therm2
-  ac dec 40 10meg 20g
-  let h = (v(outp) - v(outn)) / (v(yp) - v(yn))
-  wrdata postcursor_ac_$k$suffix h
-  let magnitude = mag(h)
-  let top = vecmax(magnitude)
-  let peaking = db(top / magnitude[0])
-  let f_peak_ghz = vecmax(real(frequency) * (magnitude ge top)) / 1e9
-  echo "code b = $k: peaking $&peaking dB at $&f_peak_ghz GHz"
-end
-.endc
-.end
