@@ -24,18 +24,14 @@ XU16 r16 r16 rep vss rep vss gm_unit
 
 * reference mirror
 XM1 iref iref vdd33 vdd33 sg13_hv_pmos w=8u l=1u m=16 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ diode for the cgm_ref sink
-XM2 cg iref vdd33 vdd33 sg13_hv_pmos w=8u l=1u m=120 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ 7.5 x Iref, 128 unit currents
+XM2 cg iref vdd33 vdd33 sg13_hv_pmos w=8u l=1u m=60 ad=2.4p as=2.4p pd=16.6u ps=16.6u $ 3.75 x Iref, 64 unit currents; 128 took the active power to 9.5 mW
 
 * replica level shift and replica
-XM3 cg cg rep vss sg13_hv_nmos w=10u l=0.45u m=16 ad=3p as=3p pd=20.6u ps=20.6u $ gate drive for the charger
+XM3 cg cg rep vss sg13_hv_nmos w=10u l=0.45u m=8 ad=3p as=3p pd=20.6u ps=20.6u $ gate drive for the charger
 XU1 rep vss replica_row
 XU2 rep vss replica_row
 XU3 rep vss replica_row
 XU4 rep vss replica_row
-XU5 rep vss replica_row
-XU6 rep vss replica_row
-XU7 rep vss replica_row
-XU8 rep vss replica_row
 XCW1 rep vss cparasitic c=40f
 
 * error amplifier first stage
