@@ -271,3 +271,54 @@ the unit needs about 5.4 times its gate area. At the same W/L and current that i
 at the same gm, which would pull the stage output poles from about 4 GHz toward 1 GHz. At the same L it is 5.4
 times the current, which would put the active power about 16 mW over the limit (both estimated, not simulated).
 The units are unchanged.
+
+## Stage budgets redone for the array wiring
+On the first extraction of the retargeted stages, the precursor output pole fell from 3.88 to 2.74 GHz at tt,
+precursor_range at slow_cold fell to 1.41 dB, the postcursor peaks fell to 1.19 to 1.50 GHz at tt, and the PRBS-9
+eye_ratio was 1.26 (`signoff sim` of precursor_ac, postcursor_ac and link_prbs9 on the extracted arrays). Most of
+the wiring grows with the number of tiles on a net, and yp carries the wiring of both arrays. Each node's gain
+was therefore traded for its pole again. More load diodes went on yp (20.5), outp (12 half units) and the
+precursor low-pass node (19). The precursor low-pass drive went from 28 to 24 units and its second stage from 8
+to 7.5, so the range holds at every corner, and the flat base went from 2.5 to 1.5, so the best code stays inside
+the range. The postcursor low-pass base went from 13 to 10 half units, which lightens yp, and its MIM capacitor
+from 8.33 to 6.6 um square, which restores the peak window beside the wiring. Every stage row now passes at all
+three corners on the extraction. Codes a = 6.5 to 7.5 are no longer useful, because the precursor's dc gain
+crosses zero near a = 7.
+
+## Slow_cold PRBS-7 eye with the tt codes
+link_prbs7 at slow_cold gives eye_ratio 1.49 against 1.5 on the extracted arrays. The tt codes sit on a steep
+ridge of the code table, where one step of code a moves eye_frac by 0.05 to 0.08, and the slower slow_cold
+response wants more b than the tt codes give. Three attempts were recorded with `signoff sim
+signoff/rodlink_eq.toml link_prbs7 --corner slow_cold --samples 0` at the tt best codes of each design.
+
+| Attempt | Change | tt codes | slow_cold eye_frac | slow_cold eye_ratio | Other effect |
+| --- | --- | --- | --- | --- | --- |
+| 1 | precursor rebudget, outp diodes 8 to 12 half units, MIM 6.6 um | a = 5, b = 1 | 0.752 | 1.452 | tt PRBS-9 eye_ratio 1.526 |
+| 2 | postcursor low-pass base 13 to 10 half units (kept) | a = 5, b = 2 | 0.771 | 1.490 | tt PRBS-9 eye_ratio 1.578 |
+| 3 | low-pass base 10 to 8 half units | a = 5.5, b = 5 | 0.776 | 1.498 | fast_hot about 1.34 by the response search, tt 0.826, so not kept |
+
+The search over measured stage responses reads 0.05 to 0.11 higher in eye_frac than the transistor link, so a
+design picked from that search alone is not reliable.
+
+## Absolute eye after the rebudget
+The eye at the slicer input is 7.8 mV at tt for 200 mVppd at the transmitter, against the project's 40 mV row
+(link_prbs9 on the extracted arrays). Gain times pole on each node is nearly fixed, and the array wiring lowered
+it. Holding eye_frac and eye_ratio took gain from every node, as the runs below show (`signoff sim
+signoff/rodlink_eq.toml link_prbs9 --corner tt --samples 0`, each at the best codes of its design). Reaching
+40 mV needs about five times the chain gain at the same poles, which this unit, its bias and the drawn wiring
+cannot give without another gain stage.
+
+| Change | Codes | Eye | eye_frac | eye_ratio |
+| --- | --- | --- | --- | --- |
+| First extraction of the retargeted stages | a = 6.5, b = 7 | 17.4 mV | 0.631 | 1.262 |
+| Second low-pass stage 8 to 6.5 units, MIM 6.0 um | a = 5, b = 6 | 13.6 mV | 0.723 | 1.447 |
+| yp diodes 17.5, low-pass diodes 19, outp diodes 10 half units | a = 4, b = 4 | 9.24 mV | 0.742 | 1.484 |
+| Low-pass drive 24, second stage 7.5, flat base 1.5 | a = 5.5, b = 2 | 7.55 mV | 0.731 | 1.462 |
+| yp diodes 20.5, outp 12 half units, MIM 6.6 um | a = 5, b = 1 | 7.50 mV | 0.763 | 1.526 |
+| Postcursor low-pass base 10 half units (kept) | a = 5, b = 2 | 7.84 mV | 0.788 | 1.578 |
+
+## Replica halved for power
+With the rebudgeted stages and the 128-unit replica, the power bench at tt gave 9.48 mW against the 9 mW limit.
+The replica now has 64 units on a mirror of 3.75 times Iref, which saves about 0.43 mA, and the power bench gave
+8.05 mW with the lowest loop phase margin at 67.3 degrees (fast_hot). The replica's share of the unit gm sigma
+grows from about 0.52% to about 0.74% by the area rule.
