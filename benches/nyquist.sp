@@ -65,9 +65,9 @@ let fixed = v(outp_fixed) - v(outn_fixed)
 meas ac nyquist_gain_db find vdb(chip) at=2.5g
 meas ac fixed_rail_gain_db find vdb(fixed) at=2.5g
 
-* Judge against the tt gains of the schematic, stated once here.
-let nyquist_tt_db = -6.547
-let fixed_rail_tt_db = -6.451
+* Judge against the tt gains with the arrays extracted, stated once here.
+let nyquist_tt_db = -20.88
+let fixed_rail_tt_db = -21.31
 let nyquist_error_db = nyquist_gain_db - nyquist_tt_db
 let fixed_rail_error_db = fixed_rail_gain_db - fixed_rail_tt_db
 echo "nyquist_error_db = $&nyquist_error_db"
