@@ -43,7 +43,8 @@ def run(config, bench, corner):
     output = result.stdout + result.stderr
     figures = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")]
     rows = [line for line in output.splitlines() if line.startswith("row ")]
-    if result.returncode != 0 or not figures:
+    # A missed row also makes signoff sim exit non-zero, so only a run that printed no figure failed to run.
+    if not figures:
         rows.append(f"bench {bench} did not run at {corner} (exit {result.returncode}): "
                     + " | ".join(output.strip().splitlines()[-3:]))
     return bench, corner, figures, rows
@@ -70,7 +71,7 @@ def main():
         print(f"\n{bench} ({BENCHES[bench]}) at {corner}")
         for line in figures + rows:
             print("  " + line)
-        missed += sum(1 for line in rows if re.search(r"\bmissed\b|did not run", line))
+        missed += sum(1 for line in rows if re.search(r"\bmissed\b|\bnot measured\b|did not run", line))
     print(f"\n{missed} rows missed or benches failed over {len(jobs)} runs")
 
 
