@@ -298,7 +298,9 @@ signoff/rodlink_eq.toml link_prbs7 --corner slow_cold --samples 0` at the tt bes
 | 3 | low-pass base 10 to 8 half units | a = 5.5, b = 5 | 0.776 | 1.498 | fast_hot about 1.34 by the response search, tt 0.826, so not kept |
 
 The search over measured stage responses reads 0.05 to 0.11 higher in eye_frac than the transistor link, so a
-design picked from that search alone is not reliable.
+design picked from that search alone is not reliable. These runs used the first-cut reference and regulator. With
+the enlarged reference, the amplifier and the 64-unit replica merged, the same stages and codes give eye_ratio
+1.591 at slow_cold in `signoff run` of `.ci/run` on a fresh clone, so the row is met there.
 
 ## Absolute eye after the rebudget
 The eye at the slicer input is 7.8 mV at tt for 200 mVppd at the transmitter, against the project's 40 mV row
