@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work started, by reviewers who had no part in it and who were given only
 the specification and the plan. Each finding below names the case that fails, how serious it is, the fix that the
 architecture now carries, and the test or run that covers it. The second table holds the cases of a later review
-of the plan. The status column says what runs today. "Covered" means the named bench runs in CI and prints the
+of the plan, and the third the findings of a review of the first cut. The status column says what runs today. "Covered" means the named bench runs in CI and prints the
 figure that the case needs. It does not mean that the figure meets its limit, because those that miss are listed
-in ``signoff/pending``. Figures quoted here are from the schematic, as printed by ``signoff run`` in the last run
-of ``.ci/run`` on a fresh clone.
+in ``signoff/pending``. Figures quoted here come from ``signoff run`` in the last run of
+``.ci/run`` on a fresh clone, with the precursor and postcursor arrays extracted and every other block as its
+schematic, unless a row names another run.
 
 First review
 ------------
@@ -49,7 +50,7 @@ First review
      - serious
      - The replica's switches are tied on and the charger sources current only up to the replica voltage.
      - ``wake`` prints ``rail_peak_v`` and ``replica_peak_v`` at every corner, the re-toggle record included.
-       Covered and printed (1.30 V and 1.33 V at slow_cold), with no row bounding them yet.
+       Covered and printed (1.38 V and 1.32 V at slow_cold), with no row bounding them yet.
    * - DR5
      - A reference that never starts settles in 0 ns, and a short record reports a long tail too early.
      - moderate
@@ -73,9 +74,8 @@ First review
        1.6 GHz at slow_cold.
      - serious
      - Postcursor units are half width, and the real parasitic poles go into the code search.
-     - ``precursor_ac``, loaded by the full postcursor, prints the fitted parasitic pole. Covered. The fit gives
-       2.3 GHz at tt and 1.9 GHz at slow_cold, under the 3 GHz budget, while the link rows are met at every
-       corner.
+     - ``precursor_ac``, loaded by the full postcursor, prints the fitted parasitic pole. Covered. On the
+       extracted arrays the fit gives 3.26 GHz at tt and 2.90 GHz at slow_cold, just under the 3 GHz budget.
    * - DR9
      - A first-order stage's 1 dB code peaks 1.31 times lower than its strongest code, under 1.2 GHz at
        slow_cold.
@@ -112,10 +112,10 @@ Second review
      - A row of the project's own configuration (``unit_gm_mismatch_extremes``) draws 20 mismatch samples at
        slow_cold and fast_hot. The unit_gm bench biases each group from eight diode units, as a stage input is
        biased. Reducing the mismatch to about 1% sigma needs larger unit, replica and amplifier devices and is
-       not done in the first cut.
-     - ``unit_gm``, 20 samples at tt (met, -8.2 to +13.5%) and 20 at each extreme (missed, -18.4% at
-       slow_cold and +25.2% at fast_hot). Without mismatch the corners give -10.0 to +13.0%. The row at the
-       extremes is listed in ``signoff/pending`` with these figures. The case held.
+       not done in the first cut. The reference, mirrors, amplifier and replica were enlarged later.
+     - ``unit_gm``, 20 samples at tt and 20 at each extreme. The first cut missed at the extremes (-18.4% and
+       +25.2%), so the case held. After the shares were sized (DR14, DR20) the rows are met, -13.3 to +14.3% at
+       the extremes.
    * - R2-2
      - PRBS data present while the input bypass is closed leaves a differential charge on the coupling
        capacitors when it opens, which decays through the 100 ns coupling R C after ready.
@@ -176,7 +176,8 @@ numeric checks of ideal stages. The status column names the run that covers each
        passives are where gm tracking breaks.
      - moderate
      - Each block's shortest bench runs once at six crossed corners outside CI.
-     - ``make crossed-corners``, whose printed result is ``doc/crossed_corners.txt``.
+     - ``make crossed-corners``, whose printed result is ``doc/crossed_corners.txt``. The rail falls to
+       0.938 V at ff with wcs passives, 3.6 V and 85 C, and that case is listed in ``signoff/pending``.
    * - DR17
      - With full swing over every time step, ideal stages that meet the peak window reach at most eye_ratio
        1.45 at slow_cold, and a 2 GHz postcursor pole puts the peak at 3.35 GHz at fast_hot.
@@ -190,8 +191,8 @@ numeric checks of ideal stages. The status column names the run that covers each
      - serious
      - Each node's gain and pole are budgeted together through the load conductance over the node capacitance,
        and the trade is recorded in the design notes.
-     - ``precursor_ac``'s fitted pole at slow_cold: 1.93 GHz on the first cut (schematic), and the value after
-       the node budget on the extracted array.
+     - ``precursor_ac``'s fitted pole at slow_cold: 1.93 GHz on the first cut (schematic, ``signoff sim``),
+       2.90 GHz after the node budget on the extracted array (``signoff run`` in ``.ci/run``).
    * - DR19
      - A reference core enlarged 16 times at the same current puts about 2 pF on its gate node, and its 1%
        settling grows to about 300 ns.
@@ -206,15 +207,17 @@ numeric checks of ideal stages. The status column names the run that covers each
      - Systematic error other than the resistor is budgeted at 1.5% at each extreme, sigma at 1.2% with
        0.5% shares for the reference core, mirrors, amplifier pair and amplifier load.
      - ``unit_gm`` at fast_hot with 20 samples, with mismatch in each part alone and then in all
-       (``make mismatch-shares``).
+       (``make mismatch-shares``, recorded in the design notes). Every unit gm row is met, while the sigma
+       budget of 1.2% is missed by the units' own mismatch.
    * - DR21
      - Against a stated constant, the extracted tt run carries the layout's shift, and interleaved arrays may
        put 20 to 40 fF on the signal nets.
      - serious
      - One stated tt value for each netlist kind. Units are in common centroid within each half, and the
        wiring is budgeted with the parasitic poles.
-     - ``nyquist`` at tt in the models configuration on the extracted arrays, and the per-net capacitances in
-       the design notes.
+     - ``nyquist`` in the models configuration on the extracted arrays, against their own tt value (met,
+       -0.68 to +0.43 dB, where the fixed rail moves by -2.13 dB), and the per-net capacitances in the design
+       notes. The wiring cost the chain its gain, so the absolute eye row is missed and listed.
    * - DR22
      - Codes typed in from a schematic search go stale once the arrays are extracted.
      - moderate

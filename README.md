@@ -21,60 +21,82 @@ from enable in under 200 ns.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), as printed by `signoff run
-signoff/rodlink_eq.toml` in a run of `.ci/run` on a fresh clone on this machine (8 cores, 6 minutes 18 seconds of wall time,
-47 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
-(ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners and records that its bench runs.
+The precursor and postcursor arrays are drawn and extracted (capacitance only), and every figure below simulates
+them as extracted, with every other block as its schematic. The figures were printed by the three `signoff run`
+commands of one run of `.ci/run` on a fresh clone on this machine (8 cores, 10 minutes 48 seconds of wall time,
+71 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
+(ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners that its row names.
 
 | Figure | Bench | Limit | Result | Where |
 | --- | --- | --- | --- | --- |
-| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -8.2 to +13.5% | tt |
-| Unit gm error at every corner, no mismatch (project row) | unit_gm | within +-15% | -10.0 to +13.0% | slow_cold, fast_hot |
-| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -18.4 to +25.2%, missed | fast_hot |
-| Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 10.3 dB | fast_hot |
-| Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.34 to 2.24 GHz | slow_cold, fast_hot |
-| Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 2.99 dB | fast_hot |
-| Rail settled to 1% from en | wake | 200 ns or less | 78.2 ns | slow_cold |
-| Output common mode settled to 1% from en | wake | 200 ns or less | 77.9 ns | slow_cold |
-| Reference current settled to 1% from zero | wake | 200 ns or less | 53.7 ns | slow_cold |
+| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -5.8 to +4.3% | tt |
+| Unit gm error at every corner, no mismatch (project row) | unit_gm | within +-15% | -7.2 to +10.6% | slow_cold, fast_hot |
+| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -13.3 to +14.3% | slow_cold, fast_hot |
+| Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 4.05 dB | fast_hot |
+| Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.42 to 2.38 GHz | slow_cold, fast_hot |
+| Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 3.02 dB | slow_cold |
+| Rail settled to 1% from en | wake | 200 ns or less | 105.7 ns | slow_cold |
+| Output common mode settled to 1% from en | wake | 200 ns or less | 105.5 ns | slow_cold |
+| Reference current settled to 1% from zero | wake | 200 ns or less | 68.4 ns | slow_cold |
 | ready after en | wake | 200 ns or less | 180.1 ns | slow_cold |
-| ready after the later settling | wake | 0 ns or more | 92.1 ns | slow_cold |
-| Rail at the end of the wake record | wake | 0.95 to 1.32 V | 0.995 to 1.266 V | fast_hot, slow_cold |
-| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 64.2 degrees | fast_hot |
-| Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.995 to 1.266 V | fast_hot, slow_cold |
-| Active power, all codes at maximum, PRBS data | power | 9 mW or less | 4.07 mW | tt |
-| Powered-down current | power | 2 uA or less | 51 pA | tt |
-| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 1.34 | tt |
-| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 2.00 | tt |
-| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 1.18 | fast_hot |
-| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.74 | fast_hot |
-| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.96 | tt |
-| Input 1-dB compression (stretch) | compression | 400 mVppd or more | 450 mVppd | fast_hot |
-| Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.96 mVrms | fast_hot |
+| ready after the later settling | wake | 0 ns or more | 64.6 ns | slow_cold |
+| Rail at the end of the wake record | wake | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
+| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 67.3 degrees | fast_hot |
+| Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
+| Active power, all codes at maximum, PRBS data | power | 9 mW or less | 8.05 mW | tt |
+| Powered-down current | power | 2 uA or less | 0.2 nA | tt |
+| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.789 | tt |
+| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 1.579 | tt |
+| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.824 | slow_cold |
+| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.591 | slow_cold |
+| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.655 | tt |
+| Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.68 to +0.43 dB | fast_hot, slow_cold |
+| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 7.84 mV, missed | tt |
+| Precursor range, drawn array on its own (precursor configuration) | precursor_ac | 2 dB or more | 3.01 dB | slow_cold |
+| Postcursor peaking range, drawn array on its own (postcursor configuration) | postcursor_ac | 3 dB or more | 4.05 dB | fast_hot |
+| Input 1-dB compression (stretch) | compression | 400 mVppd or more | 858 mVppd | fast_hot |
+| Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.65 mVrms | fast_hot |
 
-Two planted faults are patches in `tests/faults/`, which `signoff run` applies to a copy of the project. Each must
-make a passing row fail.
+Three planted faults are patches in `tests/faults/`, which `signoff run` applies to a copy of the project. Each
+must make a passing check fail.
 
-| Fault | Row that catches it | Figure with the fault (same run) |
-| --- | --- | --- |
-| Replica units drawn at a 0.26 um channel | unit_gm | -29.2% at tt |
-| Postcursor P half takes its low-pass path from yn | postcursor_peaking_range | 0 dB at every corner |
+| Fault | Configuration | Check that catches it | Figure with the fault (same run) |
+| --- | --- | --- | --- |
+| Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm | -25.6 to -16.5% at tt |
+| Postcursor P half takes its low-pass path from yn | rodlink_eq | spec:postcursor_peaking_range | 0 dB at every corner |
+| One precursor flat-path unit drawn with its output on yn | precursor | lvs | 51 devices of each kind in the layout against 50, port yn with an extra source/drain |
 
-The unit gm row at tt is met with little margin. Its sigma is about 5%, so a change of the netlist that redraws
-the mismatch samples can move its worst sample over the limit (one earlier netlist gave +16.6%), and the samples at
-the corner extremes miss. The model rows, the sequencer's logic rows and the layouts are not built yet. They are listed in
-`signoff/pending`, which CI prints, with every other open item.
+Both arrays pass the kit's DRC with no error and match their schematics in LVS (`signoff run
+signoff/precursor.toml` and `signoff/postcursor.toml` end in SIGNOFF PASS). The whole equalizer ends in SIGNOFF
+OPEN, because the absolute eye is missed and the model, the sequencer's bench and flow, and the datasheet are not
+built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
-The link benches use the datasheet codes a = 0 and b = 15, which give the largest eye_frac of the code search
-(`doc/code_search.txt`) and of the transistor stages. eye_frac is the inner eye over the levels settled at the end
-of 16-bit runs, and the strongest code b leaves the postcursor about a tenth of its high-frequency gain at dc. The
-absolute opening is therefore small. With 200 mVppd at the transmitter, the PRBS-9 eye at tt is 10.5 mV on a full
-swing of 7.8 mV, and the smallest PRBS-7 eye over the corners is 7.6 mV (link_prbs7 post logs of the same run).
-The slicer that follows must resolve that.
+The regulated rail holds the Nyquist gain within -0.68 to +0.43 dB of its tt value (-20.88 dB), while the same
+chain on a fixed 1.2 V bench rail moves by -2.13 dB at fast_hot (nyquist bench, same run). The chain's gain is
+low, however. The array wiring of about 50 fF on each precursor net and 20 to 30 fF on each postcursor net took
+the bandwidth that the eye rows need, so each stage node's gain was traded for its pole. The PRBS-9 eye at tt is
+7.84 mV inside a full swing of 9.94 mV for 200 mVppd at the transmitter, against the 40 mV of the project row,
+and the slicer that follows must resolve that. `doc/design_notes.md` records the attempts.
+
+The datasheet codes are a = 5 and b = 2. They are the best pair that `make datasheet-codes` finds by passing the
+extracted tt stage responses through the reference channel (`doc/datasheet_codes.txt`), and every link run at
+every corner uses them unchanged. Codes a above 6 close the eye, because the precursor's dc gain crosses zero
+near a = 7.
+
+Each block's shortest bench was also run once at six crossed corners outside CI (`make crossed-corners`, result in
+`doc/crossed_corners.txt`). At ff with wcs passives, 3.6 V and 85 C the rail is 0.938 V, under the 0.95 V of
+rail_low. That case is listed in `signoff/pending`.
 
 ![PRBS-9 eye at tt](doc/eye_prbs9_tt.png)
 
-The plot is written by `scripts/plot_eye.py` from the link_prbs9 run at tt of the same CI run (schematic).
+The plot is written by `scripts/plot_eye.py` from the link_prbs9 run at tt of the same CI run (extracted arrays).
+The output is inverting, so it is plotted with the polarity that the pins table states.
+
+![Precursor array](doc/layout_precursor.png)
+
+![Postcursor array](doc/layout_postcursor.png)
+
+The array pictures are written by `make layout-pictures` from the layout that `make layout` draws.
 
 ## Set-up and use
 
@@ -84,13 +106,23 @@ path, the IHP SG13G2 kit under `$PDK_ROOT`), two commands do all the set-up and 
 | Command | What it does |
 | --- | --- |
 | `make setup link` | Installs the Python packages, builds the sequencer and the channel stimulus, runs the whole circuit through the reference channel at the typical corner (PRBS-9, from enable, sequencer co-simulated) and writes `build/plots/eye_prbs9.png` |
-| `make setup test` | Installs the Python packages, builds everything, runs the unit tests of the measurement code, runs `signoff run` on `signoff/rodlink_eq.toml` and prints `signoff/pending` |
+| `make setup test` | Installs the Python packages, builds everything (the sequencer, the stimulus, both arrays and their extraction), runs the unit tests of the measurement code, runs `signoff run` on `signoff/rodlink_eq.toml`, `signoff/precursor.toml` and `signoff/postcursor.toml`, and prints `signoff/pending` |
 
 `.ci/run` calls `make setup test`. The project needs `signoff`, the project's sign-off tool. Its last line is
 the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, a row each with its reason and best figure.
 
 To work on one bench at one corner, use `signoff sim signoff/rodlink_eq.toml BENCH --corner tt --samples 0`.
+The models configuration simulates the extracted arrays, so run `make extracted` after you change a stage
+netlist. Runs that take too long for CI are make targets whose printed results are committed:
+
+| Command | What it does | Result |
+| --- | --- | --- |
+| `make code-search` | Searches stage targets with ideal transfer functions on the reference channel, constrained by the binding rows at three gm/C factors | `doc/code_search.txt` |
+| `make datasheet-codes` | Passes the measured tt stage responses through the reference channel for all 256 code pairs | `doc/datasheet_codes.txt` |
+| `make crossed-corners` | Runs each block's shortest bench at six crossed corners | `doc/crossed_corners.txt` |
+| `make mismatch-shares` | Splits the unit gm mismatch by part, 20 samples at fast_hot | printed, and recorded in `doc/design_notes.md` |
+| `make layout-pictures` | Draws the array pictures | `doc/layout_*.png` |
 
 ## Layout of the repository
 
@@ -99,10 +131,10 @@ To work on one bench at one corner, use `signoff sim signoff/rodlink_eq.toml BEN
 | `cells/` | One hand-written SPICE subcircuit a block. `rodlink_eq.sp` is the top level and `wake_control.sp` the co-simulated logic with its level shifters |
 | `rtl/` | The wake sequencer in SystemVerilog |
 | `benches/` | Plain ngspice decks, one a bench, with shared includes |
-| `scripts/` | The code search, the channel stimulus, the figures that the benches' post scripts print, and the eye plot |
+| `scripts/` | The code search, the datasheet code search, the channel stimulus, the figures that the benches' post scripts print, the eye plot, the crossed-corner and mismatch-share runs, and in `scripts/layout/` the array drawing script and the merge of the extracted fingers |
 | `tests/` | Unit tests of the measurement code (`tests/cases/` for inputs written here, `tests/faults/` for planted faults) |
-| `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | The design review table, the design notes and the code search result |
+| `signoff/` | The sign-off configurations (the whole equalizer of kind models, and the two drawn arrays of kind analog), the copies of the locked limits and the pending list |
+| `doc/` | The design review table, the design notes, the printed results of the make targets above and the plots |
 
 ## Pins
 
