@@ -324,3 +324,12 @@ With the rebudgeted stages and the 128-unit replica, the power bench at tt gave 
 The replica now has 64 units on a mirror of 3.75 times Iref, which saves about 0.43 mA, and the power bench gave
 8.05 mW with the lowest loop phase margin at 67.3 degrees (fast_hot). The replica's share of the unit gm sigma
 grows from about 0.52% to about 0.74% by the area rule.
+
+## Rail under its window at ff with slow passives
+Each block's shortest bench was run once at six crossed corners outside CI (`make crossed-corners`, printed in
+`doc/crossed_corners.txt`, extracted arrays). The unit gm stays within -7.1 to +9.3%, the stage rows and the
+Nyquist tracking hold at every crossing (within -0.24 to +0.11 dB), and sf and fs move the unit gm by only +1.3
+and -0.3%. At ff with wcs passives, 3.6 V and 85 C the rail settles at 0.938 V, under the 0.95 V of rail_low and
+wake_rail_final. The wcs resistor lowers the reference current, and the fast devices draw it at a lower rail. The
+case is listed in `signoff/pending`. Raising the rail there would push the slow_cold rail (1.273 V) toward its
+1.32 V limit, so the window has to be recentred with every corner rerun, which was not done.
