@@ -21,13 +21,13 @@ VSN srcn 0 dc 0 ac -0.5
 RSP srcp inp 50
 RSN srcn inn 50
 
-
-* hold code a at its datasheet value (a = 5), step code b below
-VA0 a0 0 0
-VA1 a1 0 {vddl}
-VAT0 at0 0 {vddl}
-VAT1 at1 0 {vddl}
-VAT2 at2 0 0
+* hold code a at its datasheet value, step code b below
+.include datasheet_codes.inc
+VA0 a0 0 {vddl * (a_index - 2 * floor(a_index / 2))}
+VA1 a1 0 {vddl * (floor(a_index / 2) - 2 * floor(a_index / 4))}
+VAT0 at0 0 {vddl * (floor(a_index / 4) > 0.5 ? 1 : 0)}
+VAT1 at1 0 {vddl * (floor(a_index / 4) > 1.5 ? 1 : 0)}
+VAT2 at2 0 {vddl * (floor(a_index / 4) > 2.5 ? 1 : 0)}
 VB0 b0 0 0
 VB1 b1 0 0
 VBT0 bt0 0 0

@@ -21,18 +21,18 @@ VSN srcn 0 dc 0 ac -0.5
 RSP srcp inp 50
 RSN srcn inn 50
 
-
-* step code a below, hold code b at its datasheet value (b = 2)
+* step code a below, hold code b at its datasheet value
+.include datasheet_codes.inc
 VA0 a0 0 0
 VA1 a1 0 0
 VAT0 at0 0 0
 VAT1 at1 0 0
 VAT2 at2 0 0
-VB0 b0 0 0
-VB1 b1 0 {vddl}
-VBT0 bt0 0 0
-VBT1 bt1 0 0
-VBT2 bt2 0 0
+VB0 b0 0 {vddl * (b_index - 2 * floor(b_index / 2))}
+VB1 b1 0 {vddl * (floor(b_index / 2) - 2 * floor(b_index / 4))}
+VBT0 bt0 0 {vddl * (floor(b_index / 4) > 0.5 ? 1 : 0)}
+VBT1 bt1 0 {vddl * (floor(b_index / 4) > 1.5 ? 1 : 0)}
+VBT2 bt2 0 {vddl * (floor(b_index / 4) > 2.5 ? 1 : 0)}
 
 * build the chain
 XIN inp inn xp xn bypass_h vreg vss input_bias

@@ -63,3 +63,19 @@ def test_garbled_or_missing_responses_fail(tmp_path):
         data.read_codes(tmp_path, "precursor_ac", 1)
     with pytest.raises(ValueError):
         data.read_codes(tmp_path, "postcursor_ac", 16)
+
+
+def test_code_search_eye_matches_the_link_figure():
+    import code_search
+
+    record = code_search.Record()
+    target = dict(pre_pole_ghz=1.3, lowpass_gain=2.0, flat_base=0.5, flat_step=0.1, post_pole_ghz=0.8,
+                  lowpass_base=0.35, lowpass_top=0.7, parasitic_ghz=4.0, flat_gain=1.0)
+    response = code_search.precursor(record.frequency, 2.0, target, 1.0) * code_search.postcursor(record.frequency, 7, target, 1.0)
+    wave = record.waveforms(response[None, :])
+    fast = record.eyes(np.concatenate([wave, record.received[None, :]]))
+    for row, value in enumerate(fast):
+        fraction, opening, _, _ = link.eye_fraction(record.time, np.concatenate([wave, record.received[None, :]])[row], 9, 1)
+        assert value[0] == pytest.approx(fraction, rel=1e-9)
+        assert value[1] == pytest.approx(opening, rel=1e-9)
+    assert fast[1, 0] == pytest.approx(0.50, abs=0.01)
