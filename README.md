@@ -23,8 +23,8 @@ from enable in under 200 ns.
 
 The precursor and postcursor arrays are drawn and extracted (capacitance only), and every figure below simulates
 them as extracted, with every other block as its schematic. The figures were printed by the three `signoff run`
-commands of one run of `.ci/run` on a fresh clone on this machine (8 cores, 10 minutes 48 seconds of wall time,
-71 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
+commands of one run of `.ci/run` on a fresh clone on this machine (8 cores, 12 minutes 6 seconds of wall time,
+79 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
 (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners that its row names.
 
 | Figure | Bench | Limit | Result | Where |
