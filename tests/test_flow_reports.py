@@ -1,0 +1,83 @@
+from pathlib import Path
+
+import pytest
+
+from rodlink import flow_reports
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+# Routing violations
+def test_route_count_follows_the_final_iteration_in_both_orders():
+    assert flow_reports.route_violations(CASES / "route_two.rpt", CASES / "route_falling.log") == 2
+    assert flow_reports.route_violations(CASES / "route_two.rpt", CASES / "route_rising.log") == 2
+
+
+def test_clean_route_reads_zero():
+    assert flow_reports.route_violations(CASES / "route_clean.rpt", CASES / "route_clean.log") == 0
+
+
+def test_report_and_log_that_disagree_raise():
+    with pytest.raises(ValueError, match="lists 0 violations"):
+        flow_reports.route_violations(CASES / "route_clean.rpt", CASES / "route_falling.log")
+
+
+@pytest.mark.parametrize("report, log", [
+    ("missing.rpt", "route_clean.log"),
+    ("route_clean.rpt", "missing.log"),
+    ("route_garbled.rpt", "route_falling.log"),
+    ("route_clean.rpt", "route_unfinished.log"),
+])
+def test_bad_route_inputs_raise(report, log):
+    with pytest.raises(ValueError):
+        flow_reports.route_violations(CASES / report, CASES / log)
+
+
+# Antenna violations
+def test_antenna_count_is_the_last_check_in_both_orders():
+    assert flow_reports.antenna_violations(CASES / "antenna_falling.log", CASES / "antenna.rpt") == (1, 2)
+    assert flow_reports.antenna_violations(CASES / "antenna_rising.log", CASES / "antenna.rpt") == (3, 4)
+
+
+@pytest.mark.parametrize("log, report", [
+    ("antenna_falling.log", "missing.rpt"),
+    ("missing.log", "antenna.rpt"),
+    ("antenna_garbled.log", "antenna.rpt"),
+    ("route_clean.log", "antenna.rpt"),
+])
+def test_bad_antenna_inputs_raise(log, report):
+    with pytest.raises(ValueError):
+        flow_reports.antenna_violations(CASES / log, CASES / report)
+
+
+# Slacks and annotation
+def test_slacks_keep_their_values_and_signs():
+    setup, hold = flow_reports.worst_slacks(CASES / "timing.log")
+    assert setup == -0.1234
+    assert hold == 0.0567
+
+
+@pytest.mark.parametrize("log", ["missing.log", "timing_infinite.log", "timing_swapped.log", "timing_garbled.log",
+                                 "route_clean.log"])
+def test_bad_timing_logs_raise(log):
+    with pytest.raises(ValueError):
+        flow_reports.worst_slacks(CASES / log)
+
+
+def test_annotation_counts():
+    assert flow_reports.unannotated_drivers(CASES / "timing.log") == (0, 2)
+    with pytest.raises(ValueError):
+        flow_reports.unannotated_drivers(CASES / "timing_infinite.log")
+
+
+# Derate read back
+def test_derate_in_percent():
+    assert flow_reports.derate_pct(CASES / "derate_combined.sdc") == pytest.approx(5, abs=1e-9)
+    assert flow_reports.derate_pct(CASES / "derate_by_type.sdc") == pytest.approx(10, abs=1e-9)
+
+
+@pytest.mark.parametrize("sdc", ["missing.sdc", "derate_cell_only.sdc", "derate_uneven.sdc", "derate_late_edge.sdc",
+                                 "route_garbled.rpt"])
+def test_bad_derates_raise(sdc):
+    with pytest.raises(ValueError):
+        flow_reports.derate_pct(CASES / sdc)

@@ -333,3 +333,9 @@ and -0.3%. At ff with wcs passives, 3.6 V and 85 C the rail settles at 0.938 V, 
 wake_rail_final. The wcs resistor lowers the reference current, and the fast devices draw it at a lower rail. The
 case is listed in `signoff/pending`. Raising the rail there would push the slow_cold rail (1.273 V) toward its
 1.32 V limit, so the window has to be recentred with every corner rerun, which was not done.
+
+## Sequencer power grid wider than its core
+At 25% core utilisation the OpenROAD flow stopped in its power grid step with PDN-0185, because the kit's
+TopMetal2 straps (13.6 um offset and 40 um of strap width) did not fit in the 52.9 um core. The sequencer's
+floorplan now uses 20% utilisation, which gives a core wide enough for the straps. It routes with no violation
+after four router iterations.
