@@ -96,6 +96,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* write the input network's response, from the source to the stage input
+let hin = v(xp) - v(xn)
+wrdata input_ac$suffix hin
+
 * report the range check
 let spread = $h25_high - $h25_low
 echo "h25_spread_check_db = $&spread"

@@ -56,3 +56,22 @@ def fit_output_pole(frequency, response, low=1e9, high=100e9, steps=120):
             if error < best[0]:
                 best = (error, (pole, dominant, gain_a, gain_b))
     return best[1]
+
+
+def impulse_transfer(stage_input, stage_output, step, band=(5e6, 20e9)):
+    """Transfer function of a stage over the band, from records of its input and output after an impulse.
+
+    Both records must start at the impulse and have decayed by their end. Returns (frequency, H).
+    """
+    stage_input = np.asarray(stage_input, dtype=float)
+    stage_output = np.asarray(stage_output, dtype=float)
+    if len(stage_input) != len(stage_output) or len(stage_input) < 16:
+        raise ValueError("the impulse records must be of equal length, 16 samples or more")
+    if not (np.all(np.isfinite(stage_input)) and np.all(np.isfinite(stage_output))):
+        raise ValueError("an impulse record is not finite")
+    frequency = np.fft.rfftfreq(len(stage_input), step)
+    spectrum = np.fft.rfft(stage_input)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 10 or np.any(np.abs(spectrum[inside]) == 0):
+        raise ValueError("the input record has no spectrum over the band")
+    return frequency[inside], np.fft.rfft(stage_output)[inside] / spectrum[inside]

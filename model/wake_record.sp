@@ -1,0 +1,34 @@
+Wake record for the lane model: maximum codes, en just before a clock edge
+.include ../benches/chip_common.inc
+.include sg13g2_stdcell.spice
+
+* raise en 100 ps before the clock edge at 12 ns
+Ven en_source vss PWL(0 0 11.9n 0 11.95n {vddl})
+
+* hold every code pin high
+Va0 a0_source vss {vddl}
+Va1 a1_source vss {vddl}
+Vat0 at0_source vss {vddl}
+Vat1 at1_source vss {vddl}
+Vat2 at2_source vss {vddl}
+Vb0 b0_source vss {vddl}
+Vb1 b1_source vss {vddl}
+Vbt0 bt0_source vss {vddl}
+Vbt1 bt1_source vss {vddl}
+Vbt2 bt2_source vss {vddl}
+
+* hold the input quiet at its source common mode
+Vchp chp vss 0.6
+Vchn chn vss 0.6
+
+.option xtrtol=7
+.save v(en) v(vreg) v(outp) v(outn) v(ready)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n 611.9n
+let outcm = (v(outp) + v(outn)) / 2
+wrdata wake_record.dat en vreg outcm ready
+.endc
+.end
