@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares sequencer-flow clean
+.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares sequencer sequencer-flow clean
 
 all: build
 
@@ -79,6 +79,9 @@ crossed-corners: build extracted
 
 mismatch-shares: build
 	$(PYTHON) scripts/mismatch_shares.py --corner fast_hot --samples 20 --jobs 3
+
+sequencer:
+	$(PYTHON) scripts/sequencer_bench.py
 
 sequencer-flow:
 	$(PYTHON) scripts/sequencer_flow.py

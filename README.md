@@ -115,7 +115,8 @@ listed in `signoff/pending`, a row each with its reason and best figure.
 
 To work on one bench at one corner, use `signoff sim signoff/rodlink_eq.toml BENCH --corner tt --samples 0`.
 The models configuration simulates the extracted arrays, so run `make extracted` after you change a stage
-netlist. `make sequencer-flow` runs the sequencer through the stock OpenROAD flow in `build/sequencer_flow` and
+netlist. `make sequencer` runs the sequencer's self-checking bench and its reset test in Icarus, in
+`build/sequencer`, and prints the figures of the bench sequencer. `make sequencer-flow` runs the sequencer through the stock OpenROAD flow in `build/sequencer_flow` and
 prints the figures of the bench sequencer_flow (routing and antenna violations, and the derated slacks at the slow
 and fast corners). Runs that take too long for CI are make targets whose printed results are committed:
 
@@ -134,7 +135,7 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | `cells/` | One hand-written SPICE subcircuit a block. `rodlink_eq.sp` is the top level and `wake_control.sp` the co-simulated logic with its level shifters |
 | `rtl/` | The wake sequencer in SystemVerilog |
 | `flow/` | The sequencer's OpenROAD flow configuration, constraints and routed timing script |
-| `benches/` | Plain ngspice decks, one a bench, with shared includes |
+| `benches/` | Plain ngspice decks, one a bench, with shared includes, and the sequencer's SystemVerilog testbenches |
 | `scripts/` | The code search, the datasheet code search, the channel stimulus, the figures that the benches' post scripts print, the eye plot, the crossed-corner and mismatch-share runs, the sequencer's flow run, and in `scripts/layout/` the array drawing script and the merge of the extracted fingers |
 | `tests/` | Unit tests of the measurement code (`tests/cases/` for inputs written here, `tests/faults/` for planted faults) |
 | `signoff/` | The sign-off configurations (the whole equalizer of kind models, and the two drawn arrays of kind analog), the copies of the locked limits and the pending list |
