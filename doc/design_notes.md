@@ -339,3 +339,26 @@ At 25% core utilisation the OpenROAD flow stopped in its power grid step with PD
 TopMetal2 straps (13.6 um offset and 40 um of strap width) did not fit in the 52.9 um core. The sequencer's
 floorplan now uses 20% utilisation, which gives a core wide enough for the straps. It routes with no violation
 after four router iterations.
+
+## Lane model too slow in Icarus
+The first lane model computed each code's bilinear coefficients inside the step and called one task per stage. At
+24 us of CPU a 6.25 ps step, the 256 code pairs over the PRBS-9 record (about 5 million steps) would have taken
+two minutes for the eye alone. Icarus starts a thread for every task call. The coefficients are now worked out
+once when a code is loaded, and each stage steps in a function, which brought the step to about 10 us. The eye run
+of the model bench takes about 2.5 minutes at each corner.
+
+## Parameter loader stopped on a string case
+A `case` statement on a `string` variable compiled in Icarus but stopped at run time with an operand width error.
+The model's parameter loader compares the keyword with if and else instead.
+
+## Stage fits with one zero
+The simulated precursor has a notch near 5 GHz at code a = 0 and rises again above it, and both stages keep a
+feed-through of about a quarter of their low-frequency gain at 20 GHz. A numerator of first order cannot follow
+either. The model's numerator is of second order over the dominant and the parasitic pole, and the fits of the
+tt model bench run follow every code within 0.12 dB and 0.6 degrees from 10 MHz to 10 GHz.
+
+## Postcursor fault not seen by the model's eye_frac
+With the postcursor's low-pass path wired to the other half (tests/faults/postcursor_lowpass_other_half.patch,
+run by the model bench at tt on a patched copy), the model's best eye_frac is 0.581 at a = 5, b = 15. That is above
+the 0.40 of model_eye, because the channel alone already gives 0.50. The eye ratio falls to 1.163 against 1.5, so
+the model's fault entry names model_eye_gain, the row that the slip fails. The design is unchanged.
