@@ -331,8 +331,20 @@ Each block's shortest bench was run once at six crossed corners outside CI (`mak
 Nyquist tracking hold at every crossing (within -0.24 to +0.11 dB), and sf and fs move the unit gm by only +1.3
 and -0.3%. At ff with wcs passives, 3.6 V and 85 C the rail settles at 0.938 V, under the 0.95 V of rail_low and
 wake_rail_final. The wcs resistor lowers the reference current, and the fast devices draw it at a lower rail. The
-case is listed in `signoff/pending`. Raising the rail there would push the slow_cold rail (1.273 V) toward its
-1.32 V limit, so the window has to be recentred with every corner rerun, which was not done.
+case is listed in `signoff/pending`.
+
+The rail window cannot be recentred to hold both crossings. At ss with bcs passives, 3.0 V and -20 C the same run
+gives 1.313 V, so the crossed corners already span 375 mV of a 370 mV window. The loop bench was rerun at both
+crossings on copies with the regulator's reference mirror (XM2) changed, outside CI:
+
+| Mirror ratio | ff, wcs, 3.6 V, 85 C | ss, bcs, 3.0 V, -20 C | Span |
+| --- | --- | --- | --- |
+| 3.5 (m = 56) | 0.925 V | 1.303 V | 377 mV |
+| 3.75 (m = 60, as built) | 0.938 V | 1.313 V | 375 mV |
+| 4.0 (m = 64) | 0.950 V (0.9497) | 1.323 V | 373 mV |
+
+Every ratio misses one end, so the case stays listed as out of reach by recentring. Narrowing the span would need
+a unit whose threshold sum moves less, which is an architecture change.
 
 ## Sequencer power grid wider than its core
 At 25% core utilisation the OpenROAD flow stopped in its power grid step with PDN-0185, because the kit's
