@@ -179,7 +179,9 @@ numeric checks of ideal stages. The status column names the run that covers each
      - moderate
      - Each block's shortest bench runs once at six crossed corners outside CI.
      - ``make crossed-corners``, whose printed result is ``doc/crossed_corners.txt``. The rail falls to
-       0.938 V at ff with wcs passives, 3.6 V and 85 C, and that case is listed in ``signoff/pending``.
+       0.938 V at ff with wcs passives, 3.6 V and 85 C, while ss with bcs passives at 3.0 V and -20 C gives
+       1.313 V. Three mirror ratios each miss one end, so the case is listed in ``signoff/pending`` as out of
+       reach by recentring.
    * - DR17
      - With full swing over every time step, ideal stages that meet the peak window reach at most eye_ratio
        1.45 at slow_cold, and a 2 GHz postcursor pole puts the peak at 3.35 GHz at fast_hot.
