@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares sequencer sequencer-flow clean
+.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares sequencer sequencer-flow datasheet clean
 
 all: build
 
@@ -85,6 +85,11 @@ sequencer:
 
 sequencer-flow:
 	$(PYTHON) scripts/sequencer_flow.py
+
+# Several SPEC folders may be given, each bench and corner taken from the first that has it.
+DATASHEET_RUNS ?= build/signoff/rodlink_eq/spec
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_RUNS) $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build

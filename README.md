@@ -127,6 +127,7 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | `make crossed-corners` | Runs each block's shortest bench at six crossed corners | `doc/crossed_corners.txt` |
 | `make mismatch-shares` | Splits the unit gm mismatch by part, 20 samples at fast_hot | printed, and recorded in `doc/design_notes.md` |
 | `make layout-pictures` | Draws the array pictures | `doc/layout_*.png` |
+| `make datasheet` | Writes the electrical characteristics table and the curves of the datasheet from the run folders of the last whole `signoff run` (`build/signoff/rodlink_eq/spec`) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
 ## Layout of the repository
 

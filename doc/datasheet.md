@@ -1,0 +1,243 @@
+# rodlink_bias_equalizer datasheet
+
+rodlink_bias_equalizer is a 5 Gb/s pseudo-differential continuous-time linear equalizer for one baseband lane of
+a homodyne dielectric-waveguide receiver, in IHP SG13G2. It has a precursor stage with a right-half-plane zero set
+by code a and a postcursor stage with a left-half-plane zero set by code b. Every signal cell is an sg13_lv
+inverter transconductor on one regulated rail, VREG. A constant-gm loop sets VREG so that a replica unit cell draws
+a reference current whose gm tracks an rppd resistor, so the unit gm, the poles and the zeros hold over process,
+supply and temperature with no trim and no off-chip bias. The lane powers down while en is low and wakes from en
+within 200 ns.
+
+## Block diagram
+
+```
+            vdd33 (3.0 to 3.6 V)
+   en ──► level shifter ──► cgm_ref ──iref──► rail_regulator ──► VREG (0.95 to 1.32 V)
+   clk ─► wake_sequencer ─► charge, bypass ──► level shifters ─┘   (replica, amplifier, pass device, charger)
+                          └► ready                             │ VREG powers every cell below
+ inp/inn ──► input_bias ──► precursor ──► postcursor ──► outp/outn ──► slicer input
+            (AC coupling,    (RHP zero,     (LHP zero,
+             CM inverter)     code a)        code b)
+```
+
+The top-level subcircuit is `rodlink_eq` in `cells/rodlink_eq.sp`. The slicer is not part of the IP.
+
+## Pins
+
+| Pin | Level | Meaning |
+| --- | --- | --- |
+| inp, inn | AC-coupled | Baseband input from the homodyne mixer |
+| outp, outn | about VREG/2 | Output to the slicer input, inverting (see Output and slicer) |
+| vreg | VREG | The regulated rail, which you use as the slicer's supply |
+| a0, a1 | vddl logic | Code a binary bits, 0.5 and 1 unit |
+| at0, at1, at2 | vddl logic | Code a thermometer bits, 2 units each |
+| b0, b1 | vddl logic | Code b binary bits, 1 and 2 units |
+| bt0, bt1, bt2 | vddl logic | Code b thermometer bits, 4 units each |
+| en | vddl logic | Enable, active high and asynchronous |
+| clk | vddl logic | 100 MHz clock for the wake sequencer |
+| ready | vddl logic | High once the lane has woken (see Wake sequence) |
+| vdd33 | supply | 3.3 V supply |
+| vddl | supply | 1.2 V logic supply |
+| vss | supply | Ground |
+
+## Codes
+
+Code a sets the precursor's flat path in 0.5-unit steps from 0 to 7.5, and code b sets the postcursor's flat and
+low-pass paths in 1-unit steps from 0 to 15. The two low bits of each code are binary and the high bits are
+thermometer-coded, so the pins add up as follows:
+
+- a = 0.5 a0 + a1 + 2 (at0 + at1 + at2)
+- b = b0 + 2 b1 + 4 (bt0 + bt1 + bt2)
+
+The datasheet codes are a = 5 and b = 2 (a1, at0 and at1 high, b1 high, every other code pin low). They are the
+best pair found by `make datasheet-codes`, which passes the extracted tt stage responses through the reference
+channel (result in `doc/datasheet_codes.txt`), and every link run at every corner uses them unchanged. Codes a above
+6 close the eye on the reference channel, because the precursor's dc gain crosses zero near a = 7. Every testbench
+holds the codes static, and a code change while data runs has not been simulated.
+
+## Operating conditions
+
+| Quantity | Range |
+| --- | --- |
+| vdd33 | 3.0 to 3.6 V |
+| vddl | 1.2 V +-10% (1.08 to 1.32 V), supplied from outside the IP |
+| Temperature | -20 to 85 C |
+| clk | 100 MHz |
+| Input amplitude in the testbenches | 200 mVppd at the transmitter, through the reference channel |
+
+The sign-off corners are tt (3.3 V, 27 C, vddl 1.2 V), slow_cold (ss, wcs passives, 3.0 V, -20 C, vddl 1.08 V) and
+fast_hot (ff, bcs passives, 3.6 V, 85 C, vddl 1.32 V).
+
+## Wake sequence
+
+While en is low the reference, the error amplifier and the replica carry no current and VREG is pulled to ground.
+When en rises, its level-shifted copy enables the reference, which starts from zero current. The wake sequencer
+synchronizes en in two flip-flops (10 to 30 ns after en) and then counts cycles of clk.
+
+| Phase | Cycles after the synchronizer | What happens |
+| --- | --- | --- |
+| charge | 0 to 4 | The charger brings VREG near the replica voltage and the input bias resistors are bypassed |
+| settle | 4 to 11 | The loop is released and settles VREG. The bypass stays on |
+| hold | 11 to 16 | The bypass opens and the output common mode settles |
+| ready | 16 on | ready is raised, 170 to 190 ns after en |
+
+Lowering en clears the sequencer and powers the lane down within one cycle. ready is a cycle count and does not
+watch the supply, so you may assert en only while vdd33 is within its range, and you must lower en and assert it
+again after any dip of vdd33. Data may already run at the input while the lane wakes, and the link testbenches run
+PRBS data from before en.
+
+## Output and slicer
+
+The output is inverting, so outp falls when inp rises. Every testbench and figure in this datasheet uses polarity
+-1. A one at the transmitter leaves outp below outn, so your slicer must decide on outn minus outp, or you swap
+outp and outn at its input.
+
+The output common mode is about VREG/2. A slicer with only an NMOS input pair on a 1.2 V supply would sit in
+subthreshold at that level, so the slicer must be a complementary-input clocked comparator supplied from the vreg
+pin. The testbenches load the outputs with the input devices of such a comparator in its reset phase
+(`benches/slicer_load.inc`). Each output drives the gates of one sg13_lv NMOS of 2 um by 0.13 um and one sg13_lv
+PMOS of 3 um by 0.13 um, whose pairs have their clocked tails off and their drains held by the reset switches.
+The figures hold for that load. A larger load lowers the postcursor's output pole.
+
+## Unit transconductance
+
+The nominal unit gm is 149.9 uS, the small-signal gm of one full-width unit on the regulated rail at tt on the
+schematic. Every unit gm row is judged against it, and a half-width postcursor unit against half of it. The
+schematic run `signoff sim signoff/rodlink_eq.toml unit_gm --corner tt --samples 0 --schematic` printed 149.99 uS
+for a full-width unit (`gm_full_us`), 0.06% above the stated value, at a unit current of 6.79 uA.
+
+## Electrical characteristics
+
+Each result is the worst over the corners that its row ran at: the lowest value for a row with a lower limit, the
+highest for a row with an upper limit, and both ends for a row with both. The source says which netlists made the
+figure. "Extracted arrays, other blocks schematic" means that the precursor and postcursor arrays were simulated
+from their extracted layout (capacitance only) and every other block from its schematic. Rows marked as project
+rows are the project's own additions to the specification's rows. Stretch rows gate nothing.
+
+<!-- characteristics: written by make datasheet from a sign-off run; do not edit -->
+The table holds the figures of the single-bench signoff sim runs of 2026-12-20 (precursor_ac, postcursor_ac, wake and link_prbs9 at tt, nyquist at every corner), not a whole sign-off run, read from `build/signoff/rodlink_eq.sim.precursor_ac/spec`, `build/signoff/rodlink_eq.sim.postcursor_ac/spec`, `build/signoff/rodlink_eq.sim.nyquist/spec`, `build/signoff/rodlink_eq.sim.wake/spec` and `build/signoff/rodlink_eq.sim.link_prbs9/spec`.
+
+| Characteristic | Limit | Result | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| worst unit gm of both stage arrays against the nominal unit gm, extracted, no trim (`unit_gm.gm_error_pct`) | -15 to 15 % | not run | none | none | not run |
+| peaking range across code b, extracted (`postcursor_ac.peaking_range_db`) | 3 dB or more | 4.38 dB | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| lowest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_min_ghz`) | 1.2 GHz or more | 1.587 GHz | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| highest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_max_ghz`) | 2.5 GHz or less | 1.999 GHz | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| range of \|H(2.5 GHz)\| across code a, extracted (`precursor_ac.h25_range_db`) | 2 dB or more | 3.3 dB | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 77.99 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 77.88 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| rail at the end of the wake record, transistors (`wake.rail_final_v`) | 0.95 to 1.32 V | 1.134 V | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| enable to reference current within 1% of its final value, from zero current, transistors (`wake.t_ref_settle_ns`) | 200 ns or less | 59.31 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| enable to ready, transistors with the sequencer running (`wake.t_ready_ns`) | 200 ns or less | 180.1 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 92.37 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
+| lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | not run | none | none | not run |
+| lowest regulated rail over both code extremes (`loop.rail_min_v`) | 0.95 V or more | not run | none | none | not run |
+| highest regulated rail over both code extremes (`loop.rail_max_v`) | 1.32 V or less | not run | none | none | not run |
+| mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | not run | none | none | not run |
+| 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | not run | none | none | not run |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7891 | tt | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.579 | tt | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | not run | none | none | not run |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | not run | none | none | not run |
+| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | not run | none | none | not run |
+| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | not run | none | none | not run |
+| worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | not run | none | none | not run |
+| self-checking bench around the model (`sequencer.failures`) | 0 | not run | none | none | not run |
+| outputs unknown after reset in Icarus (`sequencer.unknown_outputs`) | 0 | not run | none | none | not run |
+| routing violations of the stock OpenROAD flow (`sequencer_flow.route_drc_violations`) | 0 | not run | none | none | not run |
+| antenna violations after routing (`sequencer_flow.antenna_violations`) | 0 | not run | none | none | not run |
+| setup slack at the slow corner with the derate (`sequencer_flow.setup_slack_slow_ns`) | 0 ns or more | not run | none | none | not run |
+| hold slack at the slow corner with the derate (`sequencer_flow.hold_slack_slow_ns`) | 0 ns or more | not run | none | none | not run |
+| setup slack at the fast corner with the derate (`sequencer_flow.setup_slack_fast_ns`) | 0 ns or more | not run | none | none | not run |
+| hold slack at the fast corner with the derate (`sequencer_flow.hold_slack_fast_ns`) | 0 ns or more | not run | none | none | not run |
+| on-chip variation derate applied to the timing above (`sequencer_flow.derate_pct`) | 5 % or more | not run | none | none | not run |
+| input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | not run | none | none | not run |
+| integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | not run | none | none | not run |
+| worst unit gm of both groups against the nominal unit gm at every corner, no mismatch, no trim (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | not run | none | none | not run |
+| worst unit gm of both groups against the nominal unit gm, 20 mismatch samples at each corner extreme (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | not run | none | none | not run |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6546 | tt | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | not run | none | none | not run |
+| Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.6798 to 0.4344 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
+| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 7.843 mV | tt | extracted arrays, other blocks schematic | missed |
+<!-- end of characteristics -->
+
+## Curves
+
+The curves are drawn by `make datasheet` from the same run folders as the table above.
+
+The stage responses at tt cover every code, with the datasheet code drawn in black. Each response is the stage's
+own V(out)/V(in), with the precursor loaded by the postcursor and the postcursor loaded by the slicer input.
+
+![Precursor and postcursor responses at tt](datasheet_stages.png)
+
+The eye is the whole circuit from en with PRBS-9 data through the reference channel at tt and the datasheet codes.
+The left plot is the channel output that the equalizer receives, and the right plot the slicer input with polarity
+-1, each folded over the measured bits at its best sampling phase.
+
+![PRBS-9 eye at tt](datasheet_eye.png)
+
+The wake plot shows the first 300 ns of the first of the three wake records at tt (maximum codes, en just before a
+clock edge), with the reference current starting from zero.
+
+![Wake from en at tt](datasheet_wake.png)
+
+The Nyquist plot compares the chain's gain at 2.5 GHz on the regulated rail with the same chain on a fixed 1.2 V
+rail, at every corner. The right plot shows each gain's change from its own tt value, against the +-1.5 dB of the
+Nyquist tracking row.
+
+![Nyquist gain at every corner](datasheet_nyquist.png)
+
+## Layout
+
+Both stage arrays are drawn in common centroid within each half, with dummy units on every edge and the stage's
+MIM capacitors beside the array. The pictures are written by `make layout-pictures`.
+
+![Precursor array](layout_precursor.png)
+
+![Postcursor array](layout_postcursor.png)
+
+## Real-number model
+
+`model/rodlink_eq_model.sv` is a SystemVerilog real-number model of the whole lane. It has the IP's signal, code,
+en, clk and ready pins, with `inp`, `inn`, `outp` and `outn` as reals, and no supply pins. It carries the input
+network, the precursor transfer function for every code a and the postcursor transfer function for every code b,
+each as
+
+H(s) = (n0 + n1 s + n2 s^2) / ((1 + s/wd) (1 + s/wp))
+
+with wd the dominant pole and wp the parasitic pole. It steps them as bilinear difference equations every 6.25 ps
+(1/32 of a unit interval). It holds both outputs at zero and ready low until the wake-up time has passed since en
+rose, and it contains the RTL wake sequencer, so compile it with `rtl/wake_sequencer.sv`.
+
+The model reads its parameters at time zero from the file that you name with `+rodlink_parameters=FILE`. The file
+holds words and numbers separated by white space:
+
+| Entry | Fields |
+| --- | --- |
+| `wake_ns` | wake-up time in ns, the later of the rail and output common-mode settling times |
+| `out_cm_v` | output common mode in V |
+| `input 0` | n0, n1, n2, dominant pole in Hz, parasitic pole in Hz |
+| `precursor K` | the same five fields for code index K of code a (K = 2a, 0 to 15) |
+| `postcursor K` | the same five fields for code b = K (0 to 15) |
+
+Every code of both stages must be present, and wake_ns and out_cm_v must be positive. A missing file, an unknown
+word or a short line stops the simulation with a fatal error.
+
+The parameters are fitted per corner by the model bench, `scripts/model_bench.py`, which signoff runs as the
+command bench `model`. It simulates both stages over their codes and one wake record at the corner, fits the
+transfer functions, writes `model_parameters.txt` into its run folder, and runs the model over PRBS-9 through the
+reference channel for every pair of codes. The model rows in the table show its best eye and its postcursor peaking
+against the extracted transistors.
+
+## Known limitations
+
+- The absolute eye at the slicer input is below the project's 40 mV row at tt. The array wiring took the bandwidth
+  that the eye rows need, and each stage node's gain was traded for its pole, so the chain has too little gain. The
+  slicer must resolve the eye that the table states.
+- At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
+  falls slightly under 0.95 V (`make crossed-corners`, result in `doc/crossed_corners.txt`).
+- The start-up of the reference is shown by the wake records, which start from zero current at every corner. A
+  deliberate run with the start-up device removed has not been made.
+- The model rows are still listed as open in the project's pending list (`signoff/pending`). Check their status in
+  the table before you rely on the model's eye.
+- The codes are set on pins. There is no adaptive search for codes a and b from slicer errors.
