@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares clean
+.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares startup-removed clean
 
 all: build
 
@@ -79,6 +79,34 @@ crossed-corners: build extracted
 
 mismatch-shares: build
 	$(PYTHON) scripts/mismatch_shares.py --corner fast_hot --samples 20 --jobs 3
+
+# Each corner runs in its own copy, because signoff sim of one bench at two corners shares a build folder.
+# The copies take the working tree's tracked files, so uncommitted changes are simulated too.
+STARTUP_CORNERS := tt slow_cold fast_hot
+STARTUP_PATCH := tests/faults/cgm_ref_startup_removed.patch
+STARTUP_INPUTS := $(STARTUP_PATCH) $(wildcard cells/*.sp benches/*) rtl/wake_sequencer.sv $(CONFIG) \
+	signoff/rodlink_eq.limits.toml scripts/bench_figures.py $(wildcard scripts/rodlink/*.py) \
+	$(ARRAYS:%=build/merged/%.spice) build/rtl/wake_sequencer.vvp build/stimulus/link_prbs9.inc
+
+startup-removed: $(STARTUP_CORNERS:%=build/startup_removed/%.log) scripts/startup_removed.py
+	(echo "Written by make startup-removed, which runs signoff sim $(CONFIG) wake --corner CORNER --samples 0" \
+	 "at $(STARTUP_CORNERS) on copies with $(STARTUP_PATCH) applied, then python3 scripts/startup_removed.py"; \
+	 $(PYTHON) scripts/startup_removed.py $(STARTUP_CORNERS:%=build/startup_removed/%.log)) > doc/startup_removed.txt
+
+# A missed row makes signoff sim exit non-zero, which is expected here, so the status goes into the log. A log
+# without the settling figure stays .partial, so that a crashed run is never taken as done.
+build/startup_removed/%.log: $(STARTUP_INPUTS)
+	rm -rf build/startup_removed/$* $@
+	mkdir -p build/startup_removed/$*/build
+	git ls-files -z | xargs -0 cp --parents -p -t build/startup_removed/$*
+	patch -p1 -d build/startup_removed/$* < $(STARTUP_PATCH)
+	cp -a build/gds build/merged build/rtl build/stimulus build/startup_removed/$*/build/
+	@echo "running the wake bench at $* without the reference start-up"
+	cd build/startup_removed/$* && { signoff sim $(CONFIG) wake --corner $* --samples 0; \
+	 echo "signoff sim exit status $$?"; } > ../$*.log.partial 2>&1
+	cat $@.partial
+	grep -q "t_ref_settle_ns=" $@.partial
+	mv $@.partial $@
 
 clean:
 	rm -rf build

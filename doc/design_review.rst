@@ -56,8 +56,9 @@ First review
      - moderate
      - A settling figure counts only if the node moved 20 bands and drifts less than 0.1% over the last
        100 ns of a 600 ns record. Otherwise it is the record length.
-     - ``tests/test_signals.py`` (flat node, 215 ns tail, drifting node). The start-up run with the
-       start-up device removed is not written yet.
+     - ``tests/test_signals.py`` (flat node, 215 ns tail, drifting node). ``make startup-removed`` runs
+       ``wake`` with the start-up disconnected at all three corners outside CI. reference_startup fails at each
+       with the 600 ns record length.
    * - DR6
      - ready is a cycle count, so it rises after a dip of vdd33 while the rail is invalid.
      - moderate

@@ -57,7 +57,7 @@ commands of one run of `.ci/run` on a fresh clone on this machine (8 cores, 12 m
 | Input 1-dB compression (stretch) | compression | 400 mVppd or more | 858 mVppd | fast_hot |
 | Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.65 mVrms | fast_hot |
 
-Three planted faults are patches in `tests/faults/`, which `signoff run` applies to a copy of the project. Each
+Three of the planted faults in `tests/faults/` are applied by `signoff run` to a copy of the project. Each
 must make a passing check fail.
 
 | Fault | Configuration | Check that catches it | Figure with the fault (same run) |
@@ -65,6 +65,10 @@ must make a passing check fail.
 | Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm | -25.6 to -16.5% at tt |
 | Postcursor P half takes its low-pass path from yn | rodlink_eq | spec:postcursor_peaking_range | 0 dB at every corner |
 | One precursor flat-path unit drawn with its output on yn | precursor | lvs | 51 devices of each kind in the layout against 50, port yn with an extra source/drain |
+
+The fourth, the reference with its start-up disconnected, runs outside CI (`make startup-removed`), because the
+wake bench takes about 10 minutes of CPU a corner. reference_startup fails at every corner with the 600 ns record
+length.
 
 Both arrays pass the kit's DRC with no error and match their schematics in LVS (`signoff run
 signoff/precursor.toml` and `signoff/postcursor.toml` end in SIGNOFF PASS). The whole equalizer ends in SIGNOFF
@@ -122,6 +126,7 @@ netlist. Runs that take too long for CI are make targets whose printed results a
 | `make datasheet-codes` | Passes the measured tt stage responses through the reference channel for all 256 code pairs | `doc/datasheet_codes.txt` |
 | `make crossed-corners` | Runs each block's shortest bench at six crossed corners | `doc/crossed_corners.txt` |
 | `make mismatch-shares` | Splits the unit gm mismatch by part, 20 samples at fast_hot | printed, and recorded in `doc/design_notes.md` |
+| `make startup-removed` | Runs the wake bench at tt, slow_cold and fast_hot on copies of the project with the reference start-up disconnected, and fails unless reference_startup fails at each | `doc/startup_removed.txt` |
 | `make layout-pictures` | Draws the array pictures | `doc/layout_*.png` |
 
 ## Layout of the repository
@@ -131,7 +136,7 @@ netlist. Runs that take too long for CI are make targets whose printed results a
 | `cells/` | One hand-written SPICE subcircuit a block. `rodlink_eq.sp` is the top level and `wake_control.sp` the co-simulated logic with its level shifters |
 | `rtl/` | The wake sequencer in SystemVerilog |
 | `benches/` | Plain ngspice decks, one a bench, with shared includes |
-| `scripts/` | The code search, the datasheet code search, the channel stimulus, the figures that the benches' post scripts print, the eye plot, the crossed-corner and mismatch-share runs, and in `scripts/layout/` the array drawing script and the merge of the extracted fingers |
+| `scripts/` | The code search, the datasheet code search, the channel stimulus, the figures that the benches' post scripts print, the eye plot, the crossed-corner and mismatch-share runs, the table of the start-up-removed run, and in `scripts/layout/` the array drawing script and the merge of the extracted fingers |
 | `tests/` | Unit tests of the measurement code (`tests/cases/` for inputs written here, `tests/faults/` for planted faults) |
 | `signoff/` | The sign-off configurations (the whole equalizer of kind models, and the two drawn arrays of kind analog), the copies of the locked limits and the pending list |
 | `doc/` | The design review table, the design notes, the printed results of the make targets above and the plots |

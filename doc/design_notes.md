@@ -333,3 +333,24 @@ and -0.3%. At ff with wcs passives, 3.6 V and 85 C the rail settles at 0.938 V, 
 wake_rail_final. The wcs resistor lowers the reference current, and the fast devices draw it at a lower rail. The
 case is listed in `signoff/pending`. Raising the rail there would push the slow_cold rail (1.273 V) toward its
 1.32 V limit, so the window has to be recentred with every corner rerun, which was not done.
+
+## Settling figure against a reference that never starts
+A reference without its start-up holds a constant leakage current, which a settling figure measured against its own
+final value would pass. `make startup-removed` applies a deliberate fault to copies of the project, which puts the
+drains of the start-up devices XM8 and XM12 on nodes of their own, and runs `signoff sim signoff/rodlink_eq.toml
+wake --corner CORNER --samples 0` at tt, slow_cold and fast_hot on the extracted arrays. The reference current
+stays at the sink's leakage in all three records (10 pA at tt, 23 fA at slow_cold and 2.2 nA at fast_hot). Without
+the fault the same bench at tt settles to 115 uA in 59.3 ns. When en rises the leakage moves by only 1 to 2% of its
+final value, short of the 20 bands that a settling figure needs, so t_ref_settle_ns is the 600 ns record length and
+reference_startup fails at every corner. With that condition taken out of the measurement, the same records give
+about 40 ns at tt and slow_cold, which passes, and only the drift limit (0.10 to 0.11% against 0.1%) catches
+fast_hot.
+
+| Corner | t_ref_settle_ns | t_rail_settle_ns | t_cm_settle_ns | t_ready_ns | rail_final_v | reference_startup |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 600.07 | 600.07 | 600.07 | 180.05 | -0.0021 to 0.0078 | missed |
+| slow_cold | 600.07 | 599.99 | 600.07 | 180.11 | -0.0021 to -0.0016 | missed |
+| fast_hot | 600.07 | 600.07 | 600.07 | 180.02 | 0.018 to 0.043 | missed |
+
+The rail stays under 0.06 V, so wake_rail, wake_output_cm, wake_rail_final and wake_ready_after_settle fail too.
+ready still rises 180 ns after en, because the wake is counted (DR6 of the design review).
