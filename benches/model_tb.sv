@@ -19,6 +19,8 @@ module model_tb;
   int length = 0;
   int lead = 0;
   int samples = 0;
+  int a_first = 0;
+  int a_last = CODES - 1;
   string mode, record_path, output_path;
   int output_file;
 
@@ -51,9 +53,9 @@ module model_tb;
     #(STEP_PS);
   endtask
 
-  // Replay the channel record at every pair of codes, writing the output after the lead
+  // Replay the channel record at every pair of codes in the range of code a, writing the output after the lead
   task eye_run();
-    for (int a = 0; a < CODES; a++) begin
+    for (int a = a_first; a <= a_last; a++) begin
       for (int b = 0; b < CODES; b++) begin
         a_index = 4'(a);
         b_index = 4'(b);
@@ -103,6 +105,9 @@ module model_tb;
       end
       $fclose(file);
       if (length <= lead) $fatal(1, "%s: %0d samples, not more than the lead of %0d", record_path, length, lead);
+      void'($value$plusargs("a_first=%d", a_first));
+      void'($value$plusargs("a_last=%d", a_last));
+      if (a_first < 0 || a_last >= CODES || a_first > a_last) $fatal(1, "bad range of code a, %0d to %0d", a_first, a_last);
     end else if (mode == "response") begin
       if (!$value$plusargs("samples=%d", samples) || samples < 2) $fatal(1, "the response run needs +samples=N");
     end else $fatal(1, "unknown mode %s", mode);

@@ -18,6 +18,8 @@ ORDER = 9
 POLARITY = -1
 LEAD_BITS = 64
 RESPONSE_SAMPLES = 1 << 15
+# The eye run is split by code a over this many Icarus runs at once, to shorten the bench
+EYE_RUNS = 4
 STEP = signals.UNIT_INTERVAL / signals.STEPS_PER_UI
 KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 STDCELL_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
@@ -72,12 +74,17 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_all(commands, folder):
-    """Run the commands at once, each with its own log, and stop if any fails."""
+def start(commands, folder):
+    """Start the commands at once, each with its own log."""
     running = []
     for name, command in commands:
         log = open(folder / f"{name}.log", "w")
         running.append((name, subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log))
+    return running
+
+
+def finish(running, folder):
+    """Wait for started commands, and stop if any failed."""
     failed = []
     for name, process, log in running:
         process.wait()
@@ -88,6 +95,10 @@ def run_all(commands, folder):
             print("\n".join(text.splitlines()[-15:]))
     if failed:
         fail(f"{', '.join(failed)} failed; see the logs in {folder}")
+
+
+def run_all(commands, folder):
+    finish(start(commands, folder), folder)
 
 
 def wake_time(folder):
@@ -137,51 +148,63 @@ def main():
              write_deck(ROOT / "benches" / "postcursor_ac.sp", folder, header, netlist, supplied, "postcursor_ac.sp"),
              write_deck(ROOT / "model" / "wake_record.sp", folder, header, netlist, supplied, "wake_record.sp")]
     print("simulating the stage responses and a wake record")
-    run_all([(deck.stem, ["ngspice", "-b", str(deck)]) for deck in decks], folder)
+    wake = start([("wake_record", ["ngspice", "-b", str(decks[2])])], folder)
+    try:
+        run_all([(deck.stem, ["ngspice", "-b", str(deck)]) for deck in decks[:2]], folder)
 
-    # Fit every code of both stages, and the input network
-    frequency, input_network = data.read_response(folder / "input_ac.dat")
-    precursor = data.read_codes(folder, "precursor_ac", CODES)
-    postcursor = data.read_codes(folder, "postcursor_ac", CODES)
-    stages = {"input": [fit.fit_stage(frequency, input_network)],
-              "precursor": [fit.fit_stage(*measured) for measured in precursor],
-              "postcursor": [fit.fit_stage(*measured) for measured in postcursor]}
+        # Fit every code of both stages and the input network while the wake record runs
+        frequency, input_network = data.read_response(folder / "input_ac.dat")
+        precursor = data.read_codes(folder, "precursor_ac", CODES)
+        postcursor = data.read_codes(folder, "postcursor_ac", CODES)
+        stages = {"input": [fit.fit_stage(frequency, input_network)],
+                  "precursor": [fit.fit_stage(*measured) for measured in precursor],
+                  "postcursor": [fit.fit_stage(*measured) for measured in postcursor]}
+    except BaseException:
+        wake[0][1].kill()
+        raise
     for name, fits in stages.items():
         worst = max(result["error_db"] for result in fits)
         print(f"{name}: fitted {len(fits)} codes, worst error {worst:.3f} dB, poles "
-              f"{min(r['dominant_hz'] for r in fits) / 1e9:.2f} to {max(r['dominant_hz'] for r in fits) / 1e9:.2f} GHz "
-              f"and {min(r['parasitic_hz'] for r in fits) / 1e9:.2f} to {max(r['parasitic_hz'] for r in fits) / 1e9:.2f} GHz")
-    wake_seconds, out_cm = wake_time(folder)
-    parameters = folder / "model_parameters.txt"
-    parameters.write_text("\n".join(parameter_lines(stages, wake_seconds, out_cm)) + "\n")
+              f"{min(r['dominant_hz'] for r in fits) / 1e9:.3g} to {max(r['dominant_hz'] for r in fits) / 1e9:.3g} GHz "
+              f"and {min(r['parasitic_hz'] for r in fits) / 1e9:.3g} to {max(r['parasitic_hz'] for r in fits) / 1e9:.3g} GHz")
 
     # Write the channel output from LEAD_BITS before the measured period
     time, _, _, received = link.channel_record(ORDER)
-    start = int(round((link.first_measured_bit(ORDER) - LEAD_BITS * signals.UNIT_INTERVAL) / STEP))
+    start_sample = int(round((link.first_measured_bit(ORDER) - LEAD_BITS * signals.UNIT_INTERVAL) / STEP))
     lead = LEAD_BITS * signals.STEPS_PER_UI
-    differential = 2 * link.AMPLITUDE * received[start:]
+    differential = 2 * link.AMPLITUDE * received[start_sample:]
     np.savetxt(folder / "channel_record.txt", differential, fmt="%.7e")
 
-    # Run the model over every pair of codes, and its postcursor impulse records
-    print("running the lane model")
+    # Compile the model, then take its wake-up time from the wake record
     vvp = folder / "model_tb.vvp"
     compile_log = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "benches" / "model_tb.sv"),
                                   str(ROOT / "model" / "rodlink_eq_model.sv"), str(ROOT / "rtl" / "wake_sequencer.sv")],
                                  capture_output=True, text=True)
     if compile_log.returncode != 0:
+        wake[0][1].kill()
         print(compile_log.stdout + compile_log.stderr)
         fail("the model did not compile")
+    finish(wake, folder)
+    wake_seconds, out_cm = wake_time(folder)
+    parameters = folder / "model_parameters.txt"
+    parameters.write_text("\n".join(parameter_lines(stages, wake_seconds, out_cm)) + "\n")
+
+    # Run the model over every pair of codes, and its postcursor impulse records
+    print("running the lane model")
     common = ["vvp", "-n", str(vvp), f"+rodlink_parameters={parameters}"]
-    run_all([("model_eye", common + ["+mode=eye", "+record=channel_record.txt", f"+lead={lead}", "+output=model_eye.txt"]),
-             ("model_response", common + ["+mode=response", f"+samples={RESPONSE_SAMPLES}", "+output=model_response.txt"])],
-            folder)
+    ranges = np.array_split(np.arange(CODES), EYE_RUNS)
+    eye_runs = [(f"model_eye_{part}", common + ["+mode=eye", "+record=channel_record.txt", f"+lead={lead}",
+                                              f"+a_first={codes[0]}", f"+a_last={codes[-1]}", f"+output=model_eye_{part}.txt"])
+                for part, codes in enumerate(ranges)]
+    run_all(eye_runs + [("model_response", common + ["+mode=response", f"+samples={RESPONSE_SAMPLES}",
+                                                     "+output=model_response.txt"])], folder)
 
     # Eye of every pair, by the link's figure
-    output = np.fromfile(folder / "model_eye.txt", sep=" ")
+    output = np.concatenate([np.fromfile(folder / f"model_eye_{part}.txt", sep=" ") for part in range(EYE_RUNS)])
     per_pair = len(differential) - lead
     if output.size != CODES * CODES * per_pair or not np.all(np.isfinite(output)):
         fail(f"the eye run wrote {output.size} values, not {CODES * CODES * per_pair}")
-    wave_time = (start + lead + np.arange(per_pair)) * STEP
+    wave_time = (start_sample + lead + np.arange(per_pair)) * STEP
     table = np.zeros((CODES, CODES))
     for a in range(CODES):
         for b in range(CODES):

@@ -2,7 +2,9 @@
 
 Each stage at each code is H(s) = (n0 + n1 s + n2 s^2) / ((1 + s/wd) (1 + s/wp)), with wd the dominant pole and
 wp the parasitic pole (wd <= wp). The numerator is solved linearly for each pair of poles, and the poles are found
-by a grid search on a log axis followed by a pattern search.
+by a grid search on a log axis followed by a pattern search of at most SEARCH_EVALUATIONS steps. Where the
+data leave the two poles free to trade against the zeros, the search stops at that count, and the fit is judged by
+its error alone.
 """
 
 import numpy as np
@@ -10,6 +12,7 @@ import numpy as np
 BAND = (10e6, 10e9)
 WORST_ERROR_DB = 1.0
 WORST_PHASE_DEG = 10.0
+SEARCH_EVALUATIONS = 2400
 
 
 def stage_response(frequency, numerator, dominant_hz, parasitic_hz):
@@ -68,10 +71,11 @@ def fit_stage(frequency, response, band=BAND, grid_points=48):
             if error < best[0]:
                 best = (error, log_dominant, log_parasitic)
 
-    # pattern search in log frequency
+    # pattern search in log frequency, for a fixed number of evaluations at most
     error, log_dominant, log_parasitic = best
     step = axis[1] - axis[0]
-    while step > 1e-5:
+    evaluations = 0
+    while step > 1e-5 and evaluations < SEARCH_EVALUATIONS:
         moved = False
         for delta_dominant, delta_parasitic in ((step, 0), (-step, 0), (0, step), (0, -step), (step, step), (-step, -step)):
             trial_dominant = log_dominant + delta_dominant
@@ -79,10 +83,11 @@ def fit_stage(frequency, response, band=BAND, grid_points=48):
             if trial_dominant > trial_parasitic:
                 continue
             trial = cost(trial_dominant, trial_parasitic)
+            evaluations += 1
             if trial < error:
                 error, log_dominant, log_parasitic, moved = trial, trial_dominant, trial_parasitic, True
-        if not moved:
-            step /= 2
+        # lengthen the step along a valley, shorten it at a minimum
+        step = min(2 * step, axis[1] - axis[0]) if moved else step / 2
 
     dominant_hz, parasitic_hz = float(np.exp(log_dominant)), float(np.exp(log_parasitic))
     numerator, _ = _solve(s, target, weight, dominant_hz, parasitic_hz)

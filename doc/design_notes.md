@@ -395,3 +395,11 @@ fast_hot.
 
 The rail stays under 0.06 V, so wake_rail, wake_output_cm, wake_rail_final and wake_ready_after_settle fail too.
 ready still rises 180 ns after en, because the wake is counted (DR6 of the design review).
+
+## Model bench on the critical path of CI
+The first CI run with the lane model took 32 minutes 48 seconds, over the 30 minutes that CI aims at. Its fault
+step ran the model bench at every corner on the postcursor fault, two corners at a time, and each run took about
+eight minutes: a 3.5-minute wake record, two minutes of fits that wandered along a valley where the flat faulty
+response leaves the poles free, and a 2.75-minute eye run in one Icarus process. The fits now stop after a fixed
+count of 2,400 search steps, run while the wake record is still simulating, and the eye run is split by code a over
+four Icarus runs. The tt model bench then took 3 minutes 45 seconds with the same figures.
