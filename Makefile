@@ -28,8 +28,11 @@ build/stimulus/link_prbs9.inc: scripts/make_stimulus.py scripts/rodlink/link.py 
 
 layout: $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/schematic/%.sp)
 
+# The kit's PCell library writes and removes a file of a fixed name in the temporary folder, so two builds at once
+# (the fault copies) removed each other's file. Each build gets a temporary folder of its own.
 build/gds/precursor.gds build/gds/postcursor.gds &: scripts/layout/draw_arrays.py cells/gm_unit.sp $(ARRAYS:%=cells/%.sp)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/layout/draw_arrays.py cells build/gds
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/layout/draw_arrays.py cells build/gds
 
 # The drawn cells' schematics carry gm_unit, which the analog configurations need beside each stage.
 build/schematic/%.sp: cells/gm_unit.sp cells/%.sp

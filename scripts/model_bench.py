@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
 ORDER = 9
 POLARITY = -1
-LEAD_BITS = 64
-RESPONSE_SAMPLES = 1 << 15
+LEAD_BITS = 16
+RESPONSE_SAMPLES = 1 << 14
 # The eye run is split by code a over this many Icarus runs at once, to shorten the bench
 EYE_RUNS = 4
 STEP = signals.UNIT_INTERVAL / signals.STEPS_PER_UI

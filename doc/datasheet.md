@@ -235,9 +235,7 @@ against the extracted transistors.
   that the eye rows need, and each stage node's gain was traded for its pole, so the chain has too little gain. The
   slicer must resolve the eye that the table states.
 - At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
-  falls slightly under 0.95 V (`make crossed-corners`, result in `doc/crossed_corners.txt`).
-- The start-up of the reference is shown by the wake records, which start from zero current at every corner. A
-  deliberate run with the start-up device removed has not been made.
-- The model rows are still listed as open in the project's pending list (`signoff/pending`). Check their status in
-  the table before you rely on the model's eye.
+  settles at 0.938 V, slightly under 0.95 V, while ss with bcs passives at 3.0 V and -20 C gives 1.313 V
+  (`make crossed-corners`, result in `doc/crossed_corners.txt`). The crossed corners span more than the rail
+  window, so recentring the rail cannot hold both.
 - The codes are set on pins. There is no adaptive search for codes a and b from slicer errors.

@@ -402,4 +402,11 @@ step ran the model bench at every corner on the postcursor fault, two corners at
 eight minutes: a 3.5-minute wake record, two minutes of fits that wandered along a valley where the flat faulty
 response leaves the poles free, and a 2.75-minute eye run in one Icarus process. The fits now stop after a fixed
 count of 2,400 search steps, run while the wake record is still simulating, and the eye run is split by code a over
-four Icarus runs. The tt model bench then took 3 minutes 45 seconds with the same figures.
+four Icarus runs. The tt model bench then took 3 minutes 45 seconds with the same figures. The lead replayed before
+each code pair was then cut from 64 to 16 bits and the impulse records from 2^15 to 2^14 steps, which moved the tt
+eye_frac from 0.8101 to 0.8107 and the peaking error from 0.0026 to 0.0023 dB.
+
+The second CI run stopped in its fault step, because the two postcursor faults redrew the arrays at the same time
+and the kit's PCell library writes and removes a file of a fixed name in the temporary folder. Each layout build now
+has a temporary folder of its own under build/. The benches are also listed longest first in
+`signoff/rodlink_eq.toml`.
