@@ -21,11 +21,14 @@ from enable in under 200 ns.
 
 ## Results
 
-The precursor and postcursor arrays are drawn and extracted (capacitance only), and every figure below simulates
-them as extracted, with every other block as its schematic. The figures were printed by the three `signoff run`
-commands of one run of `.ci/run` on a fresh clone on this machine (8 cores, 12 minutes 6 seconds of wall time,
-79 minutes of CPU). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot
-(ff, bcs passives, 3.6 V, 85 C). Each figure is the worst over the corners that its row names.
+The precursor and postcursor arrays are drawn and extracted (capacitance only), and every transistor figure below
+simulates them as extracted, with every other block as its schematic. The model figures come from the real-number
+model with its parameters fitted to those simulations at the same corner, and the sequencer figures from its RTL in
+Icarus and from the OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of
+`.ci/run` on a fresh clone of commit d099ae2 on this machine (8 cores, 21 minutes 39 seconds of wall time, 135
+minutes of CPU). The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt,
+3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure
+is the worst over the corners that its row names.
 
 | Figure | Bench | Limit | Result | Where |
 | --- | --- | --- | --- | --- |
@@ -52,28 +55,40 @@ commands of one run of `.ci/run` on a fresh clone on this machine (8 cores, 12 m
 | Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.655 | tt |
 | Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.68 to +0.43 dB | fast_hot, slow_cold |
 | Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 7.84 mV, missed | tt |
+| Model eye_frac, best codes, PRBS-9 through the reference channel | model | 0.40 or more | 0.808 | slow_cold |
+| Model eye_ratio, best codes | model | 1.5 or more | 1.617 | slow_cold |
+| Model against extracted postcursor peaking, every code b | model | 0.5 dB or less | 0.004 dB | fast_hot |
+| Sequencer bench failures (1,039 checks) | sequencer | 0 | 0 | RTL |
+| Sequencer outputs unknown after reset | sequencer | 0 | 0 | RTL |
+| Sequencer routing and antenna violations | sequencer_flow | 0 | 0 and 0 | OpenROAD flow |
+| Sequencer setup and hold slack, 5% derate, slow corner | sequencer_flow | 0 ns or more | 4.20 and 0.38 ns | OpenROAD flow |
+| Sequencer setup and hold slack, 5% derate, fast corner | sequencer_flow | 0 ns or more | 4.67 and 0.13 ns | OpenROAD flow |
 | Precursor range, drawn array on its own (precursor configuration) | precursor_ac | 2 dB or more | 3.01 dB | slow_cold |
 | Postcursor peaking range, drawn array on its own (postcursor configuration) | postcursor_ac | 3 dB or more | 4.05 dB | fast_hot |
 | Input 1-dB compression (stretch) | compression | 400 mVppd or more | 858 mVppd | fast_hot |
 | Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.65 mVrms | fast_hot |
 
-Three of the planted faults in `tests/faults/` are applied by `signoff run` to a copy of the project. Each
-must make a passing check fail.
+The four planted faults are patches in `tests/faults/`, which `signoff run` applies to a copy of the project.
+Each must make a passing check fail, and the postcursor fault has a second entry on the lane model.
 
 | Fault | Configuration | Check that catches it | Figure with the fault (same run) |
 | --- | --- | --- | --- |
 | Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm | -25.6 to -16.5% at tt |
 | Postcursor P half takes its low-pass path from yn | rodlink_eq | spec:postcursor_peaking_range | 0 dB at every corner |
+| The same postcursor fault, seen by the lane model | rodlink_eq | spec:model_eye_gain | 1.116 to 1.219 |
 | One precursor flat-path unit drawn with its output on yn | precursor | lvs | 51 devices of each kind in the layout against 50, port yn with an extra source/drain |
+| ready raised one cycle early (READY_START = 15) | rodlink_eq | spec:sequencer_bench | 26 failures |
 
-The fourth, the reference with its start-up disconnected, runs outside CI (`make startup-removed`), because the
-wake bench takes about 10 minutes of CPU a corner. reference_startup fails at every corner with the 600 ns record
-length.
+The postcursor fault leaves the model's best eye_frac above 0.40, because the channel alone already gives 0.50, so
+its model entry is judged on the eye ratio. A deliberate run with the reference's start-up disconnected
+(`make startup-removed`, outside CI) makes reference_startup fail at every corner with the 600 ns record length
+(`doc/startup_removed.txt`).
 
 Both arrays pass the kit's DRC with no error and match their schematics in LVS (`signoff run
 signoff/precursor.toml` and `signoff/postcursor.toml` end in SIGNOFF PASS). The whole equalizer ends in SIGNOFF
-OPEN, because the absolute eye is missed and the model, the sequencer's bench and flow, and the datasheet are not
-built yet. Every open item is listed in `signoff/pending`, which CI prints.
+OPEN, because the absolute eye is missed. That row and the rail at one crossed corner outside CI are the two items
+in `signoff/pending`, which CI prints, each with its best figure and the attempts recorded in
+`doc/design_notes.md`.
 
 The regulated rail holds the Nyquist gain within -0.68 to +0.43 dB of its tt value (-20.88 dB), while the same
 chain on a fixed 1.2 V bench rail moves by -2.13 dB at fast_hot (nyquist bench, same run). The chain's gain is

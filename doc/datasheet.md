@@ -115,48 +115,48 @@ from their extracted layout (capacitance only) and every other block from its sc
 rows are the project's own additions to the specification's rows. Stretch rows gate nothing.
 
 <!-- characteristics: written by make datasheet from a sign-off run; do not edit -->
-The table holds the figures of the single-bench signoff sim runs of 2026-12-20 (precursor_ac, postcursor_ac, wake and link_prbs9 at tt, nyquist at every corner), not a whole sign-off run, read from `build/signoff/rodlink_eq.sim.precursor_ac/spec`, `build/signoff/rodlink_eq.sim.postcursor_ac/spec`, `build/signoff/rodlink_eq.sim.nyquist/spec`, `build/signoff/rodlink_eq.sim.wake/spec` and `build/signoff/rodlink_eq.sim.link_prbs9/spec`.
+The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clone of commit d099ae2, 21 minutes 39 seconds on 8 cores), read from `build/signoff/rodlink_eq/spec`.
 
 | Characteristic | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| worst unit gm of both stage arrays against the nominal unit gm, extracted, no trim (`unit_gm.gm_error_pct`) | -15 to 15 % | not run | none | none | not run |
-| peaking range across code b, extracted (`postcursor_ac.peaking_range_db`) | 3 dB or more | 4.38 dB | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| lowest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_min_ghz`) | 1.2 GHz or more | 1.587 GHz | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| highest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_max_ghz`) | 2.5 GHz or less | 1.999 GHz | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| range of \|H(2.5 GHz)\| across code a, extracted (`precursor_ac.h25_range_db`) | 2 dB or more | 3.3 dB | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 77.99 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 77.88 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| rail at the end of the wake record, transistors (`wake.rail_final_v`) | 0.95 to 1.32 V | 1.134 V | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| enable to reference current within 1% of its final value, from zero current, transistors (`wake.t_ref_settle_ns`) | 200 ns or less | 59.31 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| enable to ready, transistors with the sequencer running (`wake.t_ready_ns`) | 200 ns or less | 180.1 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 92.37 ns | tt | extracted arrays, other blocks schematic | met at tt, not run at slow_cold and fast_hot |
-| lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | not run | none | none | not run |
-| lowest regulated rail over both code extremes (`loop.rail_min_v`) | 0.95 V or more | not run | none | none | not run |
-| highest regulated rail over both code extremes (`loop.rail_max_v`) | 1.32 V or less | not run | none | none | not run |
-| mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | not run | none | none | not run |
-| 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | not run | none | none | not run |
+| worst unit gm of both stage arrays against the nominal unit gm, extracted, no trim (`unit_gm.gm_error_pct`) | -15 to 15 % | -5.76 to 4.319 % | tt | extracted arrays, other blocks schematic | met |
+| peaking range across code b, extracted (`postcursor_ac.peaking_range_db`) | 3 dB or more | 4.051 dB | fast_hot | extracted arrays, other blocks schematic | met |
+| lowest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_min_ghz`) | 1.2 GHz or more | 1.415 GHz | slow_cold | extracted arrays, other blocks schematic | met |
+| highest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_max_ghz`) | 2.5 GHz or less | 2.375 GHz | fast_hot | extracted arrays, other blocks schematic | met |
+| range of \|H(2.5 GHz)\| across code a, extracted (`precursor_ac.h25_range_db`) | 2 dB or more | 3.015 dB | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 105.7 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 105.5 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| rail at the end of the wake record, transistors (`wake.rail_final_v`) | 0.95 to 1.32 V | 0.9876 to 1.273 V | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
+| enable to reference current within 1% of its final value, from zero current, transistors (`wake.t_ref_settle_ns`) | 200 ns or less | 68.36 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to ready, transistors with the sequencer running (`wake.t_ready_ns`) | 200 ns or less | 180.1 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 64.61 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | 67.28 deg | fast_hot | extracted arrays, other blocks schematic | met |
+| lowest regulated rail over both code extremes (`loop.rail_min_v`) | 0.95 V or more | 0.9876 V | fast_hot | extracted arrays, other blocks schematic | met |
+| highest regulated rail over both code extremes (`loop.rail_max_v`) | 1.32 V or less | 1.273 V | slow_cold | extracted arrays, other blocks schematic | met |
+| mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | 8.053 mW | tt | extracted arrays, other blocks schematic | met |
+| 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | 0.0002031 uA | tt | extracted arrays, other blocks schematic | met |
 | vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7891 | tt | extracted arrays, other blocks schematic | met |
 | equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.579 | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | not run | none | none | not run |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | not run | none | none | not run |
-| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | not run | none | none | not run |
-| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | not run | none | none | not run |
-| worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | not run | none | none | not run |
-| self-checking bench around the model (`sequencer.failures`) | 0 | not run | none | none | not run |
-| outputs unknown after reset in Icarus (`sequencer.unknown_outputs`) | 0 | not run | none | none | not run |
-| routing violations of the stock OpenROAD flow (`sequencer_flow.route_drc_violations`) | 0 | not run | none | none | not run |
-| antenna violations after routing (`sequencer_flow.antenna_violations`) | 0 | not run | none | none | not run |
-| setup slack at the slow corner with the derate (`sequencer_flow.setup_slack_slow_ns`) | 0 ns or more | not run | none | none | not run |
-| hold slack at the slow corner with the derate (`sequencer_flow.hold_slack_slow_ns`) | 0 ns or more | not run | none | none | not run |
-| setup slack at the fast corner with the derate (`sequencer_flow.setup_slack_fast_ns`) | 0 ns or more | not run | none | none | not run |
-| hold slack at the fast corner with the derate (`sequencer_flow.hold_slack_fast_ns`) | 0 ns or more | not run | none | none | not run |
-| on-chip variation derate applied to the timing above (`sequencer_flow.derate_pct`) | 5 % or more | not run | none | none | not run |
-| input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | not run | none | none | not run |
-| integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | not run | none | none | not run |
-| worst unit gm of both groups against the nominal unit gm at every corner, no mismatch, no trim (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | not run | none | none | not run |
-| worst unit gm of both groups against the nominal unit gm, 20 mismatch samples at each corner extreme (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | not run | none | none | not run |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.8236 | slow_cold | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.591 | slow_cold | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.8082 | slow_cold | model | met |
+| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.617 | slow_cold | model | met |
+| worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | 0.004065 dB | fast_hot | model | met |
+| self-checking bench around the model (`sequencer.failures`) | 0 | 0 | tt | RTL | met |
+| outputs unknown after reset in Icarus (`sequencer.unknown_outputs`) | 0 | 0 | tt | RTL | met |
+| routing violations of the stock OpenROAD flow (`sequencer_flow.route_drc_violations`) | 0 | 0 | tt | OpenROAD flow | met |
+| antenna violations after routing (`sequencer_flow.antenna_violations`) | 0 | 0 | tt | OpenROAD flow | met |
+| setup slack at the slow corner with the derate (`sequencer_flow.setup_slack_slow_ns`) | 0 ns or more | 4.201 ns | tt | OpenROAD flow | met |
+| hold slack at the slow corner with the derate (`sequencer_flow.hold_slack_slow_ns`) | 0 ns or more | 0.3817 ns | tt | OpenROAD flow | met |
+| setup slack at the fast corner with the derate (`sequencer_flow.setup_slack_fast_ns`) | 0 ns or more | 4.672 ns | tt | OpenROAD flow | met |
+| hold slack at the fast corner with the derate (`sequencer_flow.hold_slack_fast_ns`) | 0 ns or more | 0.1301 ns | tt | OpenROAD flow | met |
+| on-chip variation derate applied to the timing above (`sequencer_flow.derate_pct`) | 5 % or more | 5 % | tt | OpenROAD flow | met |
+| input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | 857.8 mVppd | fast_hot | extracted arrays, other blocks schematic | met |
+| integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | 0.6547 mVrms | fast_hot | extracted arrays, other blocks schematic | met |
+| worst unit gm of both groups against the nominal unit gm at every corner, no mismatch, no trim (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -7.246 to 10.55 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
+| worst unit gm of both groups against the nominal unit gm, 20 mismatch samples at each corner extreme (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -13.33 to 14.29 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
 | eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6546 | tt | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | not run | none | none | not run |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.7584 | slow_cold | extracted arrays, other blocks schematic | met |
 | Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.6798 to 0.4344 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
 | vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 7.843 mV | tt | extracted arrays, other blocks schematic | missed |
 <!-- end of characteristics -->
@@ -228,6 +228,10 @@ command bench `model`. It simulates both stages over their codes and one wake re
 transfer functions, writes `model_parameters.txt` into its run folder, and runs the model over PRBS-9 through the
 reference channel for every pair of codes. The model rows in the table show its best eye and its postcursor peaking
 against the extracted transistors.
+
+At the datasheet codes the model and the transistors agree closely. Taken from the model bench's output files of
+the same CI run with the same eye measurement, the model gives an eye_frac of 0.774 at tt (7.93 mV in a full swing
+of 10.25 mV), where the whole circuit on transistors gives 0.789 (7.84 mV in 9.94 mV).
 
 ## Known limitations
 
