@@ -65,7 +65,7 @@ First review
      - The datasheet requires en to be asserted only while vdd33 is valid, and again after any dip.
      - The bench ``sequencer`` (``benches/sequencer_tb.sv`` around the lane model) checks that ready falls within
        one cycle of en and, after a 20 ns dip of en in each wake phase, rises only after a full count. Covered.
-       The datasheet is not written yet.
+       The datasheet (``doc/datasheet.md``, Wake sequence) states the condition on en.
    * - DR7
      - The output common mode (VREG/2) leaves an NMOS-input StrongARM on 1.2 V in subthreshold.
      - moderate
