@@ -11,25 +11,7 @@ module sequencer_reset_tb;
   logic ready;
   real outp, outn;
 
-  rodlink_eq_model dut (
-      .inp(0.0),
-      .inn(0.0),
-      .a0(1'b0),
-      .a1(1'b0),
-      .at0(1'b0),
-      .at1(1'b0),
-      .at2(1'b0),
-      .b0(1'b0),
-      .b1(1'b0),
-      .bt0(1'b0),
-      .bt1(1'b0),
-      .bt2(1'b0),
-      .en(en),
-      .clk(clk),
-      .outp(outp),
-      .outn(outn),
-      .ready(ready)
-  );
+  `include "sequencer_lane.svh"
 
   always #(PERIOD / 2) clk = !clk;
 

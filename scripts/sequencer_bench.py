@@ -57,7 +57,7 @@ def simulate(bench, work, parameters):
     name = bench.stem
     image = work / f"{name}.vvp"
     print(f"compiling {bench.relative_to(ROOT)}")
-    run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES), str(bench)], work / f"{name}.compile.log", work)
+    run(["iverilog", "-g2012", "-I", str(bench.parent), "-o", str(image), *map(str, SOURCES), str(bench)], work / f"{name}.compile.log", work)
     print(f"running {name}")
     text = run(["vvp", "-n", str(image), f"+rodlink_parameters={parameters}"], work / f"{name}.log", work)
 

@@ -134,14 +134,14 @@ def test_table_from_the_case_folders():
 # Printed figures and the document
 
 def test_printed_figures_of_a_nyquist_log():
-    figures = datasheet.printed_figures(CASES / "nyquist_run.log", datasheet.NYQUIST_NAMES)
+    figures = datasheet.printed_figures(CASES / "nyquist_run.txt", datasheet.NYQUIST_NAMES)
     assert figures == {"rail_v": 1.134287, "nyquist_gain_db": -20.88123, "fixed_rail_gain_db": -21.30554,
                        "nyquist_error_db": -0.00123, "fixed_rail_error_db": 0.00446}
 
 
 def test_printed_figures_with_a_missing_name_fail():
     with pytest.raises(ValueError, match="fixed_rail_error_db"):
-        datasheet.printed_figures(CASES / "nyquist_short.log", datasheet.NYQUIST_NAMES)
+        datasheet.printed_figures(CASES / "nyquist_short.txt", datasheet.NYQUIST_NAMES)
 
 
 def test_replace_between_markers():

@@ -207,7 +207,9 @@ H(s) = (n0 + n1 s + n2 s^2) / ((1 + s/wd) (1 + s/wp))
 
 with wd the dominant pole and wp the parasitic pole. It steps them as bilinear difference equations every 6.25 ps
 (1/32 of a unit interval). It holds both outputs at zero and ready low until the wake-up time has passed since en
-rose, and it contains the RTL wake sequencer, so compile it with `rtl/wake_sequencer.sv`.
+rose, and it contains the RTL wake sequencer, so compile it with `rtl/wake_sequencer.sv`. The fits cover 10 MHz to
+10 GHz, so below 10 MHz the model's input network does not follow the AC coupling, and above 10 GHz the stages
+keep the fitted feed-through.
 
 The model reads its parameters at time zero from the file that you name with `+rodlink_parameters=FILE`. The file
 holds words and numbers separated by white space:
