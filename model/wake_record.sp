@@ -21,7 +21,9 @@ Vbt2 bt2_source vss {vddl}
 Vchp chp vss 0.6
 Vchn chn vss 0.6
 
-.option xtrtol=7
+* Relax reltol to 1e-3 for this record alone, because it halves the run and moved the tt wake-up time by only
+* 0.5 ns (66.2 to 66.8 ns). The wake rows are judged by the wake bench at the configuration's tolerance.
+.option xtrtol=7 reltol=1e-3
 .save v(en) v(vreg) v(outp) v(outn) v(ready)
 
 .control

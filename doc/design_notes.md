@@ -410,3 +410,9 @@ The second CI run stopped in its fault step, because the two postcursor faults r
 and the kit's PCell library writes and removes a file of a fixed name in the temporary folder. Each layout build now
 has a temporary folder of its own under build/. The benches are also listed longest first in
 `signoff/rodlink_eq.toml`.
+
+The third CI run passed but took 30 minutes 9 seconds, with 175 minutes of CPU for the same work that had taken
+135 minutes the run before, and the fault step waited on the third corner of the model fault. The model bench's
+wake record now runs at reltol 1e-3, which took it from 188 to 105 s in a plain ngspice run at tt and moved the
+wake-up time from 66.2 to 66.8 ns; at fast_hot the model bench printed 63.66 ns against 63.67 ns before. The wake
+rows stay with the wake bench at the configuration's tolerance.
