@@ -25,7 +25,7 @@ The precursor and postcursor arrays are drawn and extracted (capacitance only), 
 simulates them as extracted, with every other block as its schematic. The model figures come from the real-number
 model with its parameters fitted to those simulations at the same corner, and the sequencer figures from its RTL in
 Icarus and from the OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of
-`.ci/run` on a fresh clone of commit d099ae2 on this machine (8 cores, 21 minutes 39 seconds of wall time, 135
+`.ci/run` on a fresh clone of commit f9d8758 on this machine (8 cores, 21 minutes 53 seconds of wall time, 143
 minutes of CPU). The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt,
 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure
 is the worst over the corners that its row names.

@@ -115,7 +115,7 @@ from their extracted layout (capacitance only) and every other block from its sc
 rows are the project's own additions to the specification's rows. Stretch rows gate nothing.
 
 <!-- characteristics: written by make datasheet from a sign-off run; do not edit -->
-The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clone of commit d099ae2, 21 minutes 39 seconds on 8 cores), read from `build/signoff/rodlink_eq/spec`.
+The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clone of commit f9d8758, 21 minutes 53 seconds on 8 cores), read from `build/signoff/rodlink_eq/spec`.
 
 | Characteristic | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
