@@ -21,6 +21,8 @@ module model_tb;
   int samples = 0;
   int a_first = 0;
   int a_last = CODES - 1;
+  int b_first = 0;
+  int b_last = CODES - 1;
   string mode, record_path, output_path;
   int output_file;
 
@@ -53,10 +55,10 @@ module model_tb;
     #(STEP_PS);
   endtask
 
-  // Replay the channel record at every pair of codes in the range of code a, writing the output after the lead
-  task eye_run();
+  // Replay the record at every pair of codes in the ranges, writing the output after the lead
+  task replay_run();
     for (int a = a_first; a <= a_last; a++) begin
-      for (int b = 0; b < CODES; b++) begin
+      for (int b = b_first; b <= b_last; b++) begin
         a_index = 4'(a);
         b_index = 4'(b);
         for (int k = 0; k < length; k++) begin
@@ -87,15 +89,15 @@ module model_tb;
     real value;
     int file;
     en = 0;
-    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode=eye|response");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode=replay|response");
     if (!$value$plusargs("output=%s", output_path)) $fatal(1, "no +output=FILE");
     output_file = $fopen(output_path, "w");
     if (output_file == 0) $fatal(1, "cannot write %s", output_path);
 
-    // Read the channel record, one differential value a step
-    if (mode == "eye") begin
+    // Read the record, one differential value a step
+    if (mode == "replay") begin
       if (!$value$plusargs("record=%s", record_path) || !$value$plusargs("lead=%d", lead))
-        $fatal(1, "the eye run needs +record=FILE and +lead=STEPS");
+        $fatal(1, "the replay run needs +record=FILE and +lead=STEPS");
       file = $fopen(record_path, "r");
       if (file == 0) $fatal(1, "cannot open %s", record_path);
       while ($fscanf(file, "%f", value) == 1) begin
@@ -107,7 +109,10 @@ module model_tb;
       if (length <= lead) $fatal(1, "%s: %0d samples, not more than the lead of %0d", record_path, length, lead);
       void'($value$plusargs("a_first=%d", a_first));
       void'($value$plusargs("a_last=%d", a_last));
+      void'($value$plusargs("b_first=%d", b_first));
+      void'($value$plusargs("b_last=%d", b_last));
       if (a_first < 0 || a_last >= CODES || a_first > a_last) $fatal(1, "bad range of code a, %0d to %0d", a_first, a_last);
+      if (b_first < 0 || b_last >= CODES || b_first > b_last) $fatal(1, "bad range of code b, %0d to %0d", b_first, b_last);
     end else if (mode == "response") begin
       if (!$value$plusargs("samples=%d", samples) || samples < 2) $fatal(1, "the response run needs +samples=N");
     end else $fatal(1, "unknown mode %s", mode);
@@ -118,7 +123,7 @@ module model_tb;
     $display("model_tb: ready at %.3f ns", $realtime / 1000.0);
     #(STEP_PS * $ceil($realtime / STEP_PS) - $realtime);
 
-    if (mode == "eye") eye_run();
+    if (mode == "replay") replay_run();
     else response_run();
     $fclose(output_file);
     $finish;

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rodlink import data, fit, link, response, signals  # noqa: E402
+from rodlink import codes, data, fit, link, pulse, response, signals  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = 16
@@ -18,6 +18,9 @@ ORDER = 9
 POLARITY = -1
 LEAD_BITS = 16
 RESPONSE_SAMPLES = 1 << 14
+# The isolated bit leaves the transmitter after a quiet lead, and the record ends about 10 UI after its main cursor
+PULSE_SEND = 2e-9
+PULSE_LENGTH = 6.5e-9
 # The eye run is split by code a over this many Icarus runs at once, to shorten the bench
 EYE_RUNS = 4
 STEP = signals.UNIT_INTERVAL / signals.STEPS_PER_UI
@@ -57,10 +60,10 @@ def inline(path, supplied, depth=0):
     return lines
 
 
-def write_deck(source, folder, header, netlist, supplied, name):
-    """A copy of a deck that takes the corner and the cells from signoff's header and netlist."""
+def write_deck(source, folder, header, netlist, supplied, name, extra=()):
+    """A copy of a deck that takes the corner and the cells from signoff's header and netlist, with extra lines."""
     lines = inline(source, supplied)
-    deck = [lines[0], f".include {header}", f".include {netlist}", *lines[1:]]
+    deck = [lines[0], f".include {header}", f".include {netlist}", *extra, *lines[1:]]
     path = folder / name
     path.write_text("\n".join(deck) + "\n")
     return path
@@ -144,60 +147,78 @@ def main():
     # Simulate both stages over their codes and one wake record
     supplied = supplied_cells(netlist)
     write_spiceinit(folder)
+    a_index, b_index = codes.read_datasheet_codes(ROOT / "benches" / "datasheet_codes.inc")
+    pulse_time, channel_pulse, background = pulse.isolated_bit(PULSE_SEND, PULSE_LENGTH)
     decks = [write_deck(ROOT / "benches" / "precursor_ac.sp", folder, header, netlist, supplied, "precursor_ac.sp"),
              write_deck(ROOT / "benches" / "postcursor_ac.sp", folder, header, netlist, supplied, "postcursor_ac.sp"),
-             write_deck(ROOT / "model" / "wake_record.sp", folder, header, netlist, supplied, "wake_record.sp")]
+             write_deck(ROOT / "model" / "wake_record.sp", folder, header, netlist, supplied, "wake_record.sp"),
+             write_deck(ROOT / "model" / "pulse_record.sp", folder, header, netlist, supplied, "pulse_record.sp",
+                        pulse.source_lines(pulse_time, channel_pulse, background))]
     print("simulating the stage responses and a wake record")
-    wake = start([("wake_record", ["ngspice", "-b", str(decks[2])])], folder)
+    running = start([("wake_record", ["ngspice", "-b", str(decks[2])])], folder)
     try:
         run_all([(deck.stem, ["ngspice", "-b", str(deck)]) for deck in decks[:2]], folder)
 
-        # Fit every code of both stages and the input network while the wake record runs
+        # Start the isolated bit on transistors, then fit every code of both stages and the input network
+        print(f"simulating an isolated bit at the datasheet codes a = {a_index / 2:g}, b = {b_index}")
+        running += start([("pulse_record", ["ngspice", "-b", str(decks[3])])], folder)
         frequency, input_network = data.read_response(folder / "input_ac.dat")
         precursor = data.read_codes(folder, "precursor_ac", CODES)
         postcursor = data.read_codes(folder, "postcursor_ac", CODES)
         stages = {"input": [fit.fit_stage(frequency, input_network)],
                   "precursor": [fit.fit_stage(*measured) for measured in precursor],
                   "postcursor": [fit.fit_stage(*measured) for measured in postcursor]}
+        for name, fits in stages.items():
+            worst = max(result["error_db"] for result in fits)
+            print(f"{name}: fitted {len(fits)} codes, worst error {worst:.3f} dB, poles "
+                  f"{min(r['dominant_hz'] for r in fits) / 1e9:.3g} to {max(r['dominant_hz'] for r in fits) / 1e9:.3g} GHz "
+                  f"and {min(r['parasitic_hz'] for r in fits) / 1e9:.3g} to {max(r['parasitic_hz'] for r in fits) / 1e9:.3g} GHz")
+
+        # Write the channel output from LEAD_BITS before the measured period
+        time, _, _, received = link.channel_record(ORDER)
+        start_sample = int(round((link.first_measured_bit(ORDER) - LEAD_BITS * signals.UNIT_INTERVAL) / STEP))
+        lead = LEAD_BITS * signals.STEPS_PER_UI
+        differential = 2 * link.AMPLITUDE * received[start_sample:]
+        np.savetxt(folder / "channel_record.txt", differential, fmt="%.7e")
+
+        # Write the isolated bit for the model
+        # The transistors start from an operating point with the first value of the record applied, so the model,
+        # which starts from rest, takes the record less that value. The model is linear, so it needs no background.
+        np.savetxt(folder / "pulse_model_record.txt", 2 * link.AMPLITUDE * (channel_pulse - channel_pulse[0]), fmt="%.7e")
+
+        # Compile the model, then take its wake-up time from the wake record
+        vvp = folder / "model_tb.vvp"
+        compile_log = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "benches" / "model_tb.sv"),
+                                      str(ROOT / "model" / "rodlink_eq_model.sv"), str(ROOT / "rtl" / "wake_sequencer.sv")],
+                                     capture_output=True, text=True)
+        if compile_log.returncode != 0:
+            print(compile_log.stdout + compile_log.stderr)
+            fail("the model did not compile")
+        finish(running[:1], folder)
+        wake_seconds, out_cm = wake_time(folder)
+        parameters = folder / "model_parameters.txt"
+        parameters.write_text("\n".join(parameter_lines(stages, wake_seconds, out_cm)) + "\n")
+
+        # Run the model over every pair of codes, at the datasheet codes on the isolated bit, and its postcursor
+        # impulse records
+        print("running the lane model")
+        common = ["vvp", "-n", str(vvp), f"+rodlink_parameters={parameters}"]
+        ranges = np.array_split(np.arange(CODES), EYE_RUNS)
+        eye_runs = [(f"model_eye_{part}", common + ["+mode=replay", "+record=channel_record.txt", f"+lead={lead}",
+                                                  f"+a_first={indices[0]}", f"+a_last={indices[-1]}",
+                                                  f"+output=model_eye_{part}.txt"])
+                    for part, indices in enumerate(ranges)]
+        pulse_run = ("model_pulse", common + ["+mode=replay", "+record=pulse_model_record.txt", "+lead=0",
+                                              f"+a_first={a_index}", f"+a_last={a_index}", f"+b_first={b_index}",
+                                              f"+b_last={b_index}", "+output=model_pulse.txt"])
+        response_run = ("model_response", common + ["+mode=response", f"+samples={RESPONSE_SAMPLES}",
+                                                     "+output=model_response.txt"])
+        run_all(eye_runs + [pulse_run, response_run], folder)
+        finish(running[1:], folder)
     except BaseException:
-        wake[0][1].kill()
+        for _, process, _ in running:
+            process.kill()
         raise
-    for name, fits in stages.items():
-        worst = max(result["error_db"] for result in fits)
-        print(f"{name}: fitted {len(fits)} codes, worst error {worst:.3f} dB, poles "
-              f"{min(r['dominant_hz'] for r in fits) / 1e9:.3g} to {max(r['dominant_hz'] for r in fits) / 1e9:.3g} GHz "
-              f"and {min(r['parasitic_hz'] for r in fits) / 1e9:.3g} to {max(r['parasitic_hz'] for r in fits) / 1e9:.3g} GHz")
-
-    # Write the channel output from LEAD_BITS before the measured period
-    time, _, _, received = link.channel_record(ORDER)
-    start_sample = int(round((link.first_measured_bit(ORDER) - LEAD_BITS * signals.UNIT_INTERVAL) / STEP))
-    lead = LEAD_BITS * signals.STEPS_PER_UI
-    differential = 2 * link.AMPLITUDE * received[start_sample:]
-    np.savetxt(folder / "channel_record.txt", differential, fmt="%.7e")
-
-    # Compile the model, then take its wake-up time from the wake record
-    vvp = folder / "model_tb.vvp"
-    compile_log = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "benches" / "model_tb.sv"),
-                                  str(ROOT / "model" / "rodlink_eq_model.sv"), str(ROOT / "rtl" / "wake_sequencer.sv")],
-                                 capture_output=True, text=True)
-    if compile_log.returncode != 0:
-        wake[0][1].kill()
-        print(compile_log.stdout + compile_log.stderr)
-        fail("the model did not compile")
-    finish(wake, folder)
-    wake_seconds, out_cm = wake_time(folder)
-    parameters = folder / "model_parameters.txt"
-    parameters.write_text("\n".join(parameter_lines(stages, wake_seconds, out_cm)) + "\n")
-
-    # Run the model over every pair of codes, and its postcursor impulse records
-    print("running the lane model")
-    common = ["vvp", "-n", str(vvp), f"+rodlink_parameters={parameters}"]
-    ranges = np.array_split(np.arange(CODES), EYE_RUNS)
-    eye_runs = [(f"model_eye_{part}", common + ["+mode=eye", "+record=channel_record.txt", f"+lead={lead}",
-                                              f"+a_first={codes[0]}", f"+a_last={codes[-1]}", f"+output=model_eye_{part}.txt"])
-                for part, codes in enumerate(ranges)]
-    run_all(eye_runs + [("model_response", common + ["+mode=response", f"+samples={RESPONSE_SAMPLES}",
-                                                     "+output=model_response.txt"])], folder)
 
     # Eye of every pair, by the link's figure
     output = np.concatenate([np.fromfile(folder / f"model_eye_{part}.txt", sep=" ") for part in range(EYE_RUNS)])
@@ -226,6 +247,23 @@ def main():
     for code, (measured, modelled) in enumerate(zip(gains_measured, gains_model)):
         print(f"code b = {code:2d}: peaking {measured:.3f} dB simulated, {modelled:.3f} dB model")
 
+    # Isolated bit, model against the transistors
+    bit_time, bit = data.read_named(folder / "pulse_bit.dat", ["out"])
+    quiet_time, quiet = data.read_named(folder / "pulse_background.dat", ["out"])
+    if quiet_time[-1] < bit_time[-1] - STEP:
+        fail("the background record is shorter than the bit's")
+    transistor = bit["out"] - np.interp(bit_time, quiet_time, quiet["out"])
+    modelled = np.fromfile(folder / "model_pulse.txt", sep=" ")
+    if modelled.size != len(channel_pulse):
+        fail(f"the model's pulse run wrote {modelled.size} values, not {len(channel_pulse)}")
+    error, worst_cursor, expected, found = pulse.pulse_error(bit_time, transistor, pulse_time, modelled)
+    shift = pulse.main_cursor_time(pulse_time, modelled) - pulse.main_cursor_time(bit_time, transistor)
+    print(f"isolated bit: main cursor {expected[-pulse.FIRST_CURSOR] * 1e3:.2f} mV on transistors, "
+          f"{found[-pulse.FIRST_CURSOR] * 1e3:.2f} mV on the model, which is aligned by {shift * 1e12:.1f} ps")
+    for cursor, (simulated, model_value) in enumerate(zip(expected, found), start=pulse.FIRST_CURSOR):
+        print(f"cursor {cursor:+d}: {simulated * 1e3:8.3f} mV simulated, {model_value * 1e3:8.3f} mV model")
+    print(f"worst cursor {worst_cursor:+d}")
+
     print(f"best_a = {row / 2:g}")
     print(f"best_b = {column}")
     print(f"wake_ns = {wake_seconds * 1e9:.4g}")
@@ -233,7 +271,7 @@ def main():
     print(f"eye_frac = {table[row, column]:.4g}")
     print(f"eye_ratio = {table[row, column] / channel:.4g}")
     print(f"peaking_error_db = {max(abs(m - s) for m, s in zip(gains_model, gains_measured)):.4g}")
-
+    print(f"pulse_error = {error:.4g}")
 
 if __name__ == "__main__":
     main()

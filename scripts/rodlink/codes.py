@@ -1,5 +1,8 @@
 """Best code pair from measured stage responses passed through the reference channel."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from . import link, signals
@@ -53,3 +56,25 @@ def best(table):
     """(row, column) of the largest eye_frac; the first one in row order on a tie."""
     row, column = np.unravel_index(int(np.argmax(table)), table.shape)
     return int(row), int(column)
+
+
+def read_datasheet_codes(path, count=16):
+    """(a_index, b_index) from the .param lines of the datasheet codes include, each exactly once and in range."""
+    if not Path(path).is_file():
+        raise ValueError(f"{path}: no such file")
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        match = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        if name not in ("a_index", "b_index"):
+            raise ValueError(f"{path}:{number}: unknown parameter {name}")
+        if name in found:
+            raise ValueError(f"{path}:{number}: {name} is set twice")
+        if not re.fullmatch(r"\d+", value) or int(value) >= count:
+            raise ValueError(f"{path}:{number}: {name} = {value} is not a code index from 0 to {count - 1}")
+        found[name] = int(value)
+    if missing := [name for name in ("a_index", "b_index") if name not in found]:
+        raise ValueError(f"{path}: no {' or '.join(missing)}")
+    return found["a_index"], found["b_index"]

@@ -231,6 +231,15 @@ transfer functions, writes `model_parameters.txt` into its run folder, and runs 
 reference channel for every pair of codes. The model rows in the table show its best eye and its postcursor peaking
 against the extracted transistors.
 
+The postcursor peaking compares the model with the very responses that it was fitted to, so the model bench also
+checks the model against the whole transistor chain. It simulates the chain at the corner, from the input pins
+through 50 ohm a side to the slicer input, on the chip's own rail with en held high and the datasheet codes. The
+input is one 1 bit on a background of 0 bits, 200 mVppd at the transmitter through the reference channel, and the
+same run with the background alone is subtracted from it. The model runs on the same bit at the same codes. Each
+pulse is sampled every unit interval from its own main cursor (its largest value), which aligns the two and takes
+out the model's own latency. The figure `model.pulse_error` is the largest difference over the cursors from -2 to
++8 UI, divided by the transistors' main cursor.
+
 At the datasheet codes the model and the transistors agree closely. Taken from the model bench's output files of
 the same CI run with the same eye measurement, the model gives an eye_frac of 0.774 at tt (7.93 mV in a full swing
 of 10.25 mV), where the whole circuit on transistors gives 0.789 (7.84 mV in 9.94 mV).
