@@ -21,18 +21,9 @@ VSN srcn 0 dc 0 ac -0.5
 RSP srcp inp 50
 RSN srcn inn 50
 
-
-* hold the datasheet codes, a = 0 and b = 15
-VA0 a0 0 0
-VA1 a1 0 0
-VAT0 at0 0 0
-VAT1 at1 0 0
-VAT2 at2 0 0
-VB0 b0 0 {vddl}
-VB1 b1 0 {vddl}
-VBT0 bt0 0 {vddl}
-VBT1 bt1 0 {vddl}
-VBT2 bt2 0 {vddl}
+* set the datasheet codes
+.include datasheet_codes.inc
+.include code_sources.inc
 
 * build the whole chain
 XIN inp inn xp xn bypass_h vreg vss input_bias
