@@ -61,9 +61,11 @@ test: build extracted unit-test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# A missed row makes signoff sim exit non-zero, so the plot is written first and the target exits with its status.
 link: build extracted
-	signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0
-	$(PYTHON) scripts/plot_eye.py build/signoff/rodlink_eq.sim.link_prbs9 build/plots --order 9 --polarity -1
+	status=0; signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0 || status=$$?; \
+	$(PYTHON) scripts/plot_eye.py build/signoff/rodlink_eq.sim.link_prbs9 build/plots --order 9 --polarity -1 || exit $$?; \
+	exit $$status
 
 code-search:
 	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) > doc/code_search.txt

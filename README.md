@@ -125,7 +125,7 @@ KLayout and signoff on the path, the IHP SG13G2 kit under `$PDK_ROOT` and the Op
 
 | Command | What it does |
 | --- | --- |
-| `make setup link` | Installs the Python packages, builds the sequencer and the channel stimulus, runs the whole circuit through the reference channel at the typical corner (PRBS-9, from enable, sequencer co-simulated) and writes `build/plots/eye_prbs9.png` |
+| `make setup link` | Installs the Python packages, builds the sequencer and the channel stimulus, runs the whole circuit through the reference channel at the typical corner (PRBS-9, from enable, sequencer co-simulated) and writes `build/plots/eye_prbs9.png`. The plot is written even when a row is missed, and the command then exits with the status of the simulation |
 | `make setup test` | Installs the Python packages, builds everything (the sequencer, the stimulus, both arrays and their extraction), runs the unit tests of the measurement code, runs `signoff run` on `signoff/rodlink_eq.toml`, `signoff/precursor.toml` and `signoff/postcursor.toml`, and prints `signoff/pending` |
 
 `.ci/run` calls `make setup test`. The project needs `signoff`, the project's sign-off tool. Its last line is
