@@ -57,7 +57,10 @@ signoff: build extracted
 	signoff run signoff/precursor.toml
 	signoff run signoff/postcursor.toml
 
+# Check the datasheet codes against the code-pair search on this run's own tt stage responses
+RUN_RESPONSES := build/signoff/rodlink_eq/spec
 test: build extracted unit-test signoff
+	$(PYTHON) scripts/check_datasheet_codes.py $(RUN_RESPONSES)/precursor_ac/tt $(RUN_RESPONSES)/postcursor_ac/tt
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -126,7 +126,7 @@ KLayout and signoff on the path, the IHP SG13G2 kit under `$PDK_ROOT` and the Op
 | Command | What it does |
 | --- | --- |
 | `make setup link` | Installs the Python packages, builds the sequencer and the channel stimulus, runs the whole circuit through the reference channel at the typical corner (PRBS-9, from enable, sequencer co-simulated) and writes `build/plots/eye_prbs9.png`. The plot is written even when a row is missed, and the command then exits with the status of the simulation |
-| `make setup test` | Installs the Python packages, builds everything (the sequencer, the stimulus, both arrays and their extraction), runs the unit tests of the measurement code, runs `signoff run` on `signoff/rodlink_eq.toml`, `signoff/precursor.toml` and `signoff/postcursor.toml`, and prints `signoff/pending` |
+| `make setup test` | Installs the Python packages, builds everything (the sequencer, the stimulus, both arrays and their extraction), runs the unit tests of the measurement code, runs `signoff run` on `signoff/rodlink_eq.toml`, `signoff/precursor.toml` and `signoff/postcursor.toml`, checks that the datasheet codes come within 0.01 of the best eye_frac that the code-pair search finds on that run's tt stage responses (`scripts/check_datasheet_codes.py`), and prints `signoff/pending` |
 
 `.ci/run` calls `make setup test`. The project needs `signoff`, the project's sign-off tool. Its last line is
 the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
@@ -157,7 +157,7 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | `rtl/` | The wake sequencer in SystemVerilog |
 | `flow/` | The sequencer's OpenROAD flow configuration, constraints and routed timing script |
 | `benches/` | Plain ngspice decks, one a bench, with shared includes, and the sequencer's SystemVerilog testbenches |
-| `scripts/` | The code search, the datasheet code search, the channel stimulus, the figures that the benches' post scripts print, the eye plot, the crossed-corner and mismatch-share runs, the sequencer's bench and flow runs, the datasheet's table and curves, the table of the start-up-removed run, and in `scripts/layout/` the array drawing script and the merge of the extracted fingers |
+| `scripts/` | The code search, the datasheet code search and its check against a sign-off run, the channel stimulus, the figures that the benches' post scripts print, the eye plot, the crossed-corner and mismatch-share runs, the sequencer's bench and flow runs, the datasheet's table and curves, the table of the start-up-removed run, and in `scripts/layout/` the array drawing script and the merge of the extracted fingers |
 | `tests/` | Unit tests of the measurement code (`tests/cases/` for inputs written here, `tests/faults/` for planted faults) |
 | `signoff/` | The sign-off configurations (the whole equalizer of kind models, and the two drawn arrays of kind analog), the copies of the locked limits and the pending list |
 | `doc/` | The design review table, the design notes, the printed results of the make targets above and the plots |

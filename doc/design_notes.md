@@ -416,3 +416,14 @@ The third CI run passed but took 30 minutes 9 seconds, with 175 minutes of CPU f
 wake record now runs at reltol 1e-3, which took it from 188 to 105 s in a plain ngspice run at tt and moved the
 wake-up time from 66.2 to 66.8 ns; at fast_hot the model bench printed 63.66 ns against 63.67 ns before. The wake
 rows stay with the wake bench at the configuration's tolerance.
+
+## Datasheet codes stale on the resistor-loaded stages
+With the resistor-loaded stage cells simulated from their schematics at tt (`signoff sim signoff/rodlink_eq.toml
+precursor_ac --corner tt --schematic --samples 0`, and the same for postcursor_ac), `scripts/check_datasheet_codes.py`
+finds the best pair at a = 3.5, b = 15 with an eye_frac of 0.829. The datasheet codes a = 5, b = 2 give 0.209 on the
+same responses, so the check fails. The model bench shows the cause at every corner. At a = 5, b = 2 the isolated
+bit's cursor -1 is +37.7 to +42.6 mV against a main cursor of -44.7 to -50.9 mV, while the channel's own cursor -1
+is about 10% of its main cursor and of the same sign, so code a = 5 over-equalizes the precursor on these stages.
+The model's best pair there is a = 3 or 3.5 with b = 14 or 15. The codes were found on the diode-loaded stages and
+are not changed here, because the stage unit counts are still moving. When the stages are final, run `make
+datasheet-codes` and put its pair into `benches/datasheet_codes.inc`. Until then `make test` fails on the check.
