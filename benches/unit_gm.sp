@@ -22,6 +22,10 @@ xpost yp yn outp outn code_on code_on code_on code_on code_on vreg 0 postcursor
 xslicer outp outn vreg 0 slicer_load
 .include slicer_load.inc
 
+* The measured units are schematic gm_unit instances, not units of the drawn arrays. They sit on the chip's rail
+* and are biased at the trip point as an array unit is. The arrays are extracted with capacitance only, so an
+* extracted unit has the same dc gm, and the 1 kHz figure below stands for it.
+
 * full-width group: trip-point bias of eight diode units as at a stage input, sixteen units, ammeter to the same trip voltage
 vsense_full vreg vreg_full 0
 xbias_full1 trip_full trip_full vreg_full 0 vreg_full 0 gm_unit

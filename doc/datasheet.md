@@ -106,6 +106,13 @@ schematic. Every unit gm row is judged against it, and a half-width postcursor u
 schematic run `signoff sim signoff/rodlink_eq.toml unit_gm --corner tt --samples 0 --schematic` printed 149.99 uS
 for a full-width unit (`gm_full_us`), 0.06% above the stated value, at a unit current of 6.79 uA.
 
+The unit gm rows are measured by the unit_gm testbench on two groups of 16 schematic gm_unit instances, one of
+full-width and one of half-width units. They sit on the chip's own rail, which the whole chain loads at maximum
+codes, and each group is biased at its trip point by diode-connected units, as a unit in the arrays is. The figure
+is their small-signal gm at 1 kHz. The specification's row and the table below call it extracted, but no unit of
+the drawn arrays is measured. The figure still equals the gm of the extracted units, because the arrays are
+extracted with capacitance only, and capacitance leaves a unit's dc gm unchanged.
+
 ## Electrical characteristics
 
 Each result is the worst over the corners that its row ran at: the lowest value for a row with a lower limit, the
