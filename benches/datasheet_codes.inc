@@ -1,3 +1,3 @@
 * datasheet codes, from make datasheet-codes (a_index in half units of code a)
 .param a_index=10
-.param b_index=2
+.param b_index=1

@@ -417,13 +417,38 @@ wake record now runs at reltol 1e-3, which took it from 188 to 105 s in a plain 
 wake-up time from 66.2 to 66.8 ns; at fast_hot the model bench printed 63.66 ns against 63.67 ns before. The wake
 rows stay with the wake bench at the configuration's tolerance.
 
-## Datasheet codes stale on the resistor-loaded stages
-With the resistor-loaded stage cells simulated from their schematics at tt (`signoff sim signoff/rodlink_eq.toml
-precursor_ac --corner tt --schematic --samples 0`, and the same for postcursor_ac), `scripts/check_datasheet_codes.py`
-finds the best pair at a = 3.5, b = 15 with an eye_frac of 0.829. The datasheet codes a = 5, b = 2 give 0.209 on the
-same responses, so the check fails. The model bench shows the cause at every corner. At a = 5, b = 2 the isolated
-bit's cursor -1 is +37.7 to +42.6 mV against a main cursor of -44.7 to -50.9 mV, while the channel's own cursor -1
-is about 10% of its main cursor and of the same sign, so code a = 5 over-equalizes the precursor on these stages.
-The model's best pair there is a = 3 or 3.5 with b = 14 or 15. The codes were found on the diode-loaded stages and
-are not changed here, because the stage unit counts are still moving. When the stages are final, run `make
-datasheet-codes` and put its pair into `benches/datasheet_codes.inc`. Until then `make test` fails on the check.
+## Resistor-loaded stages held back by the precursor output
+The stages were redrawn with rppd loads to a common-mode node held by four diode units and MIM decoupling, a MIM
+capacitor on each low-pass node, and the flat paths scaled up. The array script drew them with zero DRC errors and
+an LVS match, and the extraction of the first composition gave about 40 fF of wiring on yp in the precursor array
+and 30 fF in the postcursor array, 43 fF on xp, 32 fF on the precursor low-pass node and 20 fF on outp. The cells
+were then sized on their schematics with those wire loads added as cparasitic elements, and each design was judged
+by the code-pair search over its measured stage responses (`signoff sim signoff/rodlink_eq.toml precursor_ac` and
+`postcursor_ac --schematic --samples 0`, then the search of `scripts/rodlink/codes.py` with the input network
+included and the eye in mV for 200 mVppd at the transmitter). The corner columns hold the tt codes on PRBS-7.
+
+| Design | tt eye_frac | tt eye | slow_cold eye_ratio | fast_hot eye_ratio | Note |
+| --- | --- | --- | --- | --- | --- |
+| Flat 4.5 + code a in 1.5-unit steps, low-pass 8 and 12.5 units, yp load 2 um x 2 um | 0.672 | 30.9 mV | not run | not run | yp carried 223 fF, pole 1.8 GHz |
+| Flat 13 + code a in 2-unit steps, low-pass 12 and 24 units, postcursor flat 12 | 0.852 | 26.3 mV | not run | not run | |
+| As above with postcursor flat 20 | 0.803 | 35.6 mV | not run | not run | |
+| Flat 16, low-pass 17 and 14, postcursor flat 20 | 0.764 | 39.0 mV | 1.23 | 1.42 | yp pole 2.7 GHz, outp 3.2 GHz at tt |
+| Flat 20, low-pass 17 and 17 | 0.753 | 42.7 mV | not run | not run | |
+| Flat 16 with yp and outp loads lowered for the poles | 0.795 | 26.2 mV | 1.37 | 1.55 | fast_hot peak at 2.67 GHz |
+| Loads of the same conductance as the landed diode loads | 0.847 | 7.4 mV | 1.54 | 1.77 | best b at the end of its range |
+| As above, yp and outp loads 1.25 times | 0.834 | 10.0 mV | 1.40 | 1.53 | |
+| As above with every unit count doubled, poles held | 0.831 | 17.8 mV | 1.40 | 1.69 | |
+
+The gain times pole of yp is the limit. At the datasheet code it carries about 210 fF (70 fF of array wiring, the
+postcursor input of about 30 units with its Miller capacitance, and the drains of every code unit, enabled or not),
+so 16 to 20 flat units give about 2 GHz. Every design with the yp pole under about 3 GHz at tt lost eye_ratio at
+slow_cold with the tt codes, even where its own best codes at slow_cold did better, because the code table is a
+narrow ridge. The 9 mW power limit leaves room for about 30 more units. The stages therefore stay diode-loaded as
+landed, the absolute eye rows stay open, and the resistor-loaded composition is not committed. A lighter unit
+(less drain and gate per unit of gm) or less wiring on yp is the next step.
+
+## Datasheet codes stale on the landed stages
+The code-pair search over the extracted tt stage responses (`make datasheet-codes`, doc/datasheet_codes.txt) gives
+a = 5, b = 1 at eye_frac 0.830, against 0.79 for the committed a = 5, b = 2, which were found before the stage ac
+decks took the other stage's held code from the shared include. `make test` now runs the same search on the tt
+responses of its own sign-off run and fails unless the committed codes come within 0.01 of its best.
