@@ -38,6 +38,7 @@ VBT2 bt2 0 0
 XIN inp inn xp xn bypass_h vreg vss input_bias
 XPRE xp xn yp yn a0 a1 at0 at1 at2 vreg vss precursor
 XPOST yp yn outp outn b0 b1 bt0 bt1 bt2 vreg vss postcursor
+XDUMMIES a0 a1 at0 at1 at2 b0 b1 bt0 bt1 bt2 vreg vss code_dummies
 XLOAD outp outn vreg vss slicer_load
 
 * add wire loads between blocks, as in the top cell

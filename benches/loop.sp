@@ -22,6 +22,7 @@ xreg_max iref_max vreg_max en_h enb_h charge_h vdd33 0 rail_regulator
 xin_max quiet quiet xp_max xn_max bypass_h vreg_max 0 input_bias
 xpre_max xp_max xn_max yp_max yn_max code_on code_on code_on code_on code_on vreg_max 0 precursor
 xpost_max yp_max yn_max outp_max outn_max code_on code_on code_on code_on code_on vreg_max 0 postcursor
+xdummies_max code_on code_on code_on code_on code_on code_on code_on code_on code_on code_on vreg_max 0 code_dummies
 xslicer_max outp_max outn_max vreg_max 0 slicer_load
 
 * repeat at minimum codes
@@ -30,6 +31,7 @@ xreg_min iref_min vreg_min en_h enb_h charge_h vdd33 0 rail_regulator
 xin_min quiet quiet xp_min xn_min bypass_h vreg_min 0 input_bias
 xpre_min xp_min xn_min yp_min yn_min code_off code_off code_off code_off code_off vreg_min 0 precursor
 xpost_min yp_min yn_min outp_min outn_min code_off code_off code_off code_off code_off vreg_min 0 postcursor
+xdummies_min code_off code_off code_off code_off code_off code_off code_off code_off code_off code_off vreg_min 0 code_dummies
 xslicer_min outp_min outn_min vreg_min 0 slicer_load
 
 .include slicer_load.inc
@@ -46,11 +48,18 @@ xrcal rcal 0 0 rppd w=1u l=4u
 
 .control
 save v(vreg_max) v(vreg_min) v(xreg_max.pg) v(xreg_max.pgate) v(xreg_min.pg) v(xreg_min.pgate) i(vrcal)
+save @n.xreg_max.xm11.nsg13_hv_pmos[ids] @n.xreg_min.xm11.nsg13_hv_pmos[ids]
 op
 let rg = -1/i(vrcal)
 let gg = 1/rg
 let rail_max_codes = v(vreg_max)
 let rail_min_codes = v(vreg_min)
+
+* read the rail load from the pass device, which carries all of it at dc
+let load_max_codes_ma = 1e3 * abs(@n.xreg_max.xm11.nsg13_hv_pmos[ids])
+let load_min_codes_ma = 1e3 * abs(@n.xreg_min.xm11.nsg13_hv_pmos[ids])
+let load_change_pct = 100 * (load_min_codes_ma / load_max_codes_ma - 1)
+print load_max_codes_ma load_min_codes_ma load_change_pct
 
 * voltage injection
 alter @ijmax[acmag] = gg

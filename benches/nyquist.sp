@@ -33,6 +33,7 @@ Rinn_fixed srcn inn_fixed 50
 Xin inp inn xp xn bypass_h vreg vss input_bias
 Xpre xp xn yp yn a0 a1 at0 at1 at2 vreg vss precursor
 Xpost yp yn outp outn b0 b1 bt0 bt1 bt2 vreg vss postcursor
+Xdummies a0 a1 at0 at1 at2 b0 b1 bt0 bt1 bt2 vreg vss code_dummies
 Xslicer outp outn vreg vss slicer_load
 Xwire_xp xp vss cparasitic c=8f
 Xwire_xn xn vss cparasitic c=8f
@@ -44,6 +45,7 @@ Vfixed vfixed vss 1.2
 Xin_fixed inp_fixed inn_fixed xp_fixed xn_fixed bypass_h vfixed vss input_bias
 Xpre_fixed xp_fixed xn_fixed yp_fixed yn_fixed a0 a1 at0 at1 at2 vfixed vss precursor
 Xpost_fixed yp_fixed yn_fixed outp_fixed outn_fixed b0 b1 bt0 bt1 bt2 vfixed vss postcursor
+Xdummies_fixed a0 a1 at0 at1 at2 b0 b1 bt0 bt1 bt2 vfixed vss code_dummies
 Xslicer_fixed outp_fixed outn_fixed vfixed vss slicer_load
 Xwire_xp_fixed xp_fixed vss cparasitic c=8f
 Xwire_xn_fixed xn_fixed vss cparasitic c=8f

@@ -19,6 +19,7 @@ rquiet quiet_source quiet 25
 xin quiet quiet xp xn bypass_h vreg 0 input_bias
 xpre xp xn yp yn code_on code_on code_on code_on code_on vreg 0 precursor
 xpost yp yn outp outn code_on code_on code_on code_on code_on vreg 0 postcursor
+xdummies code_on code_on code_on code_on code_on code_on code_on code_on code_on code_on vreg 0 code_dummies
 xslicer outp outn vreg 0 slicer_load
 .include slicer_load.inc
 

@@ -13,6 +13,9 @@ xinput inp inn xp xn bypass_h vreg vss input_bias
 xpre xp xn yp yn a0 a1 at0 at1 at2 vreg vss precursor
 xpost yp yn outp outn b0 b1 bt0 bt1 bt2 vreg vss postcursor
 
+* hold the rail load over the codes
+xdummies a0 a1 at0 at1 at2 b0 b1 bt0 bt1 bt2 vreg vss code_dummies
+
 * add estimated wire loads between blocks
 xwire_iref iref vss cparasitic c=20f
 xwire_vreg vreg vss cparasitic c=150f
