@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares sequencer sequencer-flow datasheet startup-removed clean
+.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares offset-nodesets sequencer sequencer-flow datasheet startup-removed clean
 
 all: build
 
@@ -84,6 +84,19 @@ datasheet-codes: build extracted
 crossed-corners: build extracted
 	(echo "Written by make crossed-corners, which runs python3 scripts/crossed_corners.py"; \
 	 $(PYTHON) scripts/crossed_corners.py) > doc/crossed_corners.txt
+
+# The offset bench's node sets come from the settled chip at tt, on the schematic. The record bench runs from a
+# configuration of its own in build, so that sign-off never runs it.
+OFFSET_RECORD := build/offset_nodesets
+offset-nodesets: build
+	mkdir -p $(OFFSET_RECORD)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "offset_record"\ndeck = "benches/offset_record.sp"\n' \
+	 > $(OFFSET_RECORD)/record.toml
+	signoff sim $(OFFSET_RECORD)/record.toml offset_record --corner tt --schematic --samples 0 -j 1 --out $(OFFSET_RECORD)/run
+	$(PYTHON) scripts/offset_nodesets.py $(OFFSET_RECORD)/run/spec/offset_record/tt/offset_record.raw \
+	 --command "make offset-nodesets, which runs benches/offset_record.sp at tt on the schematic" \
+	 > $(OFFSET_RECORD)/offset_nodesets.inc
+	mv $(OFFSET_RECORD)/offset_nodesets.inc benches/offset_nodesets.inc
 
 mismatch-shares: build
 	$(PYTHON) scripts/mismatch_shares.py --corner fast_hot --samples 20 --jobs 3

@@ -145,6 +145,7 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | `make datasheet-codes` | Passes the measured tt stage responses through the reference channel for all 256 code pairs | `doc/datasheet_codes.txt` |
 | `make crossed-corners` | Runs each block's shortest bench at six crossed corners | `doc/crossed_corners.txt` |
 | `make mismatch-shares` | Splits the unit gm mismatch by part, 20 samples at fast_hot | printed, and recorded in `doc/design_notes.md` |
+| `make offset-nodesets` | Runs the chip at tt on the schematic from en to its settled state at the datasheet codes and writes the node sets from which every sample of the offset bench starts its operating point | `benches/offset_nodesets.inc` |
 | `make startup-removed` | Runs the wake bench at tt, slow_cold and fast_hot on copies of the project with the reference start-up disconnected, and fails unless reference_startup fails at each | `doc/startup_removed.txt` |
 | `make layout-pictures` | Draws the array pictures | `doc/layout_*.png` |
 | `make datasheet` | Writes the electrical characteristics table and the curves of the datasheet from the run folders of the last whole `signoff run` (`build/signoff/rodlink_eq/spec`) | `doc/datasheet.md`, `doc/datasheet_*.png` |
