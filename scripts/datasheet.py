@@ -89,7 +89,13 @@ def read_values(folder):
 
 
 def corner_of(where):
-    return where.split()[0]
+    """Corner of a where entry: tt, tt sample 3, or a statistic such as tt, sigma of 20 samples."""
+    return where.replace(",", " ").split()[0]
+
+
+def run_of(where):
+    """The run behind a where entry. A statistic over samples has no run of its own, so its first sample stands in."""
+    return f"{corner_of(where)} sample 1" if "," in where else where
 
 
 def run_folder_name(where):
@@ -197,7 +203,7 @@ def characteristics(config, merged, verbose=True):
     for row in config["rows"]:
         bench_name = row["figure"].split(".")[0]
         values = merged.get(row["name"], [])
-        sources = [source_of(bench_name, config["benches"].get(bench_name), folder / bench_name / run_folder_name(where))
+        sources = [source_of(bench_name, config["benches"].get(bench_name), folder / bench_name / run_folder_name(run_of(where)))
                    for _, where, folder in values]
         cells = table_row(row, values, sources, config["corners"], row["name"] in config["own"])
         if verbose:

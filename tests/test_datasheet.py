@@ -65,6 +65,21 @@ def test_mismatch_row_runs_at_typical_only():
     assert cells[2:] == ["-5.8 to 4.3 %", "tt", "schematic", "met"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_sigma_row_reads_its_corner(order):
+    values = [(5.1, "tt, sigma of 20 samples", None), (5.9, "fast_hot, sigma of 20 samples", None)][::order]
+    settings = {"max": 6, "unit": "mV", "samples": 20, "statistic": "sigma", "corners": ["tt", "fast_hot"]}
+    cells = datasheet.table_row(row(**settings), values, ["schematic"] * 2, CORNERS)
+    assert cells[2:] == ["5.9 mV", "fast_hot", "schematic", "met"]
+
+
+def test_statistic_is_read_from_its_first_sample():
+    assert datasheet.corner_of("slow_cold, sigma of 20 samples") == "slow_cold"
+    assert datasheet.run_folder_name(datasheet.run_of("slow_cold, sigma of 20 samples")) == "slow_cold_sample_1"
+    assert datasheet.run_of("tt sample 3") == "tt sample 3"
+    assert datasheet.run_of("tt") == "tt"
+
+
 def test_row_with_no_value_reads_not_run():
     cells = datasheet.table_row(row(min=3, unit="dB", stretch=True), [], [], CORNERS)
     assert cells[1:] == ["3 dB or more, stretch", "not run", "none", "none", "not run"]
