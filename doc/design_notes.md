@@ -452,3 +452,34 @@ The code-pair search over the extracted tt stage responses (`make datasheet-code
 a = 5, b = 1 at eye_frac 0.830, against 0.79 for the committed a = 5, b = 2, which were found before the stage ac
 decks took the other stage's held code from the shared include. `make test` now runs the same search on the tt
 responses of its own sign-off run and fails unless the committed codes come within 0.01 of its best.
+
+## Rail load that followed the codes
+With resistor loads in place of diode loads, the chain's current from VREG follows the codes, and the rail pole
+follows the current. On the draft resistor-loaded stages the loop bench (schematic) drew 0.720 mA at minimum codes
+against 1.127 mA at maximum codes at tt, and the phase margin at minimum codes fell to 59.2 degrees at tt, 61.7 at
+slow_cold and 56.7 at fast_hot, 3 to 4 degrees from the 55-degree row (68.0, 70.3 and 65.7 at maximum codes).
+`cells/code_dummies.sp` now holds a diode-connected dummy beside every code group of both stages, of the same
+wscale and enabled exactly while that group is disabled, on a node of its own. The load is then the same at both
+code extremes to within 0.01%, and it costs nothing at the maximum codes of the power row.
+
+| Corner | Pass device current, both extremes | Phase margin, maximum and minimum codes | Unity gain | Rail |
+| --- | --- | --- | --- | --- |
+| tt | 1.127 mA | 67.9 and 67.7 degrees | 19.6 MHz | 1.134 V |
+| slow_cold | 0.863 mA | 70.3 and 69.9 degrees | 16.5 MHz | 1.273 V |
+| fast_hot | 1.512 mA | 65.6 and 65.4 degrees | 22.5 MHz | 0.988 V |
+
+A unit test checks that every code group has a dummy of its name, code and wscale, so a resized stage must resize
+its dummies too.
+
+## Idle dummies that stopped the operating point
+The first dummies were bare diode-connected units. While a dummy is disabled, its node floats between off switches,
+and at slow_cold with every code at maximum (every dummy idle) gmin and source stepping both failed, so ngspice took
+a transient operating point and the loop bench ran for over 4 minutes instead of 20 s. Each idle dummy's node is now held
+at vss by an NMOS switch gated by the code, and the same operating point converges by dynamic gmin stepping.
+
+## Output offset over its budget
+The offset bench on the draft resistor-loaded stages (schematic, datasheet codes, 20 mismatch samples a corner)
+gives an output offset sigma of 11.6 mV at tt, 10.8 mV at slow_cold and 12.3 mV at fast_hot against the 6 mV chain
+budget, and its worst samples (-23.5, -22.1 and -24.4 mV) miss the +-20 mV row at every corner. The draft stage
+sizing has not yet been set against the offset column of the node table. Both rows are listed in `signoff/pending`
+until the stages are sized for it.
