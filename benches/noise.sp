@@ -1,7 +1,6 @@
 output noise of the whole chain
 
 * supplies, rail and ground
-.param vddl = 1.2
 VDD33 vdd33 0 {vdd}
 * rail from the chip's own reference and regulator, enabled
 VDDL vddl 0 {vddl}

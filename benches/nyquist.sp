@@ -1,7 +1,6 @@
 Nyquist gain of the whole chain at the datasheet codes, chip rail and fixed 1.2 V rail
 
 * supplies
-.param vddl = 1.2
 Vvss vss 0 0
 Vdd33 vdd33 vss {vdd}
 Vddl vddl vss {vddl}

@@ -52,27 +52,27 @@ XDbt2P2 bt2_on bt2_off vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=
 * switches stopped the operating point at slow_cold (gmin and source stepping both failed).
 
 * stand in for precursor code a, P half
-XPA0 dummy_pa0 dummy_pa0 a0_off a0_on vreg vss gm_unit wscale=1.5 $ matches precursor XPA0, the 0.5 step
+XPA0 dummy_pa0 dummy_pa0 a0_off a0_on vreg vss gm_unit wscale=0.5 $ matches precursor XPA0, the 0.5 step
 XHPA0 dummy_pa0 a0_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ leakage only while the dummy conducts
-XPA1 dummy_pa1 dummy_pa1 a1_off a1_on vreg vss gm_unit wscale=3 $ matches precursor XPA1, the 1 step
+XPA1 dummy_pa1 dummy_pa1 a1_off a1_on vreg vss gm_unit wscale=1 $ matches precursor XPA1, the 1 step
 XHPA1 dummy_pa1 a1_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
-XPT0A dummy_pt0a dummy_pt0a at0_off at0_on vreg vss gm_unit wscale=6 $ matches precursor XPT0A, thermometer bit
+XPT0A dummy_pt0a dummy_pt0a at0_off at0_on vreg vss gm_unit wscale=2 $ matches precursor XPT0A, thermometer bit
 XHPT0A dummy_pt0a at0_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
-XPT1A dummy_pt1a dummy_pt1a at1_off at1_on vreg vss gm_unit wscale=6 $ matches precursor XPT1A, thermometer bit
+XPT1A dummy_pt1a dummy_pt1a at1_off at1_on vreg vss gm_unit wscale=2 $ matches precursor XPT1A, thermometer bit
 XHPT1A dummy_pt1a at1_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
-XPT2A dummy_pt2a dummy_pt2a at2_off at2_on vreg vss gm_unit wscale=6 $ matches precursor XPT2A, thermometer bit
+XPT2A dummy_pt2a dummy_pt2a at2_off at2_on vreg vss gm_unit wscale=2 $ matches precursor XPT2A, thermometer bit
 XHPT2A dummy_pt2a at2_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
 
 * stand in for precursor code a, N half
-XNA0 dummy_na0 dummy_na0 a0_off a0_on vreg vss gm_unit wscale=1.5 $ matches precursor XNA0, the 0.5 step
+XNA0 dummy_na0 dummy_na0 a0_off a0_on vreg vss gm_unit wscale=0.5 $ matches precursor XNA0, the 0.5 step
 XHNA0 dummy_na0 a0_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
-XNA1 dummy_na1 dummy_na1 a1_off a1_on vreg vss gm_unit wscale=3 $ matches precursor XNA1, the 1 step
+XNA1 dummy_na1 dummy_na1 a1_off a1_on vreg vss gm_unit wscale=1 $ matches precursor XNA1, the 1 step
 XHNA1 dummy_na1 a1_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
-XNT0A dummy_nt0a dummy_nt0a at0_off at0_on vreg vss gm_unit wscale=6 $ matches precursor XNT0A, thermometer bit
+XNT0A dummy_nt0a dummy_nt0a at0_off at0_on vreg vss gm_unit wscale=2 $ matches precursor XNT0A, thermometer bit
 XHNT0A dummy_nt0a at0_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
-XNT1A dummy_nt1a dummy_nt1a at1_off at1_on vreg vss gm_unit wscale=6 $ matches precursor XNT1A, thermometer bit
+XNT1A dummy_nt1a dummy_nt1a at1_off at1_on vreg vss gm_unit wscale=2 $ matches precursor XNT1A, thermometer bit
 XHNT1A dummy_nt1a at1_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
-XNT2A dummy_nt2a dummy_nt2a at2_off at2_on vreg vss gm_unit wscale=6 $ matches precursor XNT2A, thermometer bit
+XNT2A dummy_nt2a dummy_nt2a at2_off at2_on vreg vss gm_unit wscale=2 $ matches precursor XNT2A, thermometer bit
 XHNT2A dummy_nt2a at2_on vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ same as the first hold switch
 
 * stand in for postcursor code b, P half
