@@ -24,7 +24,7 @@ XDat2N2 at2_en at2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDat2P2 at2_en at2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * drive the P low-pass node
-XPL xp lpp vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.25 with fewer drains and less array wiring on the node
+XPL xp lpp vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.12 with their output conductance, with fewer drains and less array wiring on the node
 
 * load the P low-pass node
 XPD lpp lpp vreg vss vreg vss gm_unit wscale=19 $ gain traded for the pole, about 2.9 GHz at tt on the extraction, with no MIM cap
@@ -46,7 +46,7 @@ XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XPY yp yp vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.2 GHz at tt on the extraction
 
 * drive the N low-pass node
-XNL xn lpn vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.25 with fewer drains and less array wiring on the node
+XNL xn lpn vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.12 with their output conductance, with fewer drains and less array wiring on the node
 
 * load the N low-pass node
 XND lpn lpn vreg vss vreg vss gm_unit wscale=19 $ gain traded for the pole, about 2.9 GHz at tt on the extraction, with no MIM cap

@@ -235,3 +235,112 @@ numeric checks of ideal stages. The status column names the run that covers each
      - The link benches run data through the wake, and the eye about zero is a project row under the new full
        swing.
      - ``link_eye_at_threshold_prbs9`` and ``link_eye_at_threshold_prbs7``.
+
+Review of the landed design
+---------------------------
+
+The findings below came from reading the landed design (DR24 to DR31), from a review of the plan's change to
+resistor-loaded stages (DR32 to DR38), and from the code-pair search run again on the landed responses (DR39).
+The resistor-loaded stages were sized and drawn once but not kept (design notes, resistor-loaded stages held back
+by the precursor output), so the fixes that depend on them stand open, and the status column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR24
+     - The chain's Nyquist gain is -20.9 dB, so the PRBS-9 eye at tt is 7.84 mV for 200 mVppd at the
+       transmitter. yp carries about 175 fF against 20.5 diode loads.
+     - serious
+     - rppd loads to a common-mode node, node budgets before sizing, a flat output stage if the budgets cannot
+       close.
+     - ``nyquist``, ``link_absolute_eye`` and ``link_absolute_eye_prbs7``. Open: nine resistor-loaded designs
+       were sized on the schematic with the extraction's wiring, and none above 10 mV of eye held eye_ratio at
+       slow_cold with the tt codes. The stages stay diode-loaded and both eye rows are listed as missed.
+   * - DR25
+     - With mismatch the output offset had a sigma near 7 mV against a 7.84 mV eye, and no bench drew it.
+     - serious
+     - A project row holds the offset within +-20 mV over 20 samples at tt and at the corner extremes, and the
+       datasheet states its sigma.
+     - ``offset`` (``output_offset`` and ``output_offset_sigma``), 20 samples at each corner. Covered.
+   * - DR26
+     - The datasheet offered VREG as the slicer's supply, while no bench clocks a comparator on it.
+     - moderate
+     - The datasheet withdraws VREG as the slicer's supply and states what the slicer needs.
+     - The datasheet's Output and slicer section. Done.
+   * - DR27
+     - The unit_gm row says extracted, but the bench measures schematic units biased as in the arrays.
+     - moderate
+     - State what the figure measures and why it equals the extracted units' gm.
+     - The unit_gm deck, the project rows on the same figure and the datasheet's Unit transconductance section.
+       Done.
+   * - DR28
+     - The peak rail and replica node during wake were printed but bounded by no row.
+     - moderate
+     - Project rows at 1.5 V or less at every corner.
+     - ``wake_rail_peak`` and ``wake_replica_peak``. Covered.
+   * - DR29
+     - model_agreement compares the model with the responses it was fitted to.
+     - moderate
+     - The model bench also simulates the transistor chain's response to one isolated bit and prints the
+       model's worst cursor error.
+     - ``model_pulse_error``. Covered.
+   * - DR30
+     - The noise bench held a = 0, b = 15 as the datasheet codes.
+     - moderate
+     - The noise bench takes the codes from the shared include.
+     - ``noise``. Done.
+   * - DR31
+     - Documents disagreed with the netlists (replica size, what code b sets, a low-pass gain).
+     - moderate
+     - Rerun the mismatch shares on the committed cells and correct the text.
+     - ``make mismatch-shares`` and the changed design notes, datasheet and precursor comment.
+   * - DR32
+     - Without diode loads the minimum-code chain draws much less rail current, and the loop's phase margin
+       falls at fast_hot.
+     - serious
+     - A dummy unit beside every code group, enabled while that group is disabled.
+     - ``loop`` at both code extremes and every corner, with the pass-device current printed. Covered, and the
+       dummies are in the top cell.
+   * - DR33
+     - The first node table asked yp for a gain of 1.0 at 4 GHz within 110 fF, which its units cannot give.
+     - serious
+     - yp budgeted at 150 fF with 50 fF of wiring and 23 to 26 flat units.
+     - ``precursor_ac`` printing the yp pole. Open with the resistor-loaded stages: the drawn composition put
+       about 70 fF of wiring on yp, and the node carried about 210 fF.
+   * - DR34
+     - The first node table's offset column gave an output sigma of 6.3 to 10.3 mV.
+     - serious
+     - A chain offset budget of 6 mV, with the output and low-pass units sized for it.
+     - ``offset`` at three corners. ``output_offset_sigma`` is listed as missed.
+   * - DR35
+     - A wake transient per mismatch sample would take CI past 30 minutes.
+     - serious
+     - One operating point per sample from node sets of a tt record, failing on the transient fallback.
+     - The offset bench (``optran`` off, so a failed operating point fails the run) and the CI wall time.
+   * - DR36
+     - With four diodes the common-mode node's gain is larger than the differential gain.
+     - moderate
+     - Each stage's common-mode gain is printed and the wake bench's kick check stays.
+     - Open with the resistor-loaded stages. The landed stages have no common-mode node.
+   * - DR37
+     - A low-pass pole at 1.3 to 1.6 GHz still passes about half of that path at Nyquist.
+     - moderate
+     - The Nyquist budget carries the term.
+     - Open with the resistor-loaded stages. On the schematic, lowering the precursor's low-pass pole to about
+       1.5 GHz lowered the best eye_frac from 0.79 to 0.69.
+   * - DR38
+     - Short rppd loads drift against R_ref through their heads.
+     - moderate
+     - Node resistors at least 1 um wide.
+     - Open with the resistor-loaded stages, whose loads were 1 to 2 um wide.
+   * - DR39
+     - The datasheet codes were stale: the search on the landed responses gives a = 5, b = 1.
+     - moderate
+     - The codes follow the search, and make test fails unless they come within 0.01 of its best.
+     - ``scripts/check_datasheet_codes.py`` in ``make test``. The codes are now a = 5, b = 1. Covered.

@@ -28,7 +28,7 @@ The top-level subcircuit is `rodlink_eq` in `cells/rodlink_eq.sp`. The slicer is
 | --- | --- | --- |
 | inp, inn | AC-coupled | Baseband input from the homodyne mixer |
 | outp, outn | about VREG/2 | Output to the slicer input, inverting (see Output and slicer) |
-| vreg | VREG | The regulated rail, which you use as the slicer's supply |
+| vreg | VREG | The regulated rail of the signal cells. Do not use it as the slicer's supply (see Output and slicer) |
 | a0, a1 | vddl logic | Code a binary bits, 0.5 and 1 unit |
 | at0, at1, at2 | vddl logic | Code a thermometer bits, 2 units each |
 | b0, b1 | vddl logic | Code b binary bits, 1 and 2 units |
@@ -42,14 +42,14 @@ The top-level subcircuit is `rodlink_eq` in `cells/rodlink_eq.sp`. The slicer is
 
 ## Codes
 
-Code a sets the precursor's flat path in 0.5-unit steps from 0 to 7.5, and code b sets the postcursor's flat and
-low-pass paths in 1-unit steps from 0 to 15. The two low bits of each code are binary and the high bits are
+Code a sets the precursor's flat path in 0.5-unit steps from 0 to 7.5, and code b sets the drive of the
+postcursor's low-pass path in 1-unit steps from 0 to 15 (one code unit is a half-width gm unit). The two low bits of each code are binary and the high bits are
 thermometer-coded, so the pins add up as follows:
 
 - a = 0.5 a0 + a1 + 2 (at0 + at1 + at2)
 - b = b0 + 2 b1 + 4 (bt0 + bt1 + bt2)
 
-The datasheet codes are a = 5 and b = 2 (a1, at0 and at1 high, b1 high, every other code pin low). They are the
+The datasheet codes are a = 5 and b = 1 (a1, at0 and at1 high, b0 high, every other code pin low). They are the
 best pair found by `make datasheet-codes`, which passes the extracted tt stage responses through the reference
 channel (result in `doc/datasheet_codes.txt`), and every link run at every corner uses them unchanged. Codes a above
 6 close the eye on the reference channel, because the precursor's dc gain crosses zero near a = 7. Every testbench
@@ -92,10 +92,14 @@ The output is inverting, so outp falls when inp rises. Every testbench and figur
 -1. A one at the transmitter leaves outp below outn, so your slicer must decide on outn minus outp, or you swap
 outp and outn at its input.
 
-The output common mode is about VREG/2. A slicer with only an NMOS input pair on a 1.2 V supply would sit in
-subthreshold at that level, so the slicer must be a complementary-input clocked comparator supplied from the vreg
-pin. The testbenches load the outputs with the input devices of such a comparator in its reset phase
-(`benches/slicer_load.inc`). Each output drives the gates of one sg13_lv NMOS of 2 um by 0.13 um and one sg13_lv
+The output common mode is about VREG/2, from 0.51 V at fast_hot to 0.64 V at slow_cold. A slicer with only an
+NMOS input pair would sit in subthreshold at that level, so the slicer must be a complementary-input clocked
+comparator whose input pairs work over that common-mode range. Supply it from its own 1.2 V rail, not from the
+vreg pin. A comparator deciding at 5 GHz takes tens of fC from the rail at every decision, which the 20 MHz bias
+loop cannot follow, and no testbench has clocked a comparator on VREG, so neither the ripple it would put on the
+signal cells nor its current is in any figure here. The testbenches load the outputs with the input devices of
+such a comparator in its reset phase (`benches/slicer_load.inc`), whose tails are off and which therefore draws no
+current from the vreg node that its reset switches are tied to. Each output drives the gates of one sg13_lv NMOS of 2 um by 0.13 um and one sg13_lv
 PMOS of 3 um by 0.13 um, whose pairs have their clocked tails off and their drains held by the reset switches.
 The figures hold for that load. A larger load lowers the postcursor's output pole.
 
