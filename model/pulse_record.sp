@@ -29,6 +29,7 @@ Rinn chn inn 50
 Xinput inp inn xp xn bypass_h vreg vss input_bias
 Xpre xp xn yp yn a0 a1 at0 at1 at2 vreg vss precursor
 Xpost yp yn outp outn b0 b1 bt0 bt1 bt2 vreg vss postcursor
+Xdummies a0 a1 at0 at1 at2 b0 b1 bt0 bt1 bt2 vreg vss code_dummies
 Xslicer outp outn vreg vss slicer_load
 
 * add the top cell's wire loads

@@ -32,9 +32,9 @@ is the worst over the corners that its row names.
 
 | Figure | Bench | Limit | Result | Where |
 | --- | --- | --- | --- | --- |
-| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -5.8 to +4.3% | tt |
+| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -4.7 to +2.7% | tt |
 | Unit gm error at every corner, no mismatch (project row) | unit_gm | within +-15% | -7.2 to +10.6% | slow_cold, fast_hot |
-| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -13.3 to +14.3% | slow_cold, fast_hot |
+| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -12.1 to +13.3% | slow_cold, fast_hot |
 | Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 4.05 dB | fast_hot |
 | Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.42 to 2.38 GHz | slow_cold, fast_hot |
 | Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 3.02 dB | slow_cold |
@@ -44,20 +44,25 @@ is the worst over the corners that its row names.
 | ready after en | wake | 200 ns or less | 180.1 ns | slow_cold |
 | ready after the later settling | wake | 0 ns or more | 64.6 ns | slow_cold |
 | Rail at the end of the wake record | wake | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
-| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 67.3 degrees | fast_hot |
+| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 69.4 degrees | fast_hot |
 | Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
 | Active power, all codes at maximum, PRBS data | power | 9 mW or less | 8.05 mW | tt |
 | Powered-down current | power | 2 uA or less | 0.2 nA | tt |
-| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.789 | tt |
-| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 1.579 | tt |
-| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.824 | slow_cold |
-| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.591 | slow_cold |
-| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.655 | tt |
-| Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.68 to +0.43 dB | fast_hot, slow_cold |
-| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 7.84 mV, missed | tt |
-| Model eye_frac, best codes, PRBS-9 through the reference channel | model | 0.40 or more | 0.808 | slow_cold |
-| Model eye_ratio, best codes | model | 1.5 or more | 1.617 | slow_cold |
+| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.780 | tt |
+| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 1.561 | tt |
+| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.817 | slow_cold |
+| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.578 | slow_cold |
+| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.650 | tt |
+| Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.66 to +0.43 dB | fast_hot, slow_cold |
+| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 7.96 mV, missed | tt |
+| Absolute PRBS-7 eye for 200 mVppd at the transmitter (project row) | link_prbs7 | 40 mV or more | 7.50 mV, missed | fast_hot |
+| Output offset, inputs at rest, 20 mismatch samples a corner (project row) | offset | within +-20 mV | -7.9 to +17.1 mV | slow_cold, fast_hot |
+| Output offset sigma over the same samples (project row) | offset | 6 mV or less | 7.0 mV, missed | fast_hot |
+| Peak rail and replica node during wake (project rows) | wake | 1.5 V or less | 1.38 and 1.32 V | slow_cold |
+| Model eye_frac, best codes, PRBS-9 through the reference channel | model | 0.40 or more | 0.809 | slow_cold |
+| Model eye_ratio, best codes | model | 1.5 or more | 1.619 | slow_cold |
 | Model against extracted postcursor peaking, every code b | model | 0.5 dB or less | 0.004 dB | fast_hot |
+| Model against the transistor chain, isolated bit, worst cursor over the main cursor (project row) | model | 0.1 or less | 0.016 | fast_hot |
 | Sequencer bench failures (1,039 checks) | sequencer | 0 | 0 | RTL |
 | Sequencer outputs unknown after reset | sequencer | 0 | 0 | RTL |
 | Sequencer routing and antenna violations | sequencer_flow | 0 | 0 and 0 | OpenROAD flow |
@@ -73,9 +78,9 @@ Each must make a passing check fail, and the postcursor fault has a second entry
 
 | Fault | Configuration | Check that catches it | Figure with the fault (same run) |
 | --- | --- | --- | --- |
-| Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm | -25.6 to -16.5% at tt |
+| Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm | -24.5 to -18.0% at tt |
 | Postcursor P half takes its low-pass path from yn | rodlink_eq | spec:postcursor_peaking_range | 0 dB at every corner |
-| The same postcursor fault, seen by the lane model | rodlink_eq | spec:model_eye_gain | 1.116 to 1.219 |
+| The same postcursor fault, seen by the lane model | rodlink_eq | spec:model_eye_gain | 1.116 to 1.217 |
 | One precursor flat-path unit drawn with its output on yn | precursor | lvs | 51 devices of each kind in the layout against 50, port yn with an extra source/drain |
 | ready raised one cycle early (READY_START = 15) | rodlink_eq | spec:sequencer_bench | 26 failures |
 
@@ -86,18 +91,26 @@ its model entry is judged on the eye ratio. A deliberate run with the reference'
 
 Both arrays pass the kit's DRC with no error and match their schematics in LVS (`signoff run
 signoff/precursor.toml` and `signoff/postcursor.toml` end in SIGNOFF PASS). The whole equalizer ends in SIGNOFF
-OPEN, because the absolute eye is missed. That row and the rail at one crossed corner outside CI are the two items
-in `signoff/pending`, which CI prints, each with its best figure and the attempts recorded in
-`doc/design_notes.md`.
+OPEN, because the two absolute eye rows and the output offset sigma are missed. They, the rail at one crossed
+corner outside CI and the resistor-loaded stages that were not kept are the items in `signoff/pending`, which CI
+prints, each with its best figure and the attempts recorded in `doc/design_notes.md`.
 
-The regulated rail holds the Nyquist gain within -0.68 to +0.43 dB of its tt value (-20.88 dB), while the same
-chain on a fixed 1.2 V bench rail moves by -2.13 dB at fast_hot (nyquist bench, same run). The chain's gain is
+The regulated rail holds the Nyquist gain within -0.66 to +0.43 dB of its tt value (-20.85 dB), while the same
+chain on a fixed 1.2 V bench rail moves by -2.09 dB at fast_hot (nyquist bench, same run). The chain's gain is
 low, however. The array wiring of about 50 fF on each precursor net and 20 to 30 fF on each postcursor net took
 the bandwidth that the eye rows need, so each stage node's gain was traded for its pole. The PRBS-9 eye at tt is
-7.84 mV inside a full swing of 9.94 mV for 200 mVppd at the transmitter, against the 40 mV of the project row,
-and the slicer that follows must resolve that. `doc/design_notes.md` records the attempts.
+7.96 mV inside a full swing of 10.2 mV for 200 mVppd at the transmitter, against the 40 mV of the project row,
+and the slicer that follows must resolve that. Stages loaded by rppd resistors to a common-mode node were sized
+and drawn as well. None that gave more than 10 mV of eye held eye_ratio at slow_cold with the tt codes, because
+the precursor output's gain times pole stays near 2 GHz with its wiring and the postcursor input, so they were not
+kept. `doc/design_notes.md` records the attempts.
 
-The datasheet codes are a = 5 and b = 2. They are the best pair that `make datasheet-codes` finds by passing the
+With mismatch, the output offset stays within -7.9 to +17.1 mV over 20 samples at each corner, with a sigma of
+6.4 to 7.0 mV. The chain is dc-coupled from the input bias to the slicer, so the slicer's offset calibration must
+absorb it. Dummy units beside the code groups, enabled while each group is disabled, hold the rail's load current
+at its maximum-code value at both code extremes (within 0.002%).
+
+The datasheet codes are a = 5 and b = 1. They are the best pair that `make datasheet-codes` finds by passing the
 extracted tt stage responses through the reference channel (`doc/datasheet_codes.txt`), and every link run at
 every corner uses them unchanged. Codes a above 6 close the eye, because the precursor's dc gain crosses zero
 near a = 7.
@@ -169,7 +182,7 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | --- | --- | --- |
 | inp, inn | AC-coupled | Baseband input from the homodyne mixer |
 | outp, outn | about VREG/2 | Output to the slicer input. The output is inverting: outp falls when inp rises |
-| vreg | VREG | The regulated rail, for the slicer's supply |
+| vreg | VREG | The regulated rail of the signal cells, not for the slicer's supply |
 | a0, a1 | vddl logic | Code a binary bits, 0.5 and 1 unit |
 | at0, at1, at2 | vddl logic | Code a thermometer bits, 2 units each (a = 0 to 7.5) |
 | b0, b1 | vddl logic | Code b binary bits, 1 and 2 units |
@@ -180,4 +193,5 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | vdd33, vddl, vss | supplies | 3.0 to 3.6 V supply, 1.2 V logic supply, ground |
 
 The slicer is not part of the IP. The benches load the output with the input devices of a complementary-input
-clocked comparator on VREG in its reset phase (`benches/slicer_load.inc`).
+clocked comparator in its reset phase (`benches/slicer_load.inc`). The slicer needs its own supply, as the
+datasheet states.

@@ -200,19 +200,22 @@ mm_ok=0 on every kit device outside the part, and with a copy of gm_unit that ha
 it. It runs outside CI. A device that is switched off draws no random number, so a share run does not get the
 same samples as the run with mismatch everywhere, and each sigma from 20 samples is uncertain by about 16%.
 
-The shares at fast_hot for the cells as committed (`python3 scripts/mismatch_shares.py --corner fast_hot
---samples 20 --jobs 2`, schematic) are below. The figure is the worst unit gm of both groups, with 16 separate
+The shares at fast_hot (`python3 scripts/mismatch_shares.py --corner fast_hot --samples 20`, schematic) are
+below. The first two columns were taken with the 128-unit replica fed 7.5 times Iref. The regulator now has 64
+units fed 3.75 times Iref (see Replica halved for power), and the last two columns are a rerun on the committed
+cells with the code dummies in place. The reference core, the mirrors, the replica and every part together were
+rerun; the amplifier pair, the amplifier load and the measured group were not. The figure is the worst unit gm of both groups, with 16 separate
 units in each group and eight diode units for the bias.
 
-| Mismatch in | Devices | Sigma, full-width group (%) | Sigma, half-width group (%) | Budget (%) |
-| --- | --- | --- | --- | --- |
-| Reference core | cgm_ref XM1 to XM4, XR1 | 0.36 | 0.36 | 0.5 |
-| Mirrors | cgm_ref XM5, XR5, rail_regulator XM1, XM2 | 0.45 | 0.45 | 0.5 |
-| Amplifier pair | rail_regulator XM5, XM6 | 0.30 | 0.30 | 0.5 |
-| Amplifier load | rail_regulator XM7, XM8 | 0.46 | 0.46 | 0.5 |
-| Replica, 128 units | replica_row units | 0.52 | 0.52 | about 0.5 |
-| Measured group | unit_gm xfull, xhalf, xbias | 1.22 | 2.10 | the rest |
-| Every part | | 1.08 | 1.73 | 1.2 |
+| Mismatch in | Devices | Sigma, full-width group (%) | Sigma, half-width group (%) | Rerun, full width (%) | Rerun, half width (%) | Budget (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| Reference core | cgm_ref XM1 to XM4, XR1 | 0.36 | 0.36 | 0.36 | 0.36 | 0.5 |
+| Mirrors | cgm_ref XM5, XR5, rail_regulator XM1, XM2 | 0.45 | 0.45 | 0.46 | 0.46 | 0.5 |
+| Amplifier pair | rail_regulator XM5, XM6 | 0.30 | 0.30 | not rerun | not rerun | 0.5 |
+| Amplifier load | rail_regulator XM7, XM8 | 0.46 | 0.46 | not rerun | not rerun | 0.5 |
+| Replica | replica_row units | 0.52 (128 units) | 0.52 | 0.66 (64 units) | 0.66 | about 0.5 |
+| Measured group | unit_gm xfull, xhalf, xbias | 1.22 | 2.10 | not rerun | not rerun | the rest |
+| Every part | | 1.08 | 1.73 | 1.49 | 1.54 | 1.2 |
 
 ## Reference and mirrors over the mismatch budget
 With the first cut's sizes, 20 samples at fast_hot put 4.1% of sigma on the reference core (3.9% from XM1 and
@@ -223,7 +226,8 @@ copied the gate voltage of XM1, so XM1's offset moved iref once through the core
 The core now runs at 32 times its current with K = 8 (XM1 160 um wide, XM2 1280 um), so its gate node's C over gm
 stays put, and the PMOS mirror is 256 um wide. The sink is a copy of XM2 on a copy of XR1, which degenerates its
 own offset, and XM1's offset reaches iref only through the core. XR1 is set so that the tt unit gm stays at
-149.9 uS. The replica is 128 units in eight rows of sixteen, fed 7.5 times Iref.
+149.9 uS. The replica was then 128 units in eight rows of sixteen, fed 7.5 times Iref. It was later halved to
+64 units fed 3.75 times Iref for power (see Replica halved for power).
 
 | Attempt | Change | Core (%) | Mirrors (%) | Wake at slow_cold |
 | --- | --- | --- | --- | --- |
@@ -425,7 +429,10 @@ and 30 fF in the postcursor array, 43 fF on xp, 32 fF on the precursor low-pass 
 were then sized on their schematics with those wire loads added as cparasitic elements, and each design was judged
 by the code-pair search over its measured stage responses (`signoff sim signoff/rodlink_eq.toml precursor_ac` and
 `postcursor_ac --schematic --samples 0`, then the search of `scripts/rodlink/codes.py` with the input network
-included and the eye in mV for 200 mVppd at the transmitter). The corner columns hold the tt codes on PRBS-7.
+included and the eye in mV for 200 mVppd at the transmitter). The corner columns hold the tt codes on PRBS-7. The last two rows ran on the drawn and extracted arrays of that
+composition (`make layout extracted`, then the same benches without `--schematic`), with 34 fF of wiring on yp in
+the precursor array and 41 fF in the postcursor array. On the landed stages the same search reads 1.527 at
+slow_cold where the transistor link gives 1.578, so it is a little pessimistic there.
 
 | Design | tt eye_frac | tt eye | slow_cold eye_ratio | fast_hot eye_ratio | Note |
 | --- | --- | --- | --- | --- | --- |
@@ -438,6 +445,8 @@ included and the eye in mV for 200 mVppd at the transmitter). The corner columns
 | Loads of the same conductance as the landed diode loads | 0.847 | 7.4 mV | 1.54 | 1.77 | best b at the end of its range |
 | As above, yp and outp loads 1.25 times | 0.834 | 10.0 mV | 1.40 | 1.53 | |
 | As above with every unit count doubled, poles held | 0.831 | 17.8 mV | 1.40 | 1.69 | |
+| Doubled, yp load lowered, drawn and extracted, low-pass MIM 10.3 um | 0.863 | 12.9 mV | 1.54 | 1.61 | fast_hot peak at 2.67 GHz, over the 2.5 GHz row |
+| As above, low-pass MIM 11.3 um | 0.851 | 13.1 mV | 1.49 | 1.58 | fast_hot peak still at 2.52 GHz |
 
 The gain times pole of yp is the limit. At the datasheet code it carries about 210 fF (70 fF of array wiring, the
 postcursor input of about 30 units with its Miller capacitance, and the drains of every code unit, enabled or not),
@@ -460,7 +469,9 @@ against 1.127 mA at maximum codes at tt, and the phase margin at minimum codes f
 slow_cold and 56.7 at fast_hot, 3 to 4 degrees from the 55-degree row (68.0, 70.3 and 65.7 at maximum codes).
 `cells/code_dummies.sp` now holds a diode-connected dummy beside every code group of both stages, of the same
 wscale and enabled exactly while that group is disabled, on a node of its own. The load is then the same at both
-code extremes to within 0.01%, and it costs nothing at the maximum codes of the power row.
+code extremes to within 0.01%, and it costs nothing at the maximum codes of the power row. On the landed
+diode-loaded stages the loop bench on the extracted arrays gives 69.4 degrees or more at both code extremes and
+every corner, and the power bench 8.05 mW at maximum codes.
 
 | Corner | Pass device current, both extremes | Phase margin, maximum and minimum codes | Unity gain | Rail |
 | --- | --- | --- | --- | --- |
@@ -478,8 +489,9 @@ a transient operating point and the loop bench ran for over 4 minutes instead of
 at vss by an NMOS switch gated by the code, and the same operating point converges by dynamic gmin stepping.
 
 ## Output offset over its budget
-The offset bench on the draft resistor-loaded stages (schematic, datasheet codes, 20 mismatch samples a corner)
-gives an output offset sigma of 11.6 mV at tt, 10.8 mV at slow_cold and 12.3 mV at fast_hot against the 6 mV chain
-budget, and its worst samples (-23.5, -22.1 and -24.4 mV) miss the +-20 mV row at every corner. The draft stage
-sizing has not yet been set against the offset column of the node table. Both rows are listed in `signoff/pending`
-until the stages are sized for it.
+On the draft resistor-loaded stages (schematic, datasheet codes, 20 mismatch samples a corner) the offset bench gave
+a sigma of 11.6 mV at tt, 10.8 mV at slow_cold and 12.3 mV at fast_hot, with worst samples of -23.5, -22.1 and
+-24.4 mV. On the landed diode-loaded stages with the arrays extracted, `signoff run signoff/rodlink_eq.toml` gave
+worst samples within -7.9 to +17.1 mV over the three corners, inside the +-20 mV row, and a sigma of 6.4 to
+7.0 mV against the 6 mV chain budget. The output nodes carry 6 driving units a half, so outp alone contributes
+about 0.8 sigma_u. The sigma row stays listed in `signoff/pending`.
