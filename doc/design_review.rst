@@ -259,9 +259,9 @@ by the precursor output), so the fixes that depend on them stand open, and the s
      - serious
      - rppd loads to a common-mode node, node budgets before sizing, a flat output stage if the budgets cannot
        close.
-     - ``nyquist``, ``link_absolute_eye`` and ``link_absolute_eye_prbs7``. Open: nine resistor-loaded designs
-       were sized on the schematic with the extraction's wiring, and none above 10 mV of eye held eye_ratio at
-       slow_cold with the tt codes. The stages stay diode-loaded and both eye rows are listed as missed.
+     - ``nyquist``, ``link_absolute_eye`` and ``link_absolute_eye_prbs7``. Open: eleven resistor-loaded designs
+       were sized with the extraction's wiring (two of them drawn and extracted), and none above 10 mV of eye met
+       both eye_ratio at slow_cold with the tt codes and the peak frequency row at fast_hot. The stages stay diode-loaded and both eye rows are listed as missed.
    * - DR25
      - With mismatch the output offset had a sigma near 7 mV against a 7.84 mV eye, and no bench drew it.
      - serious

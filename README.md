@@ -25,7 +25,7 @@ The precursor and postcursor arrays are drawn and extracted (capacitance only), 
 simulates them as extracted, with every other block as its schematic. The model figures come from the real-number
 model with its parameters fitted to those simulations at the same corner, and the sequencer figures from its RTL in
 Icarus and from the OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of
-`.ci/run` on a fresh clone of commit f9d8758 on this machine (8 cores, 21 minutes 53 seconds of wall time, 143
+`.ci/run` on a fresh clone of commit 879be67 on this machine (8 cores, 28 minutes 48 seconds of wall time, 196
 minutes of CPU). The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt,
 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure
 is the worst over the corners that its row names.
@@ -101,9 +101,9 @@ low, however. The array wiring of about 50 fF on each precursor net and 20 to 30
 the bandwidth that the eye rows need, so each stage node's gain was traded for its pole. The PRBS-9 eye at tt is
 7.96 mV inside a full swing of 10.2 mV for 200 mVppd at the transmitter, against the 40 mV of the project row,
 and the slicer that follows must resolve that. Stages loaded by rppd resistors to a common-mode node were sized
-and drawn as well. None that gave more than 10 mV of eye held eye_ratio at slow_cold with the tt codes, because
-the precursor output's gain times pole stays near 2 GHz with its wiring and the postcursor input, so they were not
-kept. `doc/design_notes.md` records the attempts.
+and drawn as well. None that gave more than 10 mV of eye met both the eye_ratio row at slow_cold with the tt
+codes and the peak frequency row at fast_hot, because the precursor output's gain times pole stays near 2 GHz
+with its wiring and the postcursor input, so they were not kept. `doc/design_notes.md` records the attempts.
 
 With mismatch, the output offset stays within -7.9 to +17.1 mV over 20 samples at each corner, with a sigma of
 6.4 to 7.0 mV. The chain is dc-coupled from the input bias to the slicer, so the slicer's offset calibration must

@@ -43,8 +43,8 @@ The top-level subcircuit is `rodlink_eq` in `cells/rodlink_eq.sp`. The slicer is
 ## Codes
 
 Code a sets the precursor's flat path in 0.5-unit steps from 0 to 7.5, and code b sets the drive of the
-postcursor's low-pass path in 1-unit steps from 0 to 15 (one code unit is a half-width gm unit). The two low bits of each code are binary and the high bits are
-thermometer-coded, so the pins add up as follows:
+postcursor's low-pass path in 1-unit steps from 0 to 15 (one code unit is a half-width gm unit). The two low bits
+of each code are binary and the high bits are thermometer-coded, so the pins add up as follows:
 
 - a = 0.5 a0 + a1 + 2 (at0 + at1 + at2)
 - b = b0 + 2 b1 + 4 (bt0 + bt1 + bt2)
@@ -103,6 +103,12 @@ current from the vreg node that its reset switches are tied to. Each output driv
 PMOS of 3 um by 0.13 um, whose pairs have their clocked tails off and their drains held by the reset switches.
 The figures hold for that load. A larger load lowers the postcursor's output pole.
 
+The chain is dc-coupled from the input bias node to the slicer input, so the mismatch of every unit reaches the
+output as a differential offset. Over 20 mismatch samples at each corner, with the inputs at rest and the datasheet
+codes, the offset stays within -7.9 to +17.1 mV and its standard deviation is 6.4 to 7.0 mV (offset testbench,
+`output_offset` and `output_offset_sigma` in the table below). That is comparable with the eye, so your slicer must
+have an offset calibration that absorbs at least +-20 mV at its input.
+
 ## Unit transconductance
 
 The nominal unit gm is 149.9 uS, the small-signal gm of one full-width unit on the regulated rail at tt on the
@@ -126,33 +132,33 @@ from their extracted layout (capacitance only) and every other block from its sc
 rows are the project's own additions to the specification's rows. Stretch rows gate nothing.
 
 <!-- characteristics: written by make datasheet from a sign-off run; do not edit -->
-The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clone of commit f9d8758, 21 minutes 53 seconds on 8 cores), read from `build/signoff/rodlink_eq/spec`.
+The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clone of commit 879be67, 28 minutes 48 seconds on 8 cores), read from that run's `build/signoff/rodlink_eq/spec`.
 
 | Characteristic | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| worst unit gm of both stage arrays against the nominal unit gm, extracted, no trim (`unit_gm.gm_error_pct`) | -15 to 15 % | -5.76 to 4.319 % | tt | extracted arrays, other blocks schematic | met |
+| worst unit gm of both stage arrays against the nominal unit gm, extracted, no trim (`unit_gm.gm_error_pct`) | -15 to 15 % | -4.695 to 2.715 % | tt | extracted arrays, other blocks schematic | met |
 | peaking range across code b, extracted (`postcursor_ac.peaking_range_db`) | 3 dB or more | 4.051 dB | fast_hot | extracted arrays, other blocks schematic | met |
 | lowest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_min_ghz`) | 1.2 GHz or more | 1.415 GHz | slow_cold | extracted arrays, other blocks schematic | met |
 | highest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_max_ghz`) | 2.5 GHz or less | 2.375 GHz | fast_hot | extracted arrays, other blocks schematic | met |
 | range of \|H(2.5 GHz)\| across code a, extracted (`precursor_ac.h25_range_db`) | 2 dB or more | 3.015 dB | slow_cold | extracted arrays, other blocks schematic | met |
-| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 105.7 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 105.8 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 105.5 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | rail at the end of the wake record, transistors (`wake.rail_final_v`) | 0.95 to 1.32 V | 0.9876 to 1.273 V | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
 | enable to reference current within 1% of its final value, from zero current, transistors (`wake.t_ref_settle_ns`) | 200 ns or less | 68.36 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | enable to ready, transistors with the sequencer running (`wake.t_ready_ns`) | 200 ns or less | 180.1 ns | slow_cold | extracted arrays, other blocks schematic | met |
-| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 64.61 ns | slow_cold | extracted arrays, other blocks schematic | met |
-| lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | 67.28 deg | fast_hot | extracted arrays, other blocks schematic | met |
+| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 64.55 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | 69.38 deg | fast_hot | extracted arrays, other blocks schematic | met |
 | lowest regulated rail over both code extremes (`loop.rail_min_v`) | 0.95 V or more | 0.9876 V | fast_hot | extracted arrays, other blocks schematic | met |
 | highest regulated rail over both code extremes (`loop.rail_max_v`) | 1.32 V or less | 1.273 V | slow_cold | extracted arrays, other blocks schematic | met |
 | mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | 8.053 mW | tt | extracted arrays, other blocks schematic | met |
-| 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | 0.0002031 uA | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7891 | tt | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.579 | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.8236 | slow_cold | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.591 | slow_cold | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.8082 | slow_cold | model | met |
-| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.617 | slow_cold | model | met |
-| worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | 0.004065 dB | fast_hot | model | met |
+| 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | 0.0002034 uA | tt | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.78 | tt | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.561 | tt | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.8171 | slow_cold | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.578 | slow_cold | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.8091 | slow_cold | model | met |
+| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.619 | slow_cold | model | met |
+| worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | 0.004052 dB | fast_hot | model | met |
 | self-checking bench around the model (`sequencer.failures`) | 0 | 0 | tt | RTL | met |
 | outputs unknown after reset in Icarus (`sequencer.unknown_outputs`) | 0 | 0 | tt | RTL | met |
 | routing violations of the stock OpenROAD flow (`sequencer_flow.route_drc_violations`) | 0 | 0 | tt | OpenROAD flow | met |
@@ -162,14 +168,20 @@ The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clon
 | setup slack at the fast corner with the derate (`sequencer_flow.setup_slack_fast_ns`) | 0 ns or more | 4.672 ns | tt | OpenROAD flow | met |
 | hold slack at the fast corner with the derate (`sequencer_flow.hold_slack_fast_ns`) | 0 ns or more | 0.1301 ns | tt | OpenROAD flow | met |
 | on-chip variation derate applied to the timing above (`sequencer_flow.derate_pct`) | 5 % or more | 5 % | tt | OpenROAD flow | met |
-| input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | 857.8 mVppd | fast_hot | extracted arrays, other blocks schematic | met |
-| integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | 0.6547 mVrms | fast_hot | extracted arrays, other blocks schematic | met |
-| worst unit gm of both groups against the nominal unit gm at every corner, no mismatch, no trim (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -7.246 to 10.55 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
-| worst unit gm of both groups against the nominal unit gm, 20 mismatch samples at each corner extreme (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -13.33 to 14.29 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6546 | tt | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.7584 | slow_cold | extracted arrays, other blocks schematic | met |
-| Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.6798 to 0.4344 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
-| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 7.843 mV | tt | extracted arrays, other blocks schematic | missed |
+| input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | 854.1 mVppd | fast_hot | extracted arrays, other blocks schematic | met |
+| integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | 0.6618 mVrms | fast_hot | extracted arrays, other blocks schematic | met |
+| worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm at every corner, no mismatch, no trim. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -7.246 to 10.55 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
+| worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm, 20 mismatch samples at each corner extreme. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -12.1 to 13.33 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6504 | tt | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.7527 | slow_cold | extracted arrays, other blocks schematic | met |
+| Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.6638 to 0.4334 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
+| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 7.963 mV | tt | extracted arrays, other blocks schematic | missed |
+| vertical eye at the slicer input for 200 mVppd at the transmitter on PRBS-7, datasheet codes, every corner (`link_prbs7.eye_mv`, project row) | 40 mV or more | 7.495 mV | fast_hot | extracted arrays, other blocks schematic | missed |
+| worst cursor difference from -2 to +8 UI between the model and the transistor chain (arrays extracted) for one isolated bit through the reference channel at the datasheet codes, over the transistors' main cursor (`model.pulse_error`, project row) | 0.1 or less | 0.01639 | fast_hot | model | met |
+| differential output voltage with the inputs at rest, datasheet codes, 20 mismatch samples at each corner (`offset.output_offset_mv`, project row) | -20 to 20 mV | -7.93 to 17.06 mV | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
+| standard deviation of the output offset over the same 20 mismatch samples, which the datasheet states (`offset.output_offset_mv`, project row) | 6 mV or less | 6.983 mV | fast_hot | extracted arrays, other blocks schematic | missed |
+| highest rail voltage after en over the three wake records, transistors (`wake.rail_peak_v`, project row) | 1.5 V or less | 1.376 V | slow_cold | extracted arrays, other blocks schematic | met |
+| highest replica node voltage after en over the three wake records, transistors (`wake.replica_peak_v`, project row) | 1.5 V or less | 1.319 V | slow_cold | extracted arrays, other blocks schematic | met |
 <!-- end of characteristics -->
 
 ## Curves
@@ -251,15 +263,18 @@ pulse is sampled every unit interval from its own main cursor (its largest value
 out the model's own latency. The figure `model.pulse_error` is the largest difference over the cursors from -2 to
 +8 UI, divided by the transistors' main cursor.
 
-At the datasheet codes the model and the transistors agree closely. Taken from the model bench's output files of
-the same CI run with the same eye measurement, the model gives an eye_frac of 0.774 at tt (7.93 mV in a full swing
-of 10.25 mV), where the whole circuit on transistors gives 0.789 (7.84 mV in 9.94 mV).
+At the datasheet codes the model and the transistors agree closely. In the model bench of the same CI run at tt,
+the isolated bit's main cursor is -10.69 mV on the transistors and -10.86 mV on the model, and the worst cursor
+differs by 1.5% of the main cursor (1.6% at fast_hot).
 
 ## Known limitations
 
-- The absolute eye at the slicer input is below the project's 40 mV row at tt. The array wiring took the bandwidth
-  that the eye rows need, and each stage node's gain was traded for its pole, so the chain has too little gain. The
-  slicer must resolve the eye that the table states.
+- The absolute eye at the slicer input is below the project's 40 mV row at every corner. The array wiring took the
+  bandwidth that the eye rows need, and each stage node's gain was traded for its pole, so the chain has too little
+  gain. Stages loaded by rppd resistors instead of diode units gave about 13 mV in the code-pair search over their
+  extracted stage responses, but missed either the eye_ratio row at slow_cold or the peak frequency row at
+  fast_hot, so they are not used. The slicer must resolve the eye that the table states.
+- The output offset sigma is above the 6 mV chain budget (see Output and slicer).
 - At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
   settles at 0.938 V, slightly under 0.95 V, while ss with bcs passives at 3.0 V and -20 C gives 1.313 V
   (`make crossed-corners`, result in `doc/crossed_corners.txt`). The crossed corners span more than the rail
