@@ -494,4 +494,17 @@ a sigma of 11.6 mV at tt, 10.8 mV at slow_cold and 12.3 mV at fast_hot, with wor
 -24.4 mV. On the landed diode-loaded stages with the arrays extracted, `signoff run signoff/rodlink_eq.toml` gave
 worst samples within -7.9 to +17.1 mV over the three corners, inside the +-20 mV row, and a sigma of 6.4 to
 7.0 mV against the 6 mV chain budget. The output nodes carry 6 driving units a half, so outp alone contributes
-about 0.8 sigma_u. The sigma row stays listed in `signoff/pending`.
+about 0.8 sigma_u. Three attempts on the postcursor's output node were run with the offset bench on the schematic
+at fast_hot, the worst corner (`signoff sim signoff/rodlink_eq.toml offset --corner fast_hot --schematic`, 20
+samples). The flat units, the output diodes and the low-pass second stage were scaled together, so the output
+node's gain stays the same.
+
+| Attempt | Output node, units a half (flat, diodes, low-pass) | Sigma | Worst sample | Cost |
+| --- | --- | --- | --- | --- |
+| Landed | 6, 6, 1.5 | 7.27 mV | +18.9 mV | |
+| 1.5 times | 9, 9, 2.5 | 6.09 mV | +15.3 mV | |
+| 2 times | 12, 12, 3 | 5.43 mV | +13.3 mV | power 8.66 mW at tt against 8.05 mW (power bench, schematic), and 12 more gates on yp and yn |
+
+The 2 times design meets the budget, but it loads the precursor output with six more flat units a half, where
+the eye_ratio rows hold only 0.06 to 0.08 above their 1.5 limit, and it leaves 0.34 mW under the power limit. It
+was not taken into the extracted arrays, so the sigma row stays listed in `signoff/pending`.
