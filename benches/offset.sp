@@ -45,16 +45,20 @@ xslicer outp outn vreg vss slicer_load
 optran 1 1 1 0 0 0
 op
 
-* Report the sample only if the chip runs. A failed operating point leaves rail undefined, so the test is false.
+* Report the sample only if the chip runs and its outputs sit near mid-rail, because outputs stuck at a rail
+* would give a small offset from a broken chain. A failed operating point leaves rail undefined, so the test is false.
 let rail = v(vreg)
 let out_cm = (v(outp) + v(outn)) / 2
 let offset = 1000 * (v(outp) - v(outn))
-if rail > 0.5
+let low_edge = 0.25 * rail
+let high_edge = 0.75 * rail
+let centred = (out_cm gt low_edge) and (out_cm lt high_edge) and (rail gt 0.5)
+if centred
   echo "rail_v = $&rail"
   echo "out_cm_v = $&out_cm"
   echo "output_offset_mv = $&offset"
 else
-  echo "Error: no running chip at this sample, so no offset is printed"
+  echo "Error: no running chip with centred outputs at this sample, so no offset is printed"
 end
 .endc
 .end

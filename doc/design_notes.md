@@ -508,3 +508,10 @@ node's gain stays the same.
 The 2 times design meets the budget, but it loads the precursor output with six more flat units a half, where
 the eye_ratio rows hold only 0.06 to 0.08 above their 1.5 limit, and it leaves 0.34 mW under the power limit. It
 was not taken into the extracted arrays, so the sigma row stays listed in `signoff/pending`.
+
+## Offset figure from a stuck output
+The offset bench first printed its figure whenever the rail ran, so a chain whose outputs both sat at a rail
+would have given a small offset and met the row. It now prints the figure only while the output common mode lies
+between a quarter and three quarters of the rail. With both outputs tied to vss through 1 ohm in a copy of the
+deck, `signoff sim signoff/rodlink_eq.toml offset --corner tt --samples 0` printed no figure and exited 1, and the
+unchanged deck at slow_cold gave the same 20 samples as before (-7.9 to +12.7 mV, sigma 6.38 mV).
