@@ -1,6 +1,5 @@
 # Precursor and postcursor unit arrays
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -9,98 +8,17 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
+from composition import Stage, blocks, number  # noqa: E402
+
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "NWell": (31, 0),
           "Metal5": (67, 0), "TopMetal1": (126, 0)}
 LABELS = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Tile pitch, track pitches and columns, in um from each device's origin
 PITCH, TRACK, SIGNAL, SPINE, ROW_GAP = 1.9, 0.42, 0.7, 1.4, 0.7
 LEFT, CENTRE, RIGHT, GATE = (0.045, 0.255), (0.555, 0.765), (1.065, 1.275), (1.455, 1.665)
 POLY, SECOND_POLY, PAD = (0.34, 0.47), (0.85, 0.98), (1.41, 1.71)
-
-
-def number(text):
-    match = re.fullmatch(r"([-+.\deE]+)(meg|[fpnumkg])?", text.strip().lower())
-    return float(match[1]) * SUFFIX.get(match[2], 1)
-
-
-def value(text, scope):
-    text = text.strip("{}'")
-    try:
-        return number(text)
-    except TypeError:
-        return eval(text, {"__builtins__": {}}, dict(scope))
-
-
-def read_subckts(*paths):
-    cards = []
-    for path in paths:
-        for line in open(path):
-            line = line.split("$")[0].rstrip()
-            if line.startswith("+") and cards:
-                cards[-1] += " " + line[1:]
-            elif line.strip() and not line.startswith("*"):
-                cards.append(line.strip())
-    subckts, current = {}, None
-    for card in cards:
-        words = card.split()
-        if words[0].lower() == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            params = dict(word.split("=", 1) for word in words[2:] if "=" in word)
-            current = subckts[words[1]] = {"ports": ports, "params": params, "elements": []}
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            plain = [word for word in words if "=" not in word]
-            current["elements"].append({"name": plain[0], "nodes": plain[1:-1], "model": plain[-1],
-                                        "values": dict(word.split("=", 1) for word in words if "=" in word)})
-    return subckts
-
-
-class Stage:
-    """The composition of one stage, read from its netlist and gm_unit's."""
-
-    def __init__(self, name, cells):
-        subckts = read_subckts(os.path.join(cells, "gm_unit.sp"), os.path.join(cells, name + ".sp"))
-        unit, stage = subckts["gm_unit"], subckts[name]
-        self.name, self.ports = name, stage["ports"]
-        self.unit_ports = unit["ports"]
-        self.slots = {}
-        for device in unit["elements"]:
-            drain, _, source, _ = device["nodes"]
-            supply = "vreg" if "pmos" in device["model"] else "vss"
-            role = ("top" if supply == "vreg" else "bottom") if supply in (drain, source) else ("upper" if supply == "vreg" else "lower")
-            self.slots[role] = {"model": device["model"], "w": device["values"]["w"], "l": device["values"]["l"],
-                                "m": device["values"].get("m", "1")}
-        self.groups, self.caps, self.loose = [], [], []
-        defaults = {key: number(text) for key, text in unit["params"].items()}
-        for element in stage["elements"]:
-            if element["model"] == "gm_unit":
-                scope = defaults | {key: value(text, {}) for key, text in element["values"].items()}
-                counts = {round(value(slot["m"], scope), 6) for slot in self.slots.values()}
-                assert len(counts) == 1 and float(counts.pop()).is_integer(), element["name"] + ": a tile holds one finger of each device"
-                count = round(value(self.slots["top"]["m"], scope))
-                nets = dict(zip(self.unit_ports, element["nodes"]))
-                nets |= {"sp": element["name"].lower() + "_sp", "sn": element["name"].lower() + "_sn"}
-                self.groups.append({"name": element["name"], "count": count, "nets": nets})
-            elif element["model"] == "cap_cmim":
-                self.caps.append(element)
-            elif element["model"].startswith("sg13_lv_"):
-                self.loose.append(element)
-
-    def half(self, letter):
-        return [group for group in self.groups if group["name"][1].upper() == letter]
-
-    def inverters(self):
-        """Pairs of loose devices with a common gate and drain, in netlist order."""
-        pairs = []
-        for pmos in [device for device in self.loose if "pmos" in device["model"]]:
-            nmos = next(device for device in self.loose if "nmos" in device["model"]
-                        and device["nodes"][:2] == pmos["nodes"][:2])
-            pairs.append({"in": pmos["nodes"][1], "out": pmos["nodes"][0], "upper": pmos, "lower": nmos})
-        return pairs
 
 
 def centroid_places(groups, rows):
@@ -159,12 +77,15 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, self.x(x), y))
 
-    def pcell(self, name, x, y, **params):
+    def variant(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.variants[key]
+
+    def pcell(self, name, x, y, **params):
         turn = db.DTrans(db.DTrans.M90, db.DVector(self.x(x), y)) if self.mirror else db.DTrans(db.DVector(x, y))
-        self.top.insert(db.DCellInstArray(self.variants[key].cell_index(), turn))
+        self.top.insert(db.DCellInstArray(self.variant(name, **params).cell_index(), turn))
 
     def via1(self, x, y):
         self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -317,82 +238,109 @@ def draw_rails(drawing, row, y, x1, x2, tiles):
         drawing.box("NWell", min(tiles) - 0.31, y + row.base["upper"] - 0.31, max(tiles) + PITCH + 0.31, y + row.height + 0.14)
 
 
+def pins(cell, layout):
+    """Metal1 pin boxes of a PCell variant, in its own coordinates."""
+    boxes = [shape.dbbox() for shape in cell.shapes(layout.layer(8, 2)).each()]
+    assert len(boxes) == 2, f"{cell.name}: expected two Metal1 pins, found {len(boxes)}"
+    return boxes
+
+
+def via_stack(drawing, x, y, metal):
+    """Via1 up to the given metal, with a pad on each metal between."""
+    drawing.via1(x, y)
+    for pad, via in (("Metal2", drawing.via2), ("Metal3", drawing.via3)):
+        if metal == pad:
+            return
+        drawing.box(pad, x - 0.18, y - 0.21, x + 0.18, y + 0.21)
+        via(x, y)
+
+
+def tap(drawing, x, y, metal):
+    """A Metal2 line's end on the spine of its net, in Metal3 or Metal4."""
+    drawing.via2(x, y)
+    if metal == "Metal4":
+        drawing.box("Metal3", x - 0.18, y - 0.21, x + 0.18, y + 0.21)
+        drawing.via3(x, y)
+
+
 def draw_stage(name, cells, rows=3):
     stage = Stage(name, cells)
     drawing = Drawing(name)
     devices = {slot: stage.slots[slot] for slot in ("top", "upper", "lower", "bottom")}
 
-    # split every group into whole units in pairs about the centre and a few half units
-    halves = {}
-    for letter in "PN":
-        groups = stage.half(letter)
-        centre = min((group for group in groups if group["count"] % 2), key=lambda group: group["count"], default=None)
-        parts = []
-        for group in groups:
-            single = group["count"] % 4
-            # only the smallest odd group can take the centre, so the others need three half units or more
-            if single == 1 and group is not centre and group["count"] >= 5:
-                single = 5
-            for fingers, count in ((1, single), (2, (group["count"] - single) // 2)):
-                if count:
-                    parts.append({"name": (group["name"], fingers), "count": count, "nets": group["nets"], "fingers": fingers})
-
-        # place the parts in common centroid
-        places, active_rows, columns = centroid_places(parts, rows)
+    # place every block's parts in common centroid: the array halves, and the halves of the shared groups below
+    placed = {}
+    for (tier, letter), parts in blocks(stage).items():
+        places, active_rows, columns = centroid_places(parts, rows if tier == "array" else 1)
         tiles = {}
         for part in parts:
             for r, c in sorted(places[part["name"]]):
                 tiles[(r + active_rows // 2 + 1, c + columns // 2 + 1)] = dict(part["nets"], fingers=part["fingers"])
-        halves[letter] = {"tiles": tiles, "rows": active_rows + 2, "columns": columns + 2}
-        offset = max(abs(sum(part["fingers"] * p[axis] for part in parts if part["name"][0] == group["name"]
-                             for p in places[part["name"]])) / group["count"] for group in groups for axis in (0, 1))
-        print(f"  {letter} half: {sum(g['count'] for g in groups)} fingers of {len(groups)} groups in {len(tiles)} tiles"
-              f" on {active_rows} x {columns} places, largest centroid offset {offset:.3f} places")
+        placed[(tier, letter)] = {"tiles": tiles, "rows": active_rows + 2, "columns": columns + 2}
+        moments = {}
+        for part in parts:
+            total = moments.setdefault(part["name"][0], [0, 0, 0])
+            for p in places[part["name"]]:
+                total[0] += part["fingers"] * p[0]
+                total[1] += part["fingers"] * p[1]
+            total[2] += part["fingers"] * part["count"]
+        offset = max(abs(total[axis]) / total[2] for total in moments.values() for axis in (0, 1))
+        print(f"  {tier} {letter}: {sum(total[2] for total in moments.values())} fingers of {len(moments)} groups"
+              f" in {len(tiles)} tiles on {active_rows} x {columns} places, largest centroid offset {offset:.3f} places")
+    tiers = [tier for tier in ("array", "common") if (tier, "P") in placed]
+    halves = {letter: placed[("array", letter)] for letter in "PN"}
 
-    # order the tracks, shared nets first so that both halves agree
+    # order the tracks of each tier, shared nets first so that both halves agree
     roles = {"sp": ("sp", "enb"), "m": ("in", "out"), "sn": ("sn", "en")}
-    used = {letter: {band: [] for band in roles} for letter in halves}
-    for letter, half in halves.items():
-        for key in sorted(half["tiles"]):
-            for band, names in roles.items():
-                for role in names:
-                    net = half["tiles"][key][role]
-                    if net not in used[letter][band]:
-                        used[letter][band].append(net)
-    # keep the stage input and output tracks apart, with the inner nodes between them
-    outputs = {tile["out"] for half in halves.values() for tile in half["tiles"].values()}
-    for letter in halves:
-        used[letter]["m"].sort(key=lambda net: 1 if net not in stage.ports else 2 if net in outputs else 0)
-    tracks = {}
-    for letter in halves:
-        tracks[letter] = {}
-        for band in roles:
-            shared = sorted(set(used["P"][band]) & set(used["N"][band]))
-            tracks[letter][band] = shared + [net for net in used[letter][band] if net not in shared]
-    sizes = {band: max(len(tracks[letter][band]) for letter in tracks) for band in roles}
-    rows_of = {letter: Row({slot: float(number(d["w"]) * 1e6) for slot, d in devices.items()},
-                           {band: tracks[letter][band] + [None] * (sizes[band] - len(tracks[letter][band])) for band in roles})
-               for letter in halves}
-    row = rows_of["P"]
+    tracks, rows_of = {}, {}
+    widths = {slot: float(number(d["w"]) * 1e6) for slot, d in devices.items()}
+    for tier in tiers:
+        used = {letter: {band: [] for band in roles} for letter in "PN"}
+        for letter in "PN":
+            block = placed.get((tier, letter), {"tiles": {}})
+            for key in sorted(block["tiles"]):
+                for band, names in roles.items():
+                    for role in names:
+                        net = block["tiles"][key][role]
+                        if net not in used[letter][band]:
+                            used[letter][band].append(net)
+        # keep the stage input and output tracks apart, with the inner nodes between them
+        outputs = {tile["out"] for block in placed.values() for tile in block["tiles"].values()}
+        for letter in "PN":
+            used[letter]["m"].sort(key=lambda net: 1 if net not in stage.ports else 2 if net in outputs else 0)
+        for letter in "PN":
+            shared = {band: sorted(set(used["P"][band]) & set(used["N"][band])) for band in roles}
+            tracks[(tier, letter)] = {band: shared[band] + [net for net in used[letter][band] if net not in shared[band]]
+                                      for band in roles}
+        sizes = {band: max(len(tracks[(tier, letter)][band]) for letter in "PN") for band in roles}
+        for letter in "PN":
+            own = tracks[(tier, letter)]
+            rows_of[(tier, letter)] = Row(widths, {band: own[band] + [None] * (sizes[band] - len(own[band])) for band in roles})
 
-    # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
-    shared_signals = set(tracks["P"]["m"]) & set(tracks["N"]["m"])
+        # run a signal that both halves use in Metal2, since its Metal3 track would cross the other spines
+        shared_signals = set(tracks[(tier, "P")]["m"]) & set(tracks[(tier, "N")]["m"])
 
-    # alternate a half's own signal tracks between Metal3 and Metal4, so that close tracks still couple little
-    for half_row in rows_of.values():
-        half_row.lower = shared_signals
-        own = [net for net in half_row.tracks["m"] if net is not None and net not in shared_signals]
-        half_row.metals = {net: "Metal4" if k % 2 else "Metal3" for k, net in enumerate(own)}
-        assert len(own) < 4, name + ": a second Metal4 track would cross the first one's spine"
+        # alternate a half's own signal tracks between Metal3 and Metal4, so that close tracks still couple little
+        for letter in "PN":
+            half_row = rows_of[(tier, letter)]
+            half_row.lower = shared_signals
+            own = [net for net in half_row.tracks["m"] if net is not None and net not in shared_signals]
+            half_row.metals = {net: "Metal4" if k % 2 else "Metal3" for k, net in enumerate(own)}
+            assert len(own) < 4, name + ": a second Metal4 track would cross the first one's spine"
 
     # order the spines in the channel between the halves, with the Metal4 track's nearest to its half
-    nets = {letter: sorted(tracks[letter]["m"], key=lambda net: rows_of[letter].metals.get(net) != "Metal4")
-            + tracks[letter]["sp"] + tracks[letter]["sn"] for letter in halves}
+    nets = {letter: [] for letter in "PN"}
+    for tier in tiers:
+        for letter in "PN":
+            own, row = tracks[(tier, letter)], rows_of[(tier, letter)]
+            for net in sorted(own["m"], key=lambda net: row.metals.get(net) != "Metal4") + own["sp"] + own["sn"]:
+                if net not in nets[letter]:
+                    nets[letter].append(net)
     shared = [net for net in nets["P"] if net in nets["N"] and net not in ("vreg", "vss")]
     spines = [net for net in nets["P"] if net not in shared + ["vreg", "vss"]]
     spines += ["vss"] + shared + ["vreg"]
     spines += [net for net in reversed(nets["N"]) if net not in spines]
-    signals = set(tracks["P"]["m"] + tracks["N"]["m"])
+    signals = {net for key in tracks for net in tracks[key]["m"]}
 
     def spine_metal(net):
         return "Metal4" if net in signals else "Metal3"
@@ -405,7 +353,57 @@ def draw_stage(name, cells, rows=3):
         x += SPINE if net in signals or (k and spines[k - 1] in signals) else TRACK
         spine_x[net] = x
     far = spine_x[spines[-1]] + 0.9
-    total_rows = max(half["rows"] for half in halves.values())
+    drawing.axis = far + width
+    mid = drawing.axis / 2
+    row = rows_of[("array", "P")]
+    total_rows = halves["P"]["rows"]
+
+    # give each load resistor the half that holds one of its nodes, and tie it to the other node's spine
+    loads = []
+    for resistor in stage.resistors:
+        first, second, bulk = resistor["nodes"]
+        assert bulk == "vss", f"{resistor['name']}: an rppd body sits on the substrate, so its bulk must be vss"
+        owners = [(sum(node in (tile["in"], tile["out"]) for tile in halves[letter]["tiles"].values()), letter, node, other)
+                  for letter in "PN" for node, other in ((first, second), (second, first))]
+        count, letter, node, other = max(owners)
+        assert count, f"{resistor['name']}: neither node is on a tile of the array"
+        assert other in spine_x, f"{resistor['name']}: {other} has no spine to tie to"
+        params = {"w": resistor["values"]["w"], "l": resistor["values"]["l"], "b": resistor["values"].get("b", "0")}
+        cell = drawing.variant("rppd", **params)
+        loads.append({"element": resistor, "letter": letter, "node": node, "other": other, "params": params,
+                      "box": cell.dbbox(), "pins": pins(cell, drawing.layout)})
+
+    # set the resistors in the channel beside the dummy row 0, or below the array where they do not fit
+    tallest = max((load["box"].height() for load in loads), default=0.0)
+    inside = tallest <= row.height - 1.8
+    resistor_top = row.height - 0.9 if inside else -1.0
+    resistor_zone = 0.0 if inside or not loads else tallest + 2.0
+
+    # set the shared groups below, right against the channel, and low enough for their capacitor
+    caps = {}
+    for cap in stage.caps:
+        node, ground = cap["nodes"]
+        assert ground == "vss", f"{cap['name']}: the bottom plate is tied to the ground rail"
+        owner = next((key for key in [("array", "P"), ("array", "N"), ("common", "P"), ("common", "N")]
+                      if key in placed and node in rows_of[key].tracks["m"]), None)
+        assert owner is not None, f"{cap['name']}: {node} is on no tile"
+        assert owner not in caps, f"{cap['name']}: one capacitor a block"
+        caps[owner] = cap
+    cap_size = {key: (float(number(cap["values"]["w"]) * 1e6), float(number(cap["values"]["l"]) * 1e6))
+                for key, cap in caps.items()}
+    origin = {("array", letter): (0.0, 0.0) for letter in "PN"}
+    if "common" in tiers:
+        common_row = rows_of[("common", "P")]
+        common_rows = placed[("common", "P")]["rows"]
+        top = -resistor_zone - 2.0
+        y0 = top - common_rows * common_row.pitch
+        for key in [("common", "P"), ("common", "N")]:
+            if key in caps:
+                reach = (common_rows // 2) * common_row.pitch + common_row.track("m", caps[key]["nodes"][0]) + cap_size[key][1] / 2 + 1.0
+                y0 = min(y0, top - reach)
+        for key in [("common", "P"), ("common", "N")]:
+            if key in placed:
+                origin[key] = (width - placed[key]["columns"] * PITCH, y0)
 
     # size the code drivers, one tile each, above the arrays
     inverters = stage.inverters()
@@ -417,43 +415,40 @@ def draw_stage(name, cells, rows=3):
                      {"sp": [], "sn": [], "m": list(dict.fromkeys(net for i in inverters for net in (i["in"], i["out"])))},
                      metal="Metal2")
     driver_y = total_rows * row.pitch
-    mid = (spine_x[spines[0]] + spine_x[spines[-1]]) / 2
-    driver_x = [mid - len(inverters) * PITCH / 2 + k * PITCH for k in range(len(inverters))]
-
-    # set the caps beside the outer edge of each half
-    caps = {cap["name"][1].upper(): cap for cap in stage.caps}
-    cap_row = total_rows // 2
-    stack_x = -1.6
-    cap_size = {letter: (float(number(cap["values"]["w"]) * 1e6), float(number(cap["values"]["l"]) * 1e6))
-                for letter, cap in caps.items()}
-    left = min([-2.8 - size[0] - 1.6 for size in cap_size.values()] + [-1.0])
-    drawing.axis = far + width
+    centre = (spine_x[spines[0]] + spine_x[spines[-1]]) / 2
+    driver_x = [centre - len(inverters) * PITCH / 2 + k * PITCH for k in range(len(inverters))]
+    left = min([origin[key][0] - 2.8 - size[0] - 1.6 for key, size in cap_size.items()] + [min(x for x, _ in origin.values()) - 1.0])
     ends = {}
 
-    for letter in "PN":
+    for key in placed:
+        tier, letter = key
         drawing.mirror = letter == "N"
-        half, row = halves[letter], rows_of[letter]
-        x_of = {c: c * PITCH for c in range(half["columns"])}
+        block, row = placed[key], rows_of[key]
+        x0, y0 = origin[key]
+        x_of = {c: x0 + c * PITCH for c in range(block["columns"])}
+        block_width = block["columns"] * PITCH
 
         # draw the tiles
-        for r in range(half["rows"]):
-            y = r * row.pitch
-            draw_rails(drawing, row, y, 0.0, width, list(x_of.values()))
+        for r in range(block["rows"]):
+            y = y0 + r * row.pitch
+            draw_rails(drawing, row, y, x0, x0 + block_width, list(x_of.values()))
             # keep only the slot next to the array in the outer dummy rows
-            edge = {0: ["top"], half["rows"] - 1: ["bottom"]}.get(r, list(devices))
-            for c in range(half["columns"]):
-                tile = half["tiles"].get((r, c))
+            edge = {0: ["top"], block["rows"] - 1: ["bottom"]}.get(r, list(devices))
+            for c in range(block["columns"]):
+                tile = block["tiles"].get((r, c))
                 draw_tile(drawing, row, x_of[c], y, {slot: devices[slot] for slot in edge}, tile, tile["fingers"] if tile else 2)
 
         # run each net's tracks from its outermost tile in the row to its spine
-        cap = caps.get(letter)
+        cap = caps.get(key)
+        cap_row = block["rows"] // 2
+        stack_x = x0 - 1.6
         first = {}
-        for (r, c), tile in sorted(half["tiles"].items(), reverse=True):
+        for (r, c), tile in sorted(block["tiles"].items(), reverse=True):
             for band, names in roles.items():
                 for role in names:
                     first[(r, band, tile[role])] = x_of[c] - 0.2
-        for r in range(1, half["rows"] - 1):
-            y = r * row.pitch
+        for r in range(1, block["rows"] - 1):
+            y = y0 + r * row.pitch
             for band in roles:
                 for net in row.tracks[band]:
                     start = stack_x - 0.35 if cap and net == cap["nodes"][0] and r == cap_row else first.get((r, band, net))
@@ -472,34 +467,73 @@ def draw_stage(name, cells, rows=3):
 
         # place the cap with its top plate on its node's track
         if cap:
-            w, l = cap_size[letter]
-            y = cap_row * row.pitch + row.track("m", cap["nodes"][0])
-            cap_x = -2.8 - w
+            w, l = cap_size[key]
+            y = y0 + cap_row * row.pitch + row.track("m", cap["nodes"][0])
+            cap_x = x0 - 2.8 - w
             drawing.pcell("cmim", cap_x, y - l / 2, w=cap["values"]["w"], l=cap["values"]["l"])
-            drawing.pcell("via_stack", stack_x, y, b_layer=row.metals[cap["nodes"][0]], t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+            metal = row.metals.get(cap["nodes"][0], "Metal2")
+            drawing.pcell("via_stack", stack_x, y, b_layer=metal, t_layer="TopMetal1", vn_columns=2, vn_rows=2)
             drawing.box("TopMetal1", cap_x + 0.32, y - 0.82, stack_x, y + 0.82)
 
             # tie the bottom plate to the ground rail below
-            rail = cap_row * row.pitch + 0.25
+            rail = y0 + cap_row * row.pitch + 0.25
             drawing.box("Metal5", cap_x - 0.6, rail - 0.35, cap_x + 0.4, y - l / 2)
             drawing.pcell("via_stack", cap_x - 0.1, rail, b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+
+    # draw the load resistors, each with its node's pin under that node's spine
+    row = rows_of[("array", "P")]
+    for load in loads:
+        drawing.mirror = load["letter"] == "N"
+        box, (upper, lower) = load["box"], sorted(load["pins"], key=lambda pin: (-pin.center().y, pin.center().x))
+        node_x, other_x = spine_x[load["node"]], spine_x[load["other"]]
+        if drawing.mirror:
+            node_x, other_x = drawing.axis - node_x, drawing.axis - other_x
+        # centre the pin under the spine where the resistor clears the half's edge and the middle of the channel
+        lowest, highest = width + 1.0 - box.left, mid - 0.5 - box.right
+        assert lowest <= highest, f"{load['element']['name']}: the resistor is wider than its side of the channel"
+        x = min(max(node_x - upper.center().x, lowest), highest)
+        y = resistor_top - box.top
+        drawing.pcell("rppd", x, y, **load["params"])
+        pin_x = min(max(node_x, x + upper.left + 0.2), x + upper.right - 0.2)
+        pin_y = y + upper.center().y
+        if abs(pin_x - node_x) > 1e-6:
+            drawing.via1(pin_x, pin_y)
+            drawing.box("Metal2", min(pin_x, node_x) - 0.15, pin_y - 0.15, max(pin_x, node_x) + 0.15, pin_y + 0.15)
+            tap(drawing, node_x, pin_y, spine_metal(load["node"]))
+        else:
+            via_stack(drawing, node_x, pin_y, spine_metal(load["node"]))
+        ends[load["node"]].append(pin_y)
+
+        # run the other pin to its node's spine in Metal2
+        line_y = y + lower.center().y
+        line_x = x + (lower.right - 0.2 if other_x > x + lower.center().x else lower.left + 0.2)
+        assert lower.center().y < upper.bottom or (other_x - node_x) * (lower.center().x - upper.center().x) > 0, \
+            f"{load['element']['name']}: the line to {load['other']} would cross the other pin"
+        drawing.via1(line_x, line_y)
+        drawing.box("Metal2", min(line_x, other_x) - 0.15, line_y - 0.15, max(line_x, other_x) + 0.15, line_y + 0.15)
+        tap(drawing, other_x, line_y, spine_metal(load["other"]))
+        ends.setdefault(load["other"], []).append(line_y)
     drawing.mirror = False
 
-    # run the rails across both halves and the channel
-    row = rows_of["P"]
-    for r in range(total_rows):
-        drawing.box("Metal1", left, r * row.pitch, drawing.axis - left, r * row.pitch + 0.5)
-        drawing.box("Metal1", left, r * row.pitch + row.height - 0.5, drawing.axis - left, r * row.pitch + row.height)
+    # run the rails of every tier across both halves and the channel
+    bottom = 0.0
+    for tier in tiers:
+        tier_row, (_, y0) = rows_of[(tier, "P")], origin[(tier, "P")]
+        for r in range(placed[(tier, "P")]["rows"]):
+            y = y0 + r * tier_row.pitch
+            drawing.box("Metal1", left, y, drawing.axis - left, y + 0.5)
+            drawing.box("Metal1", left, y + tier_row.height - 0.5, drawing.axis - left, y + tier_row.height)
+            for net in ("vreg", "vss"):
+                rail = y + (0.25 if net == "vss" else tier_row.height - 0.25)
+                drawing.via1(spine_x[net], rail)
+                drawing.box("Metal2", spine_x[net] - 0.15, rail - 0.25, spine_x[net] + 0.15, rail + 0.25)
+                drawing.via2(spine_x[net], rail)
+        bottom = min(bottom, y0)
 
-    # draw the spines and their rail vias
+    # draw the spines
     reach = {net: (min(ends[net]) - 0.4, max(ends[net]) + 0.4) for net in spines if net in ends}
     for net in ("vreg", "vss"):
-        reach[net] = (0.0, driver_y + driver_row.height)
-        for r in range(total_rows):
-            rail = r * row.pitch + (0.25 if net == "vss" else row.height - 0.25)
-            drawing.via1(spine_x[net], rail)
-            drawing.box("Metal2", spine_x[net] - 0.15, rail - 0.25, spine_x[net] + 0.15, rail + 0.25)
-            drawing.via2(spine_x[net], rail)
+        reach[net] = (bottom, driver_y + driver_row.height)
     for net in driver_row.tracks["m"]:
         if net in spine_x:
             reach[net] = (reach[net][0], driver_y + driver_row.track("m", net) + 0.3)
