@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares offset-nodesets sequencer sequencer-flow datasheet startup-removed clean
+.PHONY: all setup build rtl stimulus layout extracted wiring layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares offset-nodesets sequencer sequencer-flow datasheet startup-removed clean
 
 all: build
 
@@ -30,7 +30,7 @@ layout: $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/schematic/%.sp)
 
 # The kit's PCell library writes and removes a file of a fixed name in the temporary folder, so two builds at once
 # (the fault copies) removed each other's file. Each build gets a temporary folder of its own.
-build/gds/precursor.gds build/gds/postcursor.gds &: scripts/layout/draw_arrays.py cells/gm_unit.sp $(ARRAYS:%=cells/%.sp)
+build/gds/precursor.gds build/gds/postcursor.gds &: scripts/layout/draw_arrays.py scripts/layout/composition.py cells/gm_unit.sp $(ARRAYS:%=cells/%.sp)
 	mkdir -p build/tmp
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) scripts/layout/draw_arrays.py cells build/gds
 
@@ -45,6 +45,10 @@ extracted: $(ARRAYS:%=build/merged/%.spice)
 build/merged/%.spice: build/gds/%.gds build/schematic/%.sp scripts/layout/merge_parallel.py
 	signoff extract -D merged= signoff/$*.toml $*
 	$(PYTHON) scripts/layout/merge_parallel.py build/extracted/$*.spice $@
+
+# Wiring of every signal net in the extracted arrays, and its share for each unit tile on the net
+wiring: extracted
+	$(PYTHON) scripts/layout/wiring.py cells $(ARRAYS:%=build/extracted/%.spice)
 
 layout-pictures: layout
 	$(PYTHON_EXE) scripts/layout/plot_arrays.py build/gds doc
