@@ -57,10 +57,10 @@ signoff: build extracted
 	signoff run signoff/precursor.toml
 	signoff run signoff/postcursor.toml
 
-# Check the datasheet codes against the code-pair search on this run's own tt stage responses
+# Check the datasheet codes against the worst-corner code-pair search on this run's own stage responses
 RUN_RESPONSES := build/signoff/rodlink_eq/spec
 test: build extracted unit-test signoff
-	$(PYTHON) scripts/check_datasheet_codes.py $(RUN_RESPONSES)/precursor_ac/tt $(RUN_RESPONSES)/postcursor_ac/tt
+	$(PYTHON) scripts/check_datasheet_codes.py $(RUN_RESPONSES)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -74,12 +74,12 @@ code-search:
 	(echo "Written by make code-search, which runs python3 scripts/code_search.py"; $(PYTHON) scripts/code_search.py) > doc/code_search.txt
 
 # A missed row makes signoff sim exit non-zero, and the responses are still written, so carry on.
+# The datasheet codes are the pair with the best worst-corner eye_frac over the stage responses of the three corners.
+CODE_RUN := build/signoff/datasheet_codes
 datasheet-codes: build extracted
-	-signoff sim $(CONFIG) precursor_ac --corner tt --samples 0
-	-signoff sim $(CONFIG) postcursor_ac --corner tt --samples 0
-	(echo "Written by make datasheet-codes, which runs python3 scripts/datasheet_codes.py on the tt stage responses"; \
-	 $(PYTHON) scripts/datasheet_codes.py build/signoff/rodlink_eq.sim.precursor_ac/spec/precursor_ac/tt \
-	 build/signoff/rodlink_eq.sim.postcursor_ac/spec/postcursor_ac/tt) > doc/datasheet_codes.txt
+	-signoff sim $(CONFIG) precursor_ac postcursor_ac --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out $(CODE_RUN)
+	(echo "Written by make datasheet-codes, which runs python3 scripts/datasheet_codes.py on the tt, slow_cold and fast_hot stage responses"; \
+	 $(PYTHON) scripts/datasheet_codes.py $(CODE_RUN)/spec) > doc/datasheet_codes.txt
 
 crossed-corners: build extracted
 	(echo "Written by make crossed-corners, which runs python3 scripts/crossed_corners.py"; \

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Check the datasheet codes against the code-pair search."""
+"""Check the datasheet codes against the worst-corner code-pair search."""
 
 import argparse
 import sys
@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rodlink import codes, data  # noqa: E402
+from rodlink import codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CODES = 16
+CORNERS = ["tt", "slow_cold", "fast_hot"]
 TOLERANCE = 0.01
 
 
@@ -30,37 +30,36 @@ def judge(table, a_index, b_index, tolerance=TOLERANCE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("precursor", type=Path, help="folder with precursor_ac_0.dat .. precursor_ac_15.dat")
-    parser.add_argument("postcursor", type=Path, help="folder with postcursor_ac_0.dat .. postcursor_ac_15.dat")
+    parser.add_argument("spec", type=Path, help="run folder holding precursor_ac/CORNER and postcursor_ac/CORNER")
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--codes", type=Path, default=ROOT / "benches" / "datasheet_codes.inc")
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
     parser.add_argument("--order", type=int, default=9)
     parser.add_argument("--polarity", type=int, choices=[-1, 1], default=-1)
     args = parser.parse_args(argv)
 
-    # Read the committed codes and the responses
+    # Read the committed codes, then search every pair at every corner as make datasheet-codes does
     try:
         a_index, b_index = codes.read_datasheet_codes(args.codes)
         print(f"datasheet codes in {args.codes}: a = {a_index / 2:g} (a_index {a_index}), b = {b_index}")
-        print(f"reading precursor responses in {args.precursor} and postcursor responses in {args.postcursor}")
-        precursor = data.read_codes(args.precursor, "precursor_ac", CODES)
-        postcursor = data.read_codes(args.postcursor, "postcursor_ac", CODES)
-
-        # Search every pair, as make datasheet-codes does
-        print(f"passing all {CODES * CODES} pairs through the reference channel, PRBS-{args.order}")
-        table, _ = codes.code_table(precursor, postcursor, args.order, args.polarity)
-        passed, committed, best, row, column = judge(table, a_index, b_index, args.tolerance)
+        print(f"reading the stage responses of {', '.join(args.corners)} in {args.spec}")
+        print(f"passing all pairs through the reference channel at each corner, PRBS-{args.order}")
+        tables = codes.corner_tables(args.spec, args.corners, args.order, args.polarity)
+        worst = codes.worst_corner([fractions for fractions, _, _ in tables.values()])
+        passed, committed, best, row, column = judge(worst, a_index, b_index, args.tolerance)
     except ValueError as error:
         print(f"check_datasheet_codes: {error}")
         return 1
 
-    print(f"best codes: a = {row / 2:g} (a_index {row}), b = {column}: eye_frac {best:.4f}")
-    print(f"datasheet codes: eye_frac {committed:.4f}, {best - committed:.4f} below the best")
+    for corner, (fractions, _, _) in tables.items():
+        print(f"  {corner}: eye_frac {fractions[a_index, b_index]:.4f} at the datasheet codes")
+    print(f"best worst-corner codes: a = {row / 2:g} (a_index {row}), b = {column}: eye_frac {best:.4f}")
+    print(f"datasheet codes: worst-corner eye_frac {committed:.4f}, {best - committed:.4f} below the best")
     if not passed:
-        print(f"FAIL: the datasheet codes are more than {args.tolerance:g} below the best eye_frac; "
+        print(f"FAIL: the datasheet codes are more than {args.tolerance:g} below the best worst-corner eye_frac; "
               "run make datasheet-codes and update benches/datasheet_codes.inc")
         return 1
-    print(f"PASS: the datasheet codes are within {args.tolerance:g} of the best eye_frac")
+    print(f"PASS: the datasheet codes are within {args.tolerance:g} of the best worst-corner eye_frac")
     return 0
 
 

@@ -2,10 +2,12 @@ import numpy as np
 import pytest
 
 import check_datasheet_codes
+import datasheet_codes
 from rodlink import codes
 
 FREQUENCY = np.geomspace(10e6, 20e9, 400)
 ORDER = ["--order", "7"]
+CORNERS = {"tt": 1.0, "slow_cold": 0.7, "fast_hot": 1.4}
 
 
 def write_response(path, response):
@@ -18,18 +20,31 @@ def write_codes(path, a_index, b_index):
     return path
 
 
+def stage_responses(factor):
+    """Precursor and postcursor responses of known shape, their poles and zeros scaled by a corner's factor."""
+    precursor = [-1 / (1 + 1j * FREQUENCY / (factor * (0.5e9 + 0.3e9 * code))) for code in range(16)]
+    postcursor = [(1 + 1j * FREQUENCY / (factor * (0.9e9 + 0.2e9 * code))) / (1 + 1j * FREQUENCY / (factor * 6e9))
+                  for code in range(16)]
+    return precursor, postcursor
+
+
 @pytest.fixture(scope="module")
-def responses(tmp_path_factory):
-    """Stage responses of known shape, one file a code, and the table that the search makes of them."""
-    print("writing stage responses and searching them")
-    folder = tmp_path_factory.mktemp("responses")
-    precursor = [1 / (1 + 1j * FREQUENCY / (0.5e9 + 0.3e9 * code)) for code in range(16)]
-    postcursor = [(1 + 1j * FREQUENCY / (0.9e9 + 0.2e9 * code)) / (1 + 1j * FREQUENCY / 6e9) for code in range(16)]
-    for code in range(16):
-        write_response(folder / f"precursor_ac_{code}.dat", -precursor[code])
-        write_response(folder / f"postcursor_ac_{code}.dat", postcursor[code])
-    table, _ = codes.code_table([(FREQUENCY, -h) for h in precursor], [(FREQUENCY, h) for h in postcursor], 7, -1)
-    return folder, table
+def run(tmp_path_factory):
+    """A run folder of three corners whose stages differ, and the tables that the search makes of them."""
+    print("writing stage responses of three corners and searching them")
+    spec = tmp_path_factory.mktemp("spec")
+    tables = {}
+    for corner, factor in CORNERS.items():
+        precursor, postcursor = stage_responses(factor)
+        for stage, responses in (("precursor_ac", precursor), ("postcursor_ac", postcursor)):
+            folder = spec / stage / corner
+            folder.mkdir(parents=True)
+            for code, response in enumerate(responses):
+                write_response(folder / f"{stage}_{code}.dat", response)
+        write_response(spec / "precursor_ac" / corner / "input_ac.dat", np.full(len(FREQUENCY), 0.9 + 0j))
+        tables[corner] = codes.code_table([(FREQUENCY, h) for h in precursor], [(FREQUENCY, h) for h in postcursor],
+                                          7, -1)[0]
+    return spec, tables
 
 
 def test_judge_passes_the_best_and_near_it_in_either_order():
@@ -47,39 +62,94 @@ def test_judge_passes_the_best_and_near_it_in_either_order():
         check_datasheet_codes.judge(np.full((4, 4), np.nan), 0, 0)
 
 
-def test_codes_at_the_best_point_pass(responses, tmp_path):
-    folder, table = responses
-    row, column = codes.best(table)
-    print(f"checking the best pair a_index {row}, b_index {column}")
-    include = write_codes(tmp_path / "codes.inc", row, column)
-    assert check_datasheet_codes.main([str(folder), str(folder), "--codes", str(include)] + ORDER) == 0
+def test_worst_corner_takes_the_lower_in_either_order():
+    print("taking the worst of two tables that each win at one pair")
+    first, second = np.array([[0.7, 0.2], [0.5, 0.6]]), np.array([[0.3, 0.8], [0.5, 0.4]])
+    expected = np.array([[0.3, 0.2], [0.5, 0.4]])
+    assert np.array_equal(codes.worst_corner([first, second]), expected)
+    assert np.array_equal(codes.worst_corner([second, first]), expected)
+    assert codes.best(codes.worst_corner([first, second])) == (1, 0)
+    with pytest.raises(ValueError):
+        codes.worst_corner([first, np.zeros((3, 2))])
+    with pytest.raises(ValueError):
+        codes.worst_corner([])
+    with pytest.raises(ValueError):
+        codes.worst_corner([first, np.full((2, 2), np.nan)])
 
 
-def test_codes_0_02_below_the_best_fail(responses, tmp_path):
-    folder, table = responses
-    best = table.max()
-    rows, columns = np.nonzero((table <= best - 0.02) & (table > best - 0.05))
-    print(f"checking a_index {rows[0]}, b_index {columns[0]} at {best - table[rows[0], columns[0]]:.3f} below the best")
-    include = write_codes(tmp_path / "codes.inc", rows[0], columns[0])
-    assert check_datasheet_codes.main([str(folder), str(folder), "--codes", str(include)] + ORDER) == 1
+def test_the_corner_tables_are_the_single_corner_searches(run):
+    spec, tables = run
+    print("comparing the run's corner tables with each corner searched alone")
+    found = codes.corner_tables(spec, list(CORNERS), order=7, polarity=-1)
+    for corner, table in tables.items():
+        assert np.allclose(found[corner][0], table, atol=1e-9)
 
 
-def test_a_missing_response_folder_fails(responses, tmp_path):
-    folder, table = responses
-    print("checking a missing postcursor folder")
-    include = write_codes(tmp_path / "codes.inc", *codes.best(table))
-    assert check_datasheet_codes.main([str(folder), str(tmp_path / "absent"), "--codes", str(include)] + ORDER) == 1
+def test_the_worst_corner_pair_passes_and_the_tt_pair_fails(run, tmp_path):
+    spec, tables = run
+    worst = codes.worst_corner(list(tables.values()))
+    best_worst, best_tt = codes.best(worst), codes.best(tables["tt"])
+    print(f"worst-corner best {best_worst}, tt best {best_tt}, {worst[best_worst] - worst[best_tt]:.3f} apart")
+    assert worst[best_worst] - worst[best_tt] > 0.02
+    include = write_codes(tmp_path / "best.inc", *best_worst)
+    assert check_datasheet_codes.main([str(spec), "--codes", str(include)] + ORDER) == 0
+    include = write_codes(tmp_path / "tt.inc", *best_tt)
+    assert check_datasheet_codes.main([str(spec), "--codes", str(include)] + ORDER) == 1
 
 
-def test_a_missing_response_file_fails(responses, tmp_path):
-    folder, table = responses
-    print("checking a folder without its last precursor response")
-    partial = tmp_path / "partial"
-    partial.mkdir()
-    for code in range(15):
-        (partial / f"precursor_ac_{code}.dat").write_text((folder / f"precursor_ac_{code}.dat").read_text())
-    include = write_codes(tmp_path / "codes.inc", *codes.best(table))
-    assert check_datasheet_codes.main([str(partial), str(folder), "--codes", str(include)] + ORDER) == 1
+def test_the_search_prints_the_worst_corner_pair(run, capsys):
+    spec, tables = run
+    row, column = codes.best(codes.worst_corner(list(tables.values())))
+    print("running the search on the run folder")
+    assert datasheet_codes.main([str(spec)] + ORDER) == 0
+    assert f"best codes: a = {row / 2:g} (a_index {row}), b = {column}:" in capsys.readouterr().out
+
+
+def test_the_eye_in_mv_follows_the_input_network():
+    print("scaling a flat chain by an input network of gain 2")
+    flat = [(FREQUENCY, np.full(len(FREQUENCY), -1 + 0j))]
+    fractions, openings, channel = codes.eye_tables(flat, flat[:1], order=7, polarity=1)
+    doubled_fractions, doubled, _ = codes.eye_tables(flat, flat[:1], 7, 1, (FREQUENCY, np.full(len(FREQUENCY), 2 + 0j)))
+    assert fractions[0, 0] == pytest.approx(channel, abs=0.005)
+    assert doubled_fractions[0, 0] == pytest.approx(fractions[0, 0], abs=1e-9)
+    assert doubled[0, 0] == pytest.approx(2 * openings[0, 0], rel=1e-9)
+
+
+def test_a_missing_corner_fails(run, tmp_path):
+    spec, tables = run
+    include = write_codes(tmp_path / "codes.inc", *codes.best(tables["tt"]))
+    print("asking for a corner that the run does not hold")
+    assert check_datasheet_codes.main([str(spec), "--codes", str(include), "--corners", "tt", "ss"] + ORDER) == 1
+    assert datasheet_codes.main([str(spec), "--corners", "tt", "ss"] + ORDER) == 1
+
+
+def test_a_missing_input_network_fails(run, tmp_path):
+    spec, tables = run
+    print("copying the run without the tt input network")
+    copy = tmp_path / "spec"
+    for stage in ("precursor_ac", "postcursor_ac"):
+        folder = copy / stage / "tt"
+        folder.mkdir(parents=True)
+        for code in range(16):
+            name = f"{stage}_{code}.dat"
+            (folder / name).write_text((spec / stage / "tt" / name).read_text())
+    include = write_codes(tmp_path / "codes.inc", *codes.best(tables["tt"]))
+    assert check_datasheet_codes.main([str(copy), "--codes", str(include), "--corners", "tt"] + ORDER) == 1
+
+
+def test_a_missing_response_file_fails(run, tmp_path):
+    spec, tables = run
+    print("copying the run without its last tt postcursor response")
+    copy = tmp_path / "spec"
+    for stage, count in (("precursor_ac", 16), ("postcursor_ac", 15)):
+        folder = copy / stage / "tt"
+        folder.mkdir(parents=True)
+        for code in range(count):
+            name = f"{stage}_{code}.dat"
+            (folder / name).write_text((spec / stage / "tt" / name).read_text())
+    (copy / "precursor_ac" / "tt" / "input_ac.dat").write_text((spec / "precursor_ac" / "tt" / "input_ac.dat").read_text())
+    include = write_codes(tmp_path / "codes.inc", *codes.best(tables["tt"]))
+    assert check_datasheet_codes.main([str(copy), "--codes", str(include), "--corners", "tt"] + ORDER) == 1
 
 
 @pytest.mark.parametrize("text", [
@@ -90,12 +160,12 @@ def test_a_missing_response_file_fails(responses, tmp_path):
     ".param a_index=-1\n.param b_index=2\n",
     "",
 ])
-def test_a_garbled_include_fails(responses, tmp_path, text):
-    folder, _ = responses
+def test_a_garbled_include_fails(run, tmp_path, text):
+    spec, _ = run
     print(f"checking the include {text!r}")
     include = tmp_path / "codes.inc"
     include.write_text(text)
-    assert check_datasheet_codes.main([str(folder), str(folder), "--codes", str(include)] + ORDER) == 1
+    assert check_datasheet_codes.main([str(spec), "--codes", str(include)] + ORDER) == 1
     with pytest.raises(ValueError):
         codes.read_datasheet_codes(include)
 

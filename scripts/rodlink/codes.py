@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import link, signals
+from . import data, link
 
 
 def resample(frequency, response, grid):
@@ -30,10 +30,11 @@ def resample(frequency, response, grid):
     return result
 
 
-def code_table(precursor, postcursor, order=9, polarity=-1):
-    """eye_frac of every pair (row: precursor code, column: postcursor code), and the channel's own eye_frac.
+def eye_tables(precursor, postcursor, order=9, polarity=-1, front=None):
+    """eye_frac and eye opening of every pair (row: precursor code, column: postcursor code), and the channel's eye_frac.
 
-    precursor, postcursor: lists of (frequency, response), one a code. The eye is that of link.eye_fraction.
+    precursor, postcursor: lists of (frequency, response), one a code. front: an optional (frequency, response)
+    in front of every pair, such as the input network. The opening is in the units of a +-1 transmitter.
     """
     if not precursor or not postcursor:
         raise ValueError("no responses")
@@ -41,15 +42,56 @@ def code_table(precursor, postcursor, order=9, polarity=-1):
     step = time[1] - time[0]
     frequency = np.fft.rfftfreq(len(received), step)
     spectrum = np.fft.rfft(received)
+    if front is not None:
+        spectrum = spectrum * resample(*front, frequency)
     channel = link.eye_fraction(time, received, order, 1)[0]
     post = [resample(f, h, frequency) for f, h in postcursor]
-    table = np.zeros((len(precursor), len(postcursor)))
+    fractions = np.zeros((len(precursor), len(postcursor)))
+    openings = np.zeros_like(fractions)
     for row, (f, h) in enumerate(precursor):
         pre = resample(f, h, frequency)
         for column, response in enumerate(post):
             wave = np.fft.irfft(spectrum * pre * response, n=len(received))
-            table[row, column] = link.eye_fraction(time, wave, order, polarity)[0]
-    return table, channel
+            fraction, opening, _, _ = link.eye_fraction(time, wave, order, polarity)
+            fractions[row, column], openings[row, column] = fraction, opening
+    return fractions, openings, channel
+
+
+def code_table(precursor, postcursor, order=9, polarity=-1):
+    """eye_frac of every pair (row: precursor code, column: postcursor code), and the channel's own eye_frac."""
+    fractions, _, channel = eye_tables(precursor, postcursor, order, polarity)
+    return fractions, channel
+
+
+def corner_tables(spec, corners, order=9, polarity=-1, count=16):
+    """Eye tables of each corner from a run's stage responses.
+
+    spec holds precursor_ac/CORNER and postcursor_ac/CORNER, each with its responses, and the precursor folder
+    holds the input network's response (input_ac.dat), which goes in front of every pair. Returns a dict of
+    corner to (eye_frac table, opening table, channel eye_frac).
+    """
+    if not corners:
+        raise ValueError("no corners")
+    tables = {}
+    for corner in corners:
+        folder = Path(spec) / "precursor_ac" / corner
+        precursor = data.read_codes(folder, "precursor_ac", count)
+        postcursor = data.read_codes(Path(spec) / "postcursor_ac" / corner, "postcursor_ac", count)
+        front = data.read_response(folder / "input_ac.dat")
+        tables[corner] = eye_tables(precursor, postcursor, order, polarity, front)
+    return tables
+
+
+def worst_corner(tables):
+    """Lowest value of each pair over the corners' tables, which must all have one shape."""
+    tables = [np.asarray(table, dtype=float) for table in tables]
+    if not tables:
+        raise ValueError("no tables")
+    if any(table.shape != tables[0].shape or table.ndim != 2 for table in tables):
+        raise ValueError("the corners' tables differ in shape")
+    if not all(np.all(np.isfinite(table)) for table in tables):
+        raise ValueError("a table is not finite")
+    return np.min(tables, axis=0)
 
 
 def best(table):

@@ -139,7 +139,7 @@ KLayout and signoff on the path, the IHP SG13G2 kit under `$PDK_ROOT` and the Op
 | Command | What it does |
 | --- | --- |
 | `make setup link` | Installs the Python packages, builds the sequencer and the channel stimulus, runs the whole circuit through the reference channel at the typical corner (PRBS-9, from enable, sequencer co-simulated) and writes `build/plots/eye_prbs9.png`. The plot is written even when a row is missed, and the command then exits with the status of the simulation |
-| `make setup test` | Installs the Python packages, builds everything (the sequencer, the stimulus, both arrays and their extraction), runs the unit tests of the measurement code, runs `signoff run` on `signoff/rodlink_eq.toml`, `signoff/precursor.toml` and `signoff/postcursor.toml`, checks that the datasheet codes come within 0.01 of the best eye_frac that the code-pair search finds on that run's tt stage responses (`scripts/check_datasheet_codes.py`), and prints `signoff/pending` |
+| `make setup test` | Installs the Python packages, builds everything (the sequencer, the stimulus, both arrays and their extraction), runs the unit tests of the measurement code, runs `signoff run` on `signoff/rodlink_eq.toml`, `signoff/precursor.toml` and `signoff/postcursor.toml`, checks that the datasheet codes come within 0.01 of the best worst-corner eye_frac that the code-pair search finds on that run's tt, slow_cold and fast_hot stage responses (`scripts/check_datasheet_codes.py`), and prints `signoff/pending` |
 
 `.ci/run` calls `make setup test`. The project needs `signoff`, the project's sign-off tool. Its last line is
 the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
@@ -155,7 +155,7 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | Command | What it does | Result |
 | --- | --- | --- |
 | `make code-search` | Searches stage targets with ideal transfer functions on the reference channel, constrained by the binding rows at three gm/C factors | `doc/code_search.txt` |
-| `make datasheet-codes` | Passes the measured tt stage responses through the reference channel for all 256 code pairs | `doc/datasheet_codes.txt` |
+| `make datasheet-codes` | Runs both stage benches at tt, slow_cold and fast_hot and passes each corner's measured responses, behind its input network, through the reference channel for all 256 code pairs, then picks the pair with the best worst-corner eye_frac | `doc/datasheet_codes.txt` |
 | `make crossed-corners` | Runs each block's shortest bench at six crossed corners | `doc/crossed_corners.txt` |
 | `make mismatch-shares` | Splits the unit gm mismatch by part, 20 samples at fast_hot | printed, and recorded in `doc/design_notes.md` |
 | `make offset-nodesets` | Runs the chip at tt on the schematic from en to its settled state at the datasheet codes and writes the node sets from which every sample of the offset bench starts its operating point | `benches/offset_nodesets.inc` |
