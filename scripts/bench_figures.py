@@ -16,12 +16,15 @@ CODES = 16
 def precursor(folder):
     responses = data.read_codes(folder, "precursor_ac", CODES)
     spread, values = response.precursor_range(responses)
-    for code, value in enumerate(values):
-        print(f"code a = {code / 2:.1f}: |H(2.5 GHz)| = {value:.4f}")
+    gains = response.dc_gains(responses)
+    for code, (value, gain) in enumerate(zip(values, gains)):
+        ahead = "low-pass path ahead" if gain > 0 else "flat path ahead"
+        print(f"code a = {code / 2:.1f}: |H(2.5 GHz)| = {value:.4f}, dc gain {gain:+.4f} ({ahead})")
     pole, dominant, gain_lowpass, gain_flat = response.fit_output_pole(*responses[0])
     print(f"fit at a = 0: low-pass gain {gain_lowpass:.3f}, flat gain {gain_flat:.3f}, low-pass pole {dominant / 1e9:.3f} GHz")
     print(f"parasitic_pole_ghz = {pole / 1e9:.4g}")
     print(f"h25_range_db = {spread:.4g}")
+    print(f"dc_gain_min = {min(gains):.4g}")
 
 
 def postcursor(folder):

@@ -89,3 +89,31 @@ def test_flat_postcursor_prints_no_peak_frequency(tmp_path):
     found = figures(done.stdout)
     assert found["peaking_range_db"][0] == pytest.approx(0, abs=0.01)
     assert "f_peak_min_ghz" not in found and "f_peak_max_ghz" not in found
+
+
+def write_precursor(folder, flat_gains, lowpass_gain=0.6):
+    frequency = np.geomspace(10e6, 20e9, 400)
+    s = 2j * np.pi * frequency
+    for code, flat in enumerate(flat_gains):
+        response = (lowpass_gain / (1 + s / (2 * np.pi * 1.8e9)) - flat) / (1 + s / (2 * np.pi * 3.8e9))
+        rows = [" frequency h h"] + [f" {f:.8e} {h.real:.8e} {h.imag:.8e}" for f, h in zip(frequency, response)]
+        (folder / f"precursor_ac_{code}.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_precursor_dc_gain_min_from_files(tmp_path):
+    print("writing precursor codes whose flat path rises to 0.55 against a low-pass path of 0.6")
+    write_precursor(tmp_path, np.linspace(0.30, 0.55, 16))
+    done = run("precursor", "--folder", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["dc_gain_min"][0] == pytest.approx(0.05, abs=1e-3)
+    assert "code a = 7.5: |H(2.5 GHz)| = " in done.stdout and "(low-pass path ahead)" in done.stdout
+
+
+def test_precursor_dc_gain_min_turns_negative_when_one_code_flips(tmp_path):
+    print("writing precursor codes whose last flat path outweighs the low-pass path")
+    write_precursor(tmp_path, np.linspace(0.30, 0.65, 16))
+    done = run("precursor", "--folder", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["dc_gain_min"][0] == pytest.approx(-0.05, abs=1e-3)
+    assert "(flat path ahead)" in done.stdout

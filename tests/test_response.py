@@ -77,3 +77,29 @@ def test_read_codes_needs_every_file(tmp_path):
     write(tmp_path / "stage_0.dat", " frequency h h\n 1e6 1 0\n 1e7 1 0\n")
     with pytest.raises(ValueError):
         data.read_codes(tmp_path, "stage", 2)
+
+
+def precursor_code(lowpass_gain, flat_gain, pole=1.8e9, output_pole=3.8e9):
+    s = 2j * np.pi * FREQUENCY
+    return FREQUENCY, (lowpass_gain / (1 + s / (2 * np.pi * pole)) - flat_gain) / (1 + s / (2 * np.pi * output_pole))
+
+
+def test_dc_gains_keep_the_sign_of_the_path_ahead_in_either_order():
+    print("reading the dc gain of codes with the low-pass path ahead, near zero and behind")
+    codes = [precursor_code(0.60, 0.40), precursor_code(0.60, 0.59), precursor_code(0.60, 0.70)]
+    for order in (codes, codes[::-1]):
+        gains = response.dc_gains(order)
+        assert sorted(gains) == pytest.approx([-0.10, 0.01, 0.20], abs=1e-4)
+        assert min(gains) == pytest.approx(-0.10, abs=1e-4)
+
+
+def test_dc_gains_fail_without_a_low_start_or_a_finite_value():
+    print("reading a sweep that starts at 1 GHz, a non-finite response and no responses")
+    frequency, value = precursor_code(0.6, 0.4)
+    inside = frequency >= 1e9
+    with pytest.raises(ValueError):
+        response.dc_gains([(frequency[inside], value[inside])])
+    with pytest.raises(ValueError):
+        response.dc_gains([(frequency, np.full(len(frequency), np.nan + 0j))])
+    with pytest.raises(ValueError):
+        response.dc_gains([])

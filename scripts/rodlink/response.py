@@ -36,6 +36,25 @@ def precursor_range(responses, at=2.5e9):
     return 20 * np.log10(max(values) / min(values)), values
 
 
+def dc_gains(responses, highest_start=20e6):
+    """dc gain of each code's response: the real part at the first point of its sweep.
+
+    The stage poles lie above 1 GHz, so at 20 MHz or below the real part stands for dc to well under 0.1%, even for
+    a code whose dc gain is near zero and whose phase there is far from 0 or 180 degrees.
+    """
+    if not responses:
+        raise ValueError("no responses")
+    gains = []
+    for code, (frequency, response) in enumerate(responses):
+        if frequency[0] > highest_start:
+            raise ValueError(f"code {code}: the sweep starts at {frequency[0]:g} Hz, above {highest_start:g} Hz")
+        first = complex(np.asarray(response)[0])
+        if not np.isfinite(first):
+            raise ValueError(f"code {code} has no dc response")
+        gains.append(first.real)
+    return gains
+
+
 def fit_output_pole(frequency, response, low=1e9, high=100e9, steps=120):
     """Pole p of H = (A/(1 + s/w1) - B)/(1 + s/p), fitted by least squares over w1 and p on a log grid.
 
