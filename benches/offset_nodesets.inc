@@ -1,223 +1,229 @@
 * Written by make offset-nodesets, which runs benches/offset_record.sp at tt on the schematic
-.nodeset v(bypass_h)=8.31439e-10
-.nodeset v(charge_h)=6.60977e-10
+.nodeset v(bypass_h)=8.24768e-10
+.nodeset v(charge_h)=6.60704e-10
 .nodeset v(en_h)=3.3
-.nodeset v(enb_h)=6.6258e-10
+.nodeset v(enb_h)=6.62461e-10
 .nodeset v(inn)=0.6
 .nodeset v(inp)=0.6
 .nodeset v(iref)=2.42638
-.nodeset v(outn)=0.575738
-.nodeset v(outp)=0.575738
-.nodeset v(vreg)=1.13429
-.nodeset v(xdummies.a0_off)=1.13429
-.nodeset v(xdummies.a0_on)=1.1858e-07
-.nodeset v(xdummies.a1_off)=4.20213e-08
-.nodeset v(xdummies.a1_on)=1.13428
-.nodeset v(xdummies.at0_off)=4.18502e-08
+.nodeset v(outn)=0.575951
+.nodeset v(outp)=0.575951
+.nodeset v(vreg)=1.13428
+.nodeset v(xdummies.a0_off)=4.20876e-08
+.nodeset v(xdummies.a0_on)=1.13428
+.nodeset v(xdummies.a1_off)=1.13428
+.nodeset v(xdummies.a1_on)=1.59934e-07
+.nodeset v(xdummies.at0_off)=4.18463e-08
 .nodeset v(xdummies.at0_on)=1.13428
-.nodeset v(xdummies.at1_off)=4.18502e-08
-.nodeset v(xdummies.at1_on)=1.13428
+.nodeset v(xdummies.at1_off)=1.13428
+.nodeset v(xdummies.at1_on)=2.42645e-07
 .nodeset v(xdummies.at2_off)=1.13428
-.nodeset v(xdummies.at2_on)=2.42649e-07
-.nodeset v(xdummies.b0_off)=4.2089e-08
+.nodeset v(xdummies.at2_on)=2.42645e-07
+.nodeset v(xdummies.b0_off)=4.20876e-08
 .nodeset v(xdummies.b0_on)=1.13428
-.nodeset v(xdummies.b1_off)=1.13429
-.nodeset v(xdummies.b1_on)=1.59937e-07
+.nodeset v(xdummies.b1_off)=1.13428
+.nodeset v(xdummies.b1_on)=1.59934e-07
 .nodeset v(xdummies.bt0_off)=1.13428
-.nodeset v(xdummies.bt0_on)=2.42649e-07
+.nodeset v(xdummies.bt0_on)=2.42645e-07
 .nodeset v(xdummies.bt1_off)=1.13428
-.nodeset v(xdummies.bt1_on)=2.42649e-07
+.nodeset v(xdummies.bt1_on)=2.42645e-07
 .nodeset v(xdummies.bt2_off)=1.13428
-.nodeset v(xdummies.bt2_on)=2.42649e-07
-.nodeset v(xdummies.dummy_na0)=0.575731
-.nodeset v(xdummies.dummy_na1)=3.31097e-07
-.nodeset v(xdummies.dummy_nb0)=1.68887e-07
+.nodeset v(xdummies.bt2_on)=2.42645e-07
+.nodeset v(xdummies.dummy_na0)=1.66942e-07
+.nodeset v(xdummies.dummy_na1)=0.575731
+.nodeset v(xdummies.dummy_nb0)=1.66942e-07
 .nodeset v(xdummies.dummy_nb1)=0.575731
-.nodeset v(xdummies.dummy_nt0a)=6.55543e-07
+.nodeset v(xdummies.dummy_nt0a)=6.47766e-07
 .nodeset v(xdummies.dummy_nt0b)=0.575731
-.nodeset v(xdummies.dummy_nt1a)=6.55543e-07
+.nodeset v(xdummies.dummy_nt1a)=0.575731
 .nodeset v(xdummies.dummy_nt1b)=0.575731
 .nodeset v(xdummies.dummy_nt2a)=0.575731
 .nodeset v(xdummies.dummy_nt2b)=0.575731
-.nodeset v(xdummies.dummy_pa0)=0.575731
-.nodeset v(xdummies.dummy_pa1)=3.31097e-07
-.nodeset v(xdummies.dummy_pb0)=1.68887e-07
+.nodeset v(xdummies.dummy_pa0)=1.66942e-07
+.nodeset v(xdummies.dummy_pa1)=0.575731
+.nodeset v(xdummies.dummy_pb0)=1.66942e-07
 .nodeset v(xdummies.dummy_pb1)=0.575731
-.nodeset v(xdummies.dummy_pt0a)=6.55543e-07
+.nodeset v(xdummies.dummy_pt0a)=6.47766e-07
 .nodeset v(xdummies.dummy_pt0b)=0.575731
-.nodeset v(xdummies.dummy_pt1a)=6.55543e-07
+.nodeset v(xdummies.dummy_pt1a)=0.575731
 .nodeset v(xdummies.dummy_pt1b)=0.575731
 .nodeset v(xdummies.dummy_pt2a)=0.575731
 .nodeset v(xdummies.dummy_pt2b)=0.575731
-.nodeset v(xdummies.xna0.sn)=0.00454565
-.nodeset v(xdummies.xna0.sp)=1.12729
-.nodeset v(xdummies.xna1.sn)=0.000262627
-.nodeset v(xdummies.xna1.sp)=0.237328
-.nodeset v(xdummies.xnb0.sn)=0.000186076
-.nodeset v(xdummies.xnb0.sp)=0.237328
-.nodeset v(xdummies.xnb1_.sn)=0.00454565
+.nodeset v(xdummies.xna0.sn)=0.000188176
+.nodeset v(xdummies.xna0.sp)=0.236907
+.nodeset v(xdummies.xna1.sn)=0.00454563
+.nodeset v(xdummies.xna1.sp)=1.12729
+.nodeset v(xdummies.xnb0.sn)=0.000188176
+.nodeset v(xdummies.xnb0.sp)=0.236907
+.nodeset v(xdummies.xnb1_.sn)=0.00454563
 .nodeset v(xdummies.xnb1_.sp)=1.12729
-.nodeset v(xdummies.xnt0_.sn)=0.00454566
+.nodeset v(xdummies.xnt0_.sn)=0.00454564
 .nodeset v(xdummies.xnt0_.sp)=1.12729
-.nodeset v(xdummies.xnt0a.sn)=0.000344868
-.nodeset v(xdummies.xnt0a.sp)=0.23733
-.nodeset v(xdummies.xnt1_.sn)=0.00454566
+.nodeset v(xdummies.xnt0a.sn)=0.000348393
+.nodeset v(xdummies.xnt0a.sp)=0.23691
+.nodeset v(xdummies.xnt1_.sn)=0.00454564
 .nodeset v(xdummies.xnt1_.sp)=1.12729
-.nodeset v(xdummies.xnt1a.sn)=0.000344868
-.nodeset v(xdummies.xnt1a.sp)=0.23733
-.nodeset v(xdummies.xnt2_.sn)=0.00454566
+.nodeset v(xdummies.xnt1a.sn)=0.00454564
+.nodeset v(xdummies.xnt1a.sp)=1.12729
+.nodeset v(xdummies.xnt2_.sn)=0.00454564
 .nodeset v(xdummies.xnt2_.sp)=1.12729
-.nodeset v(xdummies.xnt2a.sn)=0.00454566
+.nodeset v(xdummies.xnt2a.sn)=0.00454564
 .nodeset v(xdummies.xnt2a.sp)=1.12729
-.nodeset v(xdummies.xpa0.sn)=0.00454565
-.nodeset v(xdummies.xpa0.sp)=1.12729
-.nodeset v(xdummies.xpa1.sn)=0.000262627
-.nodeset v(xdummies.xpa1.sp)=0.237328
-.nodeset v(xdummies.xpb0.sn)=0.000186076
-.nodeset v(xdummies.xpb0.sp)=0.237328
-.nodeset v(xdummies.xpb1_.sn)=0.00454565
+.nodeset v(xdummies.xpa0.sn)=0.000188176
+.nodeset v(xdummies.xpa0.sp)=0.236907
+.nodeset v(xdummies.xpa1.sn)=0.00454563
+.nodeset v(xdummies.xpa1.sp)=1.12729
+.nodeset v(xdummies.xpb0.sn)=0.000188176
+.nodeset v(xdummies.xpb0.sp)=0.236907
+.nodeset v(xdummies.xpb1_.sn)=0.00454563
 .nodeset v(xdummies.xpb1_.sp)=1.12729
-.nodeset v(xdummies.xpt0_.sn)=0.00454566
+.nodeset v(xdummies.xpt0_.sn)=0.00454564
 .nodeset v(xdummies.xpt0_.sp)=1.12729
-.nodeset v(xdummies.xpt0a.sn)=0.000344868
-.nodeset v(xdummies.xpt0a.sp)=0.23733
-.nodeset v(xdummies.xpt1_.sn)=0.00454566
+.nodeset v(xdummies.xpt0a.sn)=0.000348393
+.nodeset v(xdummies.xpt0a.sp)=0.23691
+.nodeset v(xdummies.xpt1_.sn)=0.00454564
 .nodeset v(xdummies.xpt1_.sp)=1.12729
-.nodeset v(xdummies.xpt1a.sn)=0.000344868
-.nodeset v(xdummies.xpt1a.sp)=0.23733
-.nodeset v(xdummies.xpt2_.sn)=0.00454566
+.nodeset v(xdummies.xpt1a.sn)=0.00454564
+.nodeset v(xdummies.xpt1a.sp)=1.12729
+.nodeset v(xdummies.xpt2_.sn)=0.00454564
 .nodeset v(xdummies.xpt2_.sp)=1.12729
-.nodeset v(xdummies.xpt2a.sn)=0.00454566
+.nodeset v(xdummies.xpt2a.sn)=0.00454564
 .nodeset v(xdummies.xpt2a.sp)=1.12729
 .nodeset v(xinput.bias)=0.575729
-.nodeset v(xinput.xb.sn)=0.00454553
+.nodeset v(xinput.xb.sn)=0.00454551
 .nodeset v(xinput.xb.sp)=1.12729
 .nodeset v(xinput.xcn.1)=0.6
 .nodeset v(xinput.xcp.1)=0.6
 .nodeset v(xinput.xrn.dt)=0
 .nodeset v(xinput.xrp.dt)=0
-.nodeset v(xn)=0.575611
-.nodeset v(xp)=0.575611
-.nodeset v(xpost.b0_en)=1.13429
-.nodeset v(xpost.b0_enb)=7.98374e-08
-.nodeset v(xpost.b1_en)=2.68035e-07
+.nodeset v(xn)=0.575613
+.nodeset v(xp)=0.575613
+.nodeset v(xpost.b0_en)=1.13428
+.nodeset v(xpost.b0_enb)=7.99604e-08
+.nodeset v(xpost.b1_en)=2.74562e-07
 .nodeset v(xpost.b1_enb)=1.13428
-.nodeset v(xpost.bt0_en)=4.58988e-07
+.nodeset v(xpost.bt0_en)=4.72043e-07
 .nodeset v(xpost.bt0_enb)=1.13428
-.nodeset v(xpost.bt1_en)=4.58988e-07
+.nodeset v(xpost.bt1_en)=4.72043e-07
 .nodeset v(xpost.bt1_enb)=1.13428
-.nodeset v(xpost.bt2_en)=4.58988e-07
+.nodeset v(xpost.bt2_en)=4.72043e-07
 .nodeset v(xpost.bt2_enb)=1.13428
-.nodeset v(xpost.lpn)=0.575744
-.nodeset v(xpost.lpp)=0.575744
-.nodeset v(xpost.xnb0.sn)=0.00454515
-.nodeset v(xpost.xnb0.sp)=1.12729
-.nodeset v(xpost.xnb1_.sn)=0.383297
-.nodeset v(xpost.xnb1_.sp)=0.745301
-.nodeset v(xpost.xnc.1)=0.575744
-.nodeset v(xpost.xnd.sn)=0.00454632
-.nodeset v(xpost.xnd.sp)=1.12729
-.nodeset v(xpost.xnf.sn)=0.00454513
-.nodeset v(xpost.xnf.sp)=1.12729
-.nodeset v(xpost.xnl.sn)=0.00454515
-.nodeset v(xpost.xnl.sp)=1.12729
-.nodeset v(xpost.xns.sn)=0.00454631
-.nodeset v(xpost.xns.sp)=1.12729
-.nodeset v(xpost.xnt0_.sn)=0.383297
-.nodeset v(xpost.xnt0_.sp)=0.745302
-.nodeset v(xpost.xnt1_.sn)=0.383297
-.nodeset v(xpost.xnt1_.sp)=0.745302
-.nodeset v(xpost.xnt2_.sn)=0.383297
-.nodeset v(xpost.xnt2_.sp)=0.745302
-.nodeset v(xpost.xny.sn)=0.00454602
-.nodeset v(xpost.xny.sp)=1.12729
-.nodeset v(xpost.xpb0.sn)=0.00454515
-.nodeset v(xpost.xpb0.sp)=1.12729
-.nodeset v(xpost.xpb1_.sn)=0.383297
-.nodeset v(xpost.xpb1_.sp)=0.745301
-.nodeset v(xpost.xpc.1)=0.575744
-.nodeset v(xpost.xpd.sn)=0.00454632
-.nodeset v(xpost.xpd.sp)=1.12729
-.nodeset v(xpost.xpf.sn)=0.00454513
-.nodeset v(xpost.xpf.sp)=1.12729
-.nodeset v(xpost.xpl.sn)=0.00454515
-.nodeset v(xpost.xpl.sp)=1.12729
-.nodeset v(xpost.xps.sn)=0.00454631
-.nodeset v(xpost.xps.sp)=1.12729
-.nodeset v(xpost.xpt0_.sn)=0.383297
-.nodeset v(xpost.xpt0_.sp)=0.745302
-.nodeset v(xpost.xpt1_.sn)=0.383297
-.nodeset v(xpost.xpt1_.sp)=0.745302
-.nodeset v(xpost.xpt2_.sn)=0.383297
-.nodeset v(xpost.xpt2_.sp)=0.745302
-.nodeset v(xpost.xpy.sn)=0.00454602
-.nodeset v(xpost.xpy.sp)=1.12729
-.nodeset v(xpre.a0_en)=1.77043e-07
-.nodeset v(xpre.a0_enb)=1.13429
-.nodeset v(xpre.a1_en)=1.13429
-.nodeset v(xpre.a1_enb)=1.17859e-07
+.nodeset v(xpost.cmo)=0.575876
+.nodeset v(xpost.lpn)=0.575818
+.nodeset v(xpost.lpp)=0.575818
+.nodeset v(xpost.xcc.1)=0.575876
+.nodeset v(xpost.xcm.sn)=0.00455366
+.nodeset v(xpost.xcm.sp)=1.1273
+.nodeset v(xpost.xnb0.sn)=0.00454035
+.nodeset v(xpost.xnb0.sp)=1.12728
+.nodeset v(xpost.xnb1_.sn)=0.38236
+.nodeset v(xpost.xnb1_.sp)=0.742387
+.nodeset v(xpost.xnc.1)=0.575818
+.nodeset v(xpost.xnd.sn)=0.00455044
+.nodeset v(xpost.xnd.sp)=1.1273
+.nodeset v(xpost.xnf.sn)=0.00454074
+.nodeset v(xpost.xnf.sp)=1.12728
+.nodeset v(xpost.xnl.sn)=0.00454035
+.nodeset v(xpost.xnl.sp)=1.12728
+.nodeset v(xpost.xnr.dt)=0
+.nodeset v(xpost.xns.sn)=0.00455084
+.nodeset v(xpost.xns.sp)=1.1273
+.nodeset v(xpost.xnt0_.sn)=0.38236
+.nodeset v(xpost.xnt0_.sp)=0.742388
+.nodeset v(xpost.xnt1_.sn)=0.38236
+.nodeset v(xpost.xnt1_.sp)=0.742388
+.nodeset v(xpost.xnt2_.sn)=0.38236
+.nodeset v(xpost.xnt2_.sp)=0.742388
+.nodeset v(xpost.xpb0.sn)=0.00454035
+.nodeset v(xpost.xpb0.sp)=1.12728
+.nodeset v(xpost.xpb1_.sn)=0.38236
+.nodeset v(xpost.xpb1_.sp)=0.742387
+.nodeset v(xpost.xpc.1)=0.575818
+.nodeset v(xpost.xpd.sn)=0.00455044
+.nodeset v(xpost.xpd.sp)=1.1273
+.nodeset v(xpost.xpf.sn)=0.00454074
+.nodeset v(xpost.xpf.sp)=1.12728
+.nodeset v(xpost.xpl.sn)=0.00454035
+.nodeset v(xpost.xpl.sp)=1.12728
+.nodeset v(xpost.xpr.dt)=0
+.nodeset v(xpost.xps.sn)=0.00455084
+.nodeset v(xpost.xps.sp)=1.1273
+.nodeset v(xpost.xpt0_.sn)=0.38236
+.nodeset v(xpost.xpt0_.sp)=0.742388
+.nodeset v(xpost.xpt1_.sn)=0.38236
+.nodeset v(xpost.xpt1_.sp)=0.742388
+.nodeset v(xpost.xpt2_.sn)=0.38236
+.nodeset v(xpost.xpt2_.sp)=0.742388
+.nodeset v(xpre.a0_en)=1.13428
+.nodeset v(xpre.a0_enb)=7.99908e-08
+.nodeset v(xpre.a1_en)=2.76431e-07
+.nodeset v(xpre.a1_enb)=1.13428
 .nodeset v(xpre.at0_en)=1.13428
-.nodeset v(xpre.at0_enb)=1.93592e-07
-.nodeset v(xpre.at1_en)=1.13428
-.nodeset v(xpre.at1_enb)=1.93592e-07
-.nodeset v(xpre.at2_en)=4.76912e-07
+.nodeset v(xpre.at0_enb)=1.93588e-07
+.nodeset v(xpre.at1_en)=4.75781e-07
+.nodeset v(xpre.at1_enb)=1.13428
+.nodeset v(xpre.at2_en)=4.75781e-07
 .nodeset v(xpre.at2_enb)=1.13428
-.nodeset v(xpre.lpn)=0.575866
-.nodeset v(xpre.lpp)=0.575866
-.nodeset v(xpre.xna0.sn)=0.382017
-.nodeset v(xpre.xna0.sp)=0.729433
-.nodeset v(xpre.xna1.sn)=0.00453934
-.nodeset v(xpre.xna1.sp)=1.12728
-.nodeset v(xpre.xnd.sn)=0.00455312
+.nodeset v(xpre.cm)=0.575639
+.nodeset v(xpre.lpn)=0.575933
+.nodeset v(xpre.lpp)=0.575933
+.nodeset v(xpre.xcc.1)=0.575639
+.nodeset v(xpre.xcm.sn)=0.00454055
+.nodeset v(xpre.xcm.sp)=1.12728
+.nodeset v(xpre.xna0.sn)=0.00453915
+.nodeset v(xpre.xna0.sp)=1.12728
+.nodeset v(xpre.xna1.sn)=0.382087
+.nodeset v(xpre.xna1.sp)=0.734276
+.nodeset v(xpre.xnc.1)=0.575933
+.nodeset v(xpre.xnd.sn)=0.00455684
 .nodeset v(xpre.xnd.sp)=1.1273
-.nodeset v(xpre.xnf.sn)=0.00453934
+.nodeset v(xpre.xnf.sn)=0.00453915
 .nodeset v(xpre.xnf.sp)=1.12728
-.nodeset v(xpre.xnl.sn)=0.00453977
+.nodeset v(xpre.xnl.sn)=0.00454006
 .nodeset v(xpre.xnl.sp)=1.12728
-.nodeset v(xpre.xns.sn)=0.00455269
+.nodeset v(xpre.xnr.dt)=0
+.nodeset v(xpre.xns.sn)=0.00455593
 .nodeset v(xpre.xns.sp)=1.1273
-.nodeset v(xpre.xnt0a.sn)=0.00453934
+.nodeset v(xpre.xnt0a.sn)=0.00453915
 .nodeset v(xpre.xnt0a.sp)=1.12728
-.nodeset v(xpre.xnt1a.sn)=0.00453934
-.nodeset v(xpre.xnt1a.sp)=1.12728
-.nodeset v(xpre.xnt2a.sn)=0.382017
-.nodeset v(xpre.xnt2a.sp)=0.729443
-.nodeset v(xpre.xny.sn)=0.00454508
-.nodeset v(xpre.xny.sp)=1.12729
-.nodeset v(xpre.xpa0.sn)=0.382017
-.nodeset v(xpre.xpa0.sp)=0.729433
-.nodeset v(xpre.xpa1.sn)=0.00453934
-.nodeset v(xpre.xpa1.sp)=1.12728
-.nodeset v(xpre.xpd.sn)=0.00455312
+.nodeset v(xpre.xnt1a.sn)=0.382087
+.nodeset v(xpre.xnt1a.sp)=0.734279
+.nodeset v(xpre.xnt2a.sn)=0.382087
+.nodeset v(xpre.xnt2a.sp)=0.734279
+.nodeset v(xpre.xpa0.sn)=0.00453915
+.nodeset v(xpre.xpa0.sp)=1.12728
+.nodeset v(xpre.xpa1.sn)=0.382087
+.nodeset v(xpre.xpa1.sp)=0.734276
+.nodeset v(xpre.xpc.1)=0.575933
+.nodeset v(xpre.xpd.sn)=0.00455684
 .nodeset v(xpre.xpd.sp)=1.1273
-.nodeset v(xpre.xpf.sn)=0.00453934
+.nodeset v(xpre.xpf.sn)=0.00453915
 .nodeset v(xpre.xpf.sp)=1.12728
-.nodeset v(xpre.xpl.sn)=0.00453977
+.nodeset v(xpre.xpl.sn)=0.00454006
 .nodeset v(xpre.xpl.sp)=1.12728
-.nodeset v(xpre.xps.sn)=0.00455269
+.nodeset v(xpre.xpr.dt)=0
+.nodeset v(xpre.xps.sn)=0.00455593
 .nodeset v(xpre.xps.sp)=1.1273
-.nodeset v(xpre.xpt0a.sn)=0.00453934
+.nodeset v(xpre.xpt0a.sn)=0.00453915
 .nodeset v(xpre.xpt0a.sp)=1.12728
-.nodeset v(xpre.xpt1a.sn)=0.00453934
-.nodeset v(xpre.xpt1a.sp)=1.12728
-.nodeset v(xpre.xpt2a.sn)=0.382017
-.nodeset v(xpre.xpt2a.sp)=0.729443
-.nodeset v(xpre.xpy.sn)=0.00454508
-.nodeset v(xpre.xpy.sp)=1.12729
+.nodeset v(xpre.xpt1a.sn)=0.382087
+.nodeset v(xpre.xpt1a.sp)=0.734279
+.nodeset v(xpre.xpt2a.sn)=0.382087
+.nodeset v(xpre.xpt2a.sp)=0.734279
 .nodeset v(xrail.cg)=2.14216
 .nodeset v(xrail.chargeb)=3.3
-.nodeset v(xrail.chd)=1.13429
-.nodeset v(xrail.chg)=2.96686
-.nodeset v(xrail.cz)=0.833133
+.nodeset v(xrail.chd)=1.13428
+.nodeset v(xrail.chg)=2.96407
+.nodeset v(xrail.cz)=0.833425
 .nodeset v(xrail.na)=1.17257
-.nodeset v(xrail.out1)=0.833133
+.nodeset v(xrail.out1)=0.833425
 .nodeset v(xrail.park)=0.837637
-.nodeset v(xrail.pg)=2.03472
-.nodeset v(xrail.pgate)=2.03472
+.nodeset v(xrail.pg)=2.0017
+.nodeset v(xrail.pgate)=2.0017
 .nodeset v(xrail.rep)=1.13325
 .nodeset v(xrail.tail)=2.41975
-.nodeset v(xrail.xc1.1)=0.833133
-.nodeset v(xrail.xc2.1)=1.13429
+.nodeset v(xrail.xc1.1)=0.833425
+.nodeset v(xrail.xc2.1)=1.13428
 .nodeset v(xrail.xr1.dt)=0
 .nodeset v(xrail.xr2.dt)=0
 .nodeset v(xrail.xu1.r1)=0.575234
@@ -421,9 +427,9 @@
 .nodeset v(xref.xr5.dt)=0
 .nodeset v(xslicer.dnn)=1.13428
 .nodeset v(xslicer.dnp)=1.13428
-.nodeset v(xslicer.dpn)=7.16264e-07
-.nodeset v(xslicer.dpp)=7.16264e-07
-.nodeset v(xslicer.tailn)=0.445001
-.nodeset v(xslicer.tailp)=0.713862
-.nodeset v(yn)=0.575721
-.nodeset v(yp)=0.575721
+.nodeset v(xslicer.dpn)=7.48157e-07
+.nodeset v(xslicer.dpp)=7.48157e-07
+.nodeset v(xslicer.tailn)=0.452897
+.nodeset v(xslicer.tailp)=0.715543
+.nodeset v(yn)=0.575625
+.nodeset v(yp)=0.575625

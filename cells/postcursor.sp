@@ -24,10 +24,10 @@ XDbt2N2 bt2_en bt2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDbt2P2 bt2_en bt2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * invert yp onto outp
-XPF yp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 12 diodes, flat gain about 0.8
+XPF yp outp vreg vss vreg vss gm_unit wscale=14 $ flat gain about 1.1 on XPR
 
 * drive the P low-pass node
-XPL yp lpp vreg vss vreg vss gm_unit wscale=5 $ 10 half units, the base that code b adds to, so c rises 2.5 times over code b and the best tt code sits near b = 2
+XPL yp lpp vreg vss vreg vss gm_unit wscale=4 $ base that code b adds to, so code b = 0 already peaks by about 1.5 dB and the peaks of all codes stay close
 
 * add code b units to the P low-pass drive
 XPB0 yp lpp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -37,20 +37,20 @@ XPT1_ yp lpp bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each
 XPT2_ yp lpp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 0.85 to 2.2 over code b
-XPC lpp vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.6 to 2.0 GHz
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=5 $ low-pass gain about 0.75 to 2 over code b
+XPC lpp vss cap_cmim w=9.1u l=9.1u $ about 125 fF, which holds the strongest code under 2.4 GHz at fast_hot
 
 * subtract the P low-pass path
-XPS lpp outp vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.18 of the flat gain at b = 0 to 0.46 at b = 15
+XPS lpp outp vreg vss vreg vss gm_unit wscale=4 $ low-pass share of outp against the 14 flat units
 
 * load outp
-XPY outp outp vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.9 GHz at tt on the extraction
+XPR outp cmo vss rppd w=2u l=3.97u $ 550 ohm, gain traded for an output pole near 4 GHz at tt
 
 * invert yn onto outn
-XNF yn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half units on 12 diodes, flat gain about 0.8
+XNF yn outn vreg vss vreg vss gm_unit wscale=14 $ same as XPF
 
 * drive the N low-pass node
-XNL yn lpn vreg vss vreg vss gm_unit wscale=5 $ 10 half units, the base that code b adds to, so c rises 2.5 times over code b and the best tt code sits near b = 2
+XNL yn lpn vreg vss vreg vss gm_unit wscale=4 $ same as XPL
 
 * add code b units to the N low-pass drive
 XNB0 yn lpn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -60,12 +60,16 @@ XNT1_ yn lpn bt1_en bt1_enb vreg vss gm_unit wscale=2 $ four half units for each
 XNT2_ yn lpn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each thermometer bit
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=4.5 $ 9 half-unit diodes, low-pass gain 0.85 to 2.2 over code b
-XNC lpn vss cap_cmim w=6.6u l=6.6u $ about 65 fF beside about 29 fF of array wiring, which puts the tt peaks at 1.6 to 2.0 GHz
+XND lpn lpn vreg vss vreg vss gm_unit wscale=5 $ same as XPD
+XNC lpn vss cap_cmim w=9.1u l=9.1u $ same as XPC
 
 * subtract the N low-pass path
-XNS lpn outn vreg vss vreg vss gm_unit wscale=1.5 $ 3 half units, c from 0.18 of the flat gain at b = 0 to 0.46 at b = 15
+XNS lpn outn vreg vss vreg vss gm_unit wscale=4 $ same as XPS
 
 * load outn
-XNY outn outn vreg vss vreg vss gm_unit wscale=6 $ 12 half-unit diodes, gain traded for an output pole near 3.9 GHz at tt on the extraction
+XNR outn cmo vss rppd w=2u l=3.97u $ same as XPR
+
+* hold the common-mode node
+XCM cmo cmo vreg vss vreg vss gm_unit wscale=12 $ 12 diodes hold the chain's common-mode gain to a few, for the wake
+XCC cmo vss cap_cmim w=18u l=18u $ about 0.5 pF of decoupling
 .ends

@@ -24,16 +24,17 @@ XDat2N2 at2_en at2_enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=
 XDat2P2 at2_en at2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u $ same as the first inverter
 
 * drive the P low-pass node
-XPL xp lpp vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.12 with their output conductance, with fewer drains and less array wiring on the node
+XPL xp lpp vreg vss vreg vss gm_unit wscale=32 $ low-pass gain about 1.75 on XPD, so fewer second-stage units load yp
 
 * load the P low-pass node
-XPD lpp lpp vreg vss vreg vss gm_unit wscale=19 $ gain traded for the pole, about 2.9 GHz at tt on the extraction, with no MIM cap
+XPD lpp lpp vreg vss vreg vss gm_unit wscale=16 $ low-pass pole near 2.7 GHz at tt with the array wiring
+XPC lpp vss cap_cmim w=2.6u l=2.6u $ about 10 fF, which lowers the pole just enough for 2 dB of range at fast_hot
 
 * invert again onto yp
-XPS lpp yp vreg vss vreg vss gm_unit wscale=7.5 $ low-pass path cancels the flat path at dc near a = 7, so the best tt code sits near a = 5
+XPS lpp yp vreg vss vreg vss gm_unit wscale=10.5 $ 18.4 flat units of low-pass gain, so the zero stays in the right half plane up to a = 7.5 at every corner
 
 * subtract the P flat path
-XPF xp yp vreg vss vreg vss gm_unit wscale=1.5 $ fixed flat part, 1.5 code units, which keeps the best code inside the range
+XPF xp yp vreg vss vreg vss gm_unit wscale=9.5 $ flat base under code a, set so that code a = 0 sits near the real-axis crossing of H(2.5 GHz)
 
 * add code a units, P half
 XPA0 xp yp a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
@@ -43,19 +44,20 @@ XPT1A xp yp at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XPT2A xp yp at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yp
-XPY yp yp vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.2 GHz at tt on the extraction
+XPR yp cm vss rppd w=4u l=2.2u $ 160 ohm with its heads, 4 um wide so that the heads track the reference resistor
 
 * drive the N low-pass node
-XNL xn lpn vreg vss vreg vss gm_unit wscale=24 $ 24 units on 19 diodes, low-pass gain about 1.12 with their output conductance, with fewer drains and less array wiring on the node
+XNL xn lpn vreg vss vreg vss gm_unit wscale=32 $ same as XPL
 
 * load the N low-pass node
-XND lpn lpn vreg vss vreg vss gm_unit wscale=19 $ gain traded for the pole, about 2.9 GHz at tt on the extraction, with no MIM cap
+XND lpn lpn vreg vss vreg vss gm_unit wscale=16 $ same as XPD
+XNC lpn vss cap_cmim w=2.6u l=2.6u $ same as XPC
 
 * invert again onto yn
-XNS lpn yn vreg vss vreg vss gm_unit wscale=7.5 $ low-pass path cancels the flat path at dc near a = 7, so the best tt code sits near a = 5
+XNS lpn yn vreg vss vreg vss gm_unit wscale=10.5 $ same as XPS
 
 * subtract the N flat path
-XNF xn yn vreg vss vreg vss gm_unit wscale=1.5 $ fixed flat part, 1.5 code units, which keeps the best code inside the range
+XNF xn yn vreg vss vreg vss gm_unit wscale=9.5 $ same as XPF
 
 * add code a units, N half
 XNA0 xn yn a0_en a0_enb vreg vss gm_unit wscale=0.5 $ half unit, the 0.5 step
@@ -65,5 +67,9 @@ XNT1A xn yn at1_en at1_enb vreg vss gm_unit wscale=2 $ two units for each thermo
 XNT2A xn yn at2_en at2_enb vreg vss gm_unit wscale=2 $ two units for each thermometer bit
 
 * load yn
-XNY yn yn vreg vss vreg vss gm_unit wscale=20.5 $ 20.5 diodes, about 0.045 a code unit, for an output pole near 3.2 GHz at tt on the extraction
+XNR yn cm vss rppd w=4u l=2.2u $ same as XPR
+
+* hold the common-mode node
+XCM cm cm vreg vss vreg vss gm_unit wscale=12 $ 12 diodes hold the chain's common-mode gain to a few, for the wake
+XCC cm vss cap_cmim w=18u l=18u $ about 0.5 pF of decoupling
 .ends

@@ -515,3 +515,123 @@ would have given a small offset and met the row. It now prints the figure only w
 between a quarter and three quarters of the rail. With both outputs tied to vss through 1 ohm in a copy of the
 deck, `signoff sim signoff/rodlink_eq.toml offset --corner tt --samples 0` printed no figure and exited 1, and the
 unchanged deck at slow_cold gave the same 20 samples as before (-7.9 to +12.7 mV, sigma 6.38 mV).
+
+## Resistor-loaded output nodes
+yp, yn, outp and outn are now loaded by rppd resistors to a common-mode node of their own stage, and the low-pass
+nodes keep diode loads with MIM capacitors. Each common-mode node is held by 12 diode-connected units and about
+0.5 pF of MIM. The composition below was sized on the schematic with the array wiring added as cparasitic
+elements in a copy of the cells that is not committed, and judged by the stage benches at tt, slow_cold and
+fast_hot and the worst-corner code-pair search over their responses (`make datasheet-codes`).
+
+| Node | Driven by, each half | Load | Notes |
+| --- | --- | --- | --- |
+| precursor low-pass node | 32 units from xp | 16 diode units, 10 fF MIM | gain about 1.75 |
+| yp, yn | 9.5 flat units plus code a (0 to 7.5), 10.5 low-pass units | 160 ohm rppd, 4 um wide | 18.4 flat units of low-pass gain against 17 at a = 7.5 |
+| postcursor low-pass node | 4 units plus code b (0 to 7.5) from yp | 5 diode units, 125 fF MIM | |
+| outp, outn | 14 flat units, 4 low-pass units | 550 ohm rppd, 2 um wide | |
+| common-mode nodes | | 12 diode units, 0.5 pF MIM each | |
+
+### Unit and wiring figures
+The unit was measured on the chip rail at its trip point (16 units in parallel, ac at 1 GHz, schematic). The
+drain figures are given twice: with the schematic's junction areas, and with the areas of the drawn unit tile, in
+which both fingers share the output diffusion (0.057 and 0.095 um2 of drain against 0.09 and 0.15 um2 a finger).
+
+| Figure, a unit | tt | slow_cold |
+| --- | --- | --- |
+| Rail | 1.134 V | 1.273 V |
+| gm | 148.4 uS | 137.8 uS |
+| Output conductance | 6.6 uS | 5.4 uS |
+| Diode-connected unit, conductance | 156.4 uS | 144.3 uS |
+| Gate, output at ac ground | 2.18 fF | 2.16 fF |
+| Gate to drain | 0.49 fF | 0.56 fF |
+| Drain, schematic areas | 1.93 fF | 1.85 fF |
+| Drain, drawn tile areas | 1.74 fF | 1.65 fF |
+| Disabled unit, gate and drain (tile areas) | 1.65 and 1.15 fF | 1.62 and 1.15 fF |
+
+The landed extraction (`build/merged/*.spice`) carries 47.8 fF on xp, 51.7 fF on yp and 53.5 fF on the low-pass
+node of the precursor array, and 27.1 fF on yp, 26.4 fF on the low-pass node and 21.2 fF on outp of the postcursor
+array. Each drawn tile holds one whole unit, or one half unit, so these are 1.33 to 1.51 fF for every tile on the net,
+and 1.05 fF on the precursor's low-pass node. The sizing copy used 1.4 fF a tile (1.05 fF on the precursor's
+low-pass node) and 2 fF for every resistor or MIM end on a net.
+
+### Node table
+The table is computed from the unit figures above (tile junction areas) at the datasheet codes a = 2.5 and b = 1.
+Each node's capacitance holds the drains, gates and Miller capacitance of its units, its MIM capacitor and its
+wiring. The offset column is the node's share of the output offset sigma for sigma_u = 8 mV a unit, taking the
+node's own units (drivers and diodes) and its dc gain to the output. Both halves together give 4.4 mV at tt and
+4.5 mV at slow_cold.
+
+| Node | Corner | Driving gm | Load | Capacitance (wiring) | Pole | Gain | Offset share |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| precursor low-pass node | tt | 4.75 mS | 2.72 mS | 205 fF (84 fF) | 2.11 GHz | 1.75 | 0.60 mV |
+| | slow_cold | 4.41 mS | 2.49 mS | 210 fF (92 fF) | 1.89 GHz | 1.78 | 0.63 mV |
+| yp | tt | 3.34 mS | 6.40 mS | 191 fF (90 fF) | 5.34 GHz | 0.28 flat, 0.15 dc | 0.72 mV |
+| | slow_cold | 3.10 mS | 5.88 mS | 198 fF (99 fF) | 4.73 GHz | 0.28 flat, 0.16 dc | 0.74 mV |
+| postcursor low-pass node | tt | 0.67 mS | 0.81 mS | 190 fF (32 fF) | 0.68 GHz | 0.82 | 1.38 mV |
+| | slow_cold | 0.62 mS | 0.75 mS | 205 fF (35 fF) | 0.58 GHz | 0.83 | 1.42 mV |
+| outp | tt | 2.67 mS | 1.94 mS | 72 fF (28 fF) | 4.29 GHz | 1.07 flat, 0.82 dc | 2.60 mV |
+| | slow_cold | 2.48 mS | 1.77 mS | 73 fF (31 fF) | 3.86 GHz | 1.09 flat, 0.83 dc | 2.64 mV |
+
+The node model reads the stage responses within about 5% up to 2.5 GHz, but it reads them low above that, so its
+poles are lower bounds. The eye was judged on the transistor responses only.
+
+### Estimating the extraction on the schematic
+The same search on the landed cells gives a worst-corner eye_frac of 0.673 on the schematic with the estimated
+wiring, 0.719 with the drawn tile's junction areas in the sizing copy of gm_unit as well, and 0.793 on the
+extracted arrays. The PRBS-7 link at slow_cold gives eye_ratio 1.400 on the second basis and 1.578 on the
+extracted arrays. The schematic estimate is therefore pessimistic, and a design was taken as good when it did at
+least as well as the landed cells on the same basis. The designs below marked "tile areas" used the second basis.
+
+### Sized designs
+Every figure comes from `signoff sim` of precursor_ac and postcursor_ac at the three corners on the sizing copy
+(`--schematic --samples 0`), then `python3 scripts/datasheet_codes.py` on that run. The eye_frac is the best
+worst-corner figure on PRBS-9, the eye is the lowest over the corners at those codes, the range is the lowest
+precursor |H(2.5 GHz)| range, the peaks are the lowest at slow_cold and the highest at fast_hot, and the dc gain is
+the lowest precursor dc gain over code a and the corners.
+
+| Design | Codes | eye_frac | slow_cold eye_ratio | Eye | Precursor range | Postcursor peaks | Precursor dc gain |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Budgeted start: low-pass 26 on 17.5 with 60 fF, second stage 18.5, flat 13, 200 ohm; postcursor base 1 on 5 with 130 fF, second stage 5, 690 ohm | a = 1.5, b = 6 | 0.540 | 1.08 | 27.6 mV | 2.39 dB | 1.06 to 1.89 GHz | +0.091 |
+| Precursor MIM 6 fF, postcursor MIM 100 fF | a = 2.5, b = 7 | 0.616 | 1.23 | 28.2 mV | 1.82 dB | 1.12 to 2.12 GHz | +0.091 |
+| Second stage 16, flat 10, 160 ohm and 550 ohm | a = 3.5, b = 8 | 0.697 | 1.39 | 17.3 mV | 1.66 dB | 1.19 to 2.38 GHz | +0.070 |
+| Second stage 14, no precursor MIM | a = 2, b = 10 | 0.723 | 1.45 | 13.6 mV | 2.36 dB | 1.19 to 2.38 GHz | +0.011 |
+| Postcursor base 4, 110 fF, second stage 4 | a = 3, b = 2 | 0.703 | 1.41 | 13.4 mV | 2.36 dB | 1.26 to 2.38 GHz | +0.011 |
+| Postcursor base 5 on 4.5 with 65 fF, second stage 3.5 | a = 2, b = 4 | 0.744 | 1.49 | 14.5 mV | 2.36 dB | 1.50 to 2.67 GHz | +0.011 |
+| As above with 100 fF | a = 3, b = 1 | 0.695 | 1.39 | 13.5 mV | 2.36 dB | 1.34 to 2.38 GHz | +0.011 |
+| As above with base 3.5 | a = 2.5, b = 0 | 0.704 | 1.41 | 14.6 mV | 2.36 dB | 1.19 to 2.38 GHz | +0.011 |
+| 100 fF, 130 ohm and 450 ohm | a = 2, b = 3 | 0.731 | 1.46 | 10.3 mV | 2.37 dB | 1.50 to 2.67 GHz | +0.009 |
+| Second stage 8, flat 2.5, 210 ohm | a = 4.5, b = 4 | 0.716 | 1.43 | 11.2 mV | 1.93 dB | 1.26 to 2.38 GHz | +0.008 |
+| Base 5 on 4.5 with 80 fF | a = 2, b = 6 | 0.725 | 1.45 | 13.7 mV | 2.36 dB | 1.41 to 2.52 GHz | +0.011 |
+| Landed postcursor behind the resistor-loaded precursor | a = 2.5, b = 6 | 0.725 | 1.45 | 10.4 mV | 2.36 dB | 1.19 to 2.12 GHz | +0.011 |
+| Landed cells | a = 4.5, b = 7 | 0.673 | 1.35 | 8.1 mV | 2.67 dB | 1.19 to 2.12 GHz | -0.031 |
+| Landed cells, tile areas | a = 5, b = 6 | 0.719 | 1.44 | 6.7 mV | 2.67 dB | 1.26 to 2.24 GHz | -0.031 |
+| Landed cells, extracted arrays | a = 5, b = 4 | 0.793 | 1.60 | 7.0 mV | 3.01 dB | 1.41 to 2.38 GHz | -0.031 |
+| Base 4 on 5 with 110 fF, tile areas | a = 3, b = 3 | 0.760 | 1.52 | 13.3 mV | 1.79 dB | 1.34 to 2.52 GHz | +0.011 |
+| Precursor MIM 30 fF, postcursor 130 fF, tile areas | a = 3, b = 0 | 0.688 | 1.38 | 13.8 mV | 2.43 dB | 1.26 to 2.38 GHz | +0.011 |
+| Precursor MIM 30 fF, postcursor 110 fF, tile areas | a = 2, b = 7 | 0.706 | 1.41 | 13.9 mV | 2.43 dB | 1.34 to 2.52 GHz | +0.011 |
+| Low-pass 32 on 16 with 10 fF, second stage 10.5, tile areas | a = 2.5, b = 5 | 0.737 | 1.47 | 12.8 mV | 2.36 dB | 1.34 to 2.52 GHz | +0.003 |
+| As above, second stage 11, postcursor 125 fF | a = 2.5, b = 0 | 0.722 | 1.44 | 15.7 mV | 2.00 dB | 1.34 to 2.38 GHz | +0.023 |
+| Second stage 10.5, flat 9.5, postcursor 125 fF (committed) | a = 2.5, b = 0 | 0.727 | 1.46 | 14.9 mV | 2.12 dB | 1.34 to 2.38 GHz | +0.015 |
+
+Three things set the composition. The precursor range at fast_hot is bounded by the low-pass pole: with the zero
+kept in the right half plane at a = 7.5, the range can be at most sqrt(1 + (f / p)^2) at f = 2.5 GHz, so 2 dB
+needs the low-pass pole at about 3.2 GHz or lower at fast_hot. The budgeted 60 fF MIM put it near 1.7 GHz at tt,
+where the precursor boosts the band under 1.5 GHz too much and the eye fell to 0.54. A higher low-pass gain on
+fewer second-stage units lowers the pole without a MIM capacitor and takes load off yp. The postcursor's peaks
+move by about 1.4 times between slow_cold and fast_hot and by about 1.26 times over code b, so the 1.2 to 2.5 GHz
+window leaves little room, and every MIM step that held the fast_hot peak cost slow_cold eye. A base that peaks by
+about 1.5 dB at b = 0 keeps the codes' peaks together (DR9). Finally, the worst-corner codes
+sit at low b, where slow_cold wants the least postcursor peaking.
+
+### Whole chain on the schematic
+Each figure comes from `signoff sim BENCH --corner C --schematic --samples 0` on a copy of the configuration whose
+library points at the sizing copy of the cells.
+
+| Attempt | Design | Codes | Figures |
+| --- | --- | --- | --- |
+| 1 | Postcursor base 4, 110 fF, schematic areas | a = 3, b = 2 | link_prbs7 at slow_cold: eye_frac 0.682, eye_ratio 1.318, eye 14.4 mV (with 100 mVppd at the transmitter, 0.687 and 1.327, so the loss is not compression). Power 8.57 mW, Nyquist gain -14.72 dB at tt |
+| 2 | Committed, tile areas | a = 2.5, b = 1 | link_prbs7 at slow_cold: eye_frac 0.725, eye_ratio 1.401, eye 16.4 mV. At fast_hot: 0.810, 1.565, 15.2 mV. Power 8.62 mW, Nyquist gain -15.13 dB at tt, loop phase margin 73.3 degrees at tt and 75.1 at slow_cold |
+| Reference | Landed cells, tile areas | a = 5, b = 1 | link_prbs7 at slow_cold: eye_frac 0.725, eye_ratio 1.400, eye 8.1 mV, against 1.578 on the extracted arrays |
+
+The committed design misses link_gain_prbs7 at slow_cold on the schematic estimate by the same amount as the landed
+cells do on the same basis, at twice their eye in mV. Whether it holds is decided on the drawn arrays.
