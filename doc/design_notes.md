@@ -630,8 +630,11 @@ library points at the sizing copy of the cells.
 | Attempt | Design | Codes | Figures |
 | --- | --- | --- | --- |
 | 1 | Postcursor base 4, 110 fF, schematic areas | a = 3, b = 2 | link_prbs7 at slow_cold: eye_frac 0.682, eye_ratio 1.318, eye 14.4 mV (with 100 mVppd at the transmitter, 0.687 and 1.327, so the loss is not compression). Power 8.57 mW, Nyquist gain -14.72 dB at tt |
-| 2 | Committed, tile areas | a = 2.5, b = 1 | link_prbs7 at slow_cold: eye_frac 0.725, eye_ratio 1.401, eye 16.4 mV. At fast_hot: 0.810, 1.565, 15.2 mV. Power 8.62 mW, Nyquist gain -15.13 dB at tt, loop phase margin 73.3 degrees at tt and 75.1 at slow_cold |
+| 2 | Committed, tile areas | a = 2.5, b = 1 | link_prbs7 at slow_cold: eye_frac 0.725, eye_ratio 1.401, eye 16.4 mV. At fast_hot: 0.810, 1.565, 15.2 mV. Power 8.62 mW, Nyquist gain -15.13 dB at tt, loop phase margin 73.3, 75.1 and 71.4 degrees at tt, slow_cold and fast_hot. Output offset at tt over 20 samples: sigma 6.36 mV, worst -13.9 mV, after `make offset-nodesets` |
 | Reference | Landed cells, tile areas | a = 5, b = 1 | link_prbs7 at slow_cold: eye_frac 0.725, eye_ratio 1.400, eye 8.1 mV, against 1.578 on the extracted arrays |
 
 The committed design misses link_gain_prbs7 at slow_cold on the schematic estimate by the same amount as the landed
-cells do on the same basis, at twice their eye in mV. Whether it holds is decided on the drawn arrays.
+cells do on the same basis, at twice their eye in mV. Whether it holds is decided on the drawn arrays. The search's
+best pair is a = 2.5, b = 0 at 0.727, and a = 2.5, b = 1 (0.724) is taken so that code b sits inside its range.
+The output offset sigma misses its 6 mV row at tt, where the node model reads 4.4 mV, so a unit's offset or another
+contribution is larger than the model assumes. The outp node carries the largest share.
