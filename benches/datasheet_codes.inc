@@ -1,3 +1,3 @@
 * datasheet codes, from make datasheet-codes (a_index in half units of code a)
-.param a_index=5
-.param b_index=1
+.param a_index=6
+.param b_index=4

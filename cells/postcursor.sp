@@ -27,7 +27,7 @@ XDbt2P2 bt2_en bt2_enb vreg vreg sg13_lv_pmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=
 XPF yp outp vreg vss vreg vss gm_unit wscale=14 $ flat gain about 1.1 on XPR
 
 * drive the P low-pass node
-XPL yp lpp vreg vss vreg vss gm_unit wscale=4 $ base that code b adds to, so code b = 0 already peaks by about 1.5 dB and the peaks of all codes stay close
+XPL yp lpp vreg vss vreg vss gm_unit wscale=3 $ base that code b adds to, so code b = 0 peaks by about 1.3 dB and the best code sits inside the range
 
 * add code b units to the P low-pass drive
 XPB0 yp lpp b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -38,7 +38,7 @@ XPT2_ yp lpp bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each
 
 * load the P low-pass node
 XPD lpp lpp vreg vss vreg vss gm_unit wscale=5 $ low-pass gain about 0.75 to 2 over code b
-XPC lpp vss cap_cmim w=9.1u l=9.1u $ about 125 fF, which holds the strongest code under 2.4 GHz at fast_hot
+XPC lpp vss cap_cmim w=10.2u l=10.2u $ about 150 fF, which holds the strongest code at 2.38 GHz at fast_hot on the extraction
 
 * subtract the P low-pass path
 XPS lpp outp vreg vss vreg vss gm_unit wscale=4 $ low-pass share of outp against the 14 flat units
@@ -50,7 +50,7 @@ XPR outp cmo vss rppd w=2u l=3.97u $ 550 ohm, gain traded for an output pole nea
 XNF yn outn vreg vss vreg vss gm_unit wscale=14 $ same as XPF
 
 * drive the N low-pass node
-XNL yn lpn vreg vss vreg vss gm_unit wscale=4 $ same as XPL
+XNL yn lpn vreg vss vreg vss gm_unit wscale=3 $ same as XPL
 
 * add code b units to the N low-pass drive
 XNB0 yn lpn b0_en b0_enb vreg vss gm_unit wscale=0.5 $ one half unit
@@ -61,7 +61,7 @@ XNT2_ yn lpn bt2_en bt2_enb vreg vss gm_unit wscale=2 $ four half units for each
 
 * load the N low-pass node
 XND lpn lpn vreg vss vreg vss gm_unit wscale=5 $ same as XPD
-XNC lpn vss cap_cmim w=9.1u l=9.1u $ same as XPC
+XNC lpn vss cap_cmim w=10.2u l=10.2u $ same as XPC
 
 * subtract the N low-pass path
 XNS lpn outn vreg vss vreg vss gm_unit wscale=4 $ same as XPS

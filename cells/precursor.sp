@@ -28,7 +28,7 @@ XPL xp lpp vreg vss vreg vss gm_unit wscale=32 $ low-pass gain about 1.75 on XPD
 
 * load the P low-pass node
 XPD lpp lpp vreg vss vreg vss gm_unit wscale=16 $ low-pass pole near 2.7 GHz at tt with the array wiring
-XPC lpp vss cap_cmim w=2.6u l=2.6u $ about 10 fF, which lowers the pole just enough for 2 dB of range at fast_hot
+XPC lpp vss cap_cmim w=3.6u l=3.6u $ about 20 fF, which lowers the pole for 2.05 dB of range at fast_hot on the extraction
 
 * invert again onto yp
 XPS lpp yp vreg vss vreg vss gm_unit wscale=10.5 $ 18.4 flat units of low-pass gain, so the zero stays in the right half plane up to a = 7.5 at every corner
@@ -51,7 +51,7 @@ XNL xn lpn vreg vss vreg vss gm_unit wscale=32 $ same as XPL
 
 * load the N low-pass node
 XND lpn lpn vreg vss vreg vss gm_unit wscale=16 $ same as XPD
-XNC lpn vss cap_cmim w=2.6u l=2.6u $ same as XPC
+XNC lpn vss cap_cmim w=3.6u l=3.6u $ same as XPC
 
 * invert again onto yn
 XNS lpn yn vreg vss vreg vss gm_unit wscale=10.5 $ same as XPS
