@@ -59,20 +59,37 @@ def link_eye(folder, order, polarity):
     print(f"eye_ratio = {fraction / channel:.4g}")
 
 
-def wake_records(folder, logic_level, expected=3):
-    time, columns = data.read_named(folder / "wake.dat", ["en", "vreg", "outcm", "iref", "ready", "replica", "bypass", "incm"])
-    spans = wake.split_records(time, columns["en"], logic_level)
-    if len(spans) != expected:
-        raise ValueError(f"wake.dat holds {len(spans)} records of 600 ns, not {expected}")
-    records = []
-    for number, (start, enable, end) in enumerate(spans, start=1):
-        inside = (time >= start) & (time <= end)
-        figures = wake.record_figures(time[inside], {name: value[inside] for name, value in columns.items()}, enable, logic_level)
-        print(f"record {number}, en rising at {enable * 1e9:.2f} ns: " + ", ".join(f"{k} {v:.4g}" for k, v in figures.items()))
-        records.append(figures)
-    for name, value in wake.worst(records).items():
-        for one in value if isinstance(value, list) else [value]:
-            print(f"{name} = {one:.5g}")
+WAKE_COLUMNS = ["en", "clk", "vreg", "outcm", "iref", "ready", "replica", "bypass", "incm"]
+
+
+def wake_record(folder, logic_level, record):
+    time, columns = data.read_named(folder / "wake.dat", WAKE_COLUMNS)
+    first, enable = wake.record_edges(record, time, columns["en"], columns["clk"], logic_level)
+    codes = "minimum" if record == 3 else "maximum"
+    print(f"record {record} at {codes} codes, en rising at {first * 1e9:.2f} ns" +
+          (f" and again at {enable * 1e9:.2f} ns" if enable != first else ""))
+    figures = wake.record_figures(time, columns, enable, logic_level, peaks_from=first)
+
+    # common-mode gain of the chain from the bypass release
+    opened = wake.bypass_opening(time, columns["bypass"], enable)
+    gain, step = wake.cm_gain(time, columns["incm"], columns["outcm"], opened)
+    print(f"bypass opens {(opened - enable) * 1e9:.2f} ns after en; from {wake.CM_GAIN_DELAY * 1e9:g} ns later the "
+          f"input common mode is up to {step * 1e3:.4g} mV off its final value")
+    if gain is None:
+        print(f"cm_gain not printed: the input common mode moves by under {wake.CM_GAIN_LEAST_INPUT * 1e3:g} mV")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    if gain is not None:
+        print(f"cm_gain = {gain:.4g}")
+
+
+def record_number(text):
+    """The record parameter as signoff passes it (1 or 1.0)."""
+    value = float(text)
+    if value != int(value):
+        raise argparse.ArgumentTypeError(f"record {text} is not a whole number")
+    return int(value)
 
 
 def main():
@@ -82,13 +99,17 @@ def main():
     parser.add_argument("--order", type=int, default=9)
     parser.add_argument("--polarity", type=int, choices=[-1, 1], default=1)
     parser.add_argument("--logic", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "1.2")))
+    parser.add_argument("--record", type=record_number, default=os.environ.get("SIGNOFF_RECORD"),
+                        help="wake record (1, 2 or 3), from the record parameter")
     args = parser.parse_args()
     folder = Path(args.folder)
     print(f"reading {args.bench} results in {folder}")
     if args.bench == "link":
         link_eye(folder, args.order, args.polarity)
     elif args.bench == "wake":
-        wake_records(folder, args.logic)
+        if args.record is None:
+            parser.error("the wake bench needs --record or SIGNOFF_RECORD")
+        wake_record(folder, args.logic, args.record)
     else:
         {"precursor": precursor, "postcursor": postcursor}[args.bench](folder)
 

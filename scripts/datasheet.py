@@ -359,14 +359,12 @@ def plot_eye(folders, corner, codes, path):
 
 
 def plot_wake(folders, corner, logic_level, path):
-    run = find_run(folders, "wake", corner)
+    # Each wake record runs in a folder of its own, and the plot shows record 1
+    run = find_run(folders, "wake", f"{corner}_record_1")
     print(f"reading {show(run / 'wake.dat')}")
-    time, columns = data.read_named(run / "wake.dat", ["en", "vreg", "outcm", "iref", "ready"])
-    spans = wake.split_records(time, columns["en"], logic_level)
-    if not spans:
-        raise ValueError(f"{run / 'wake.dat'}: no wake record")
-    start, enable, end = spans[0]
-    inside = (time >= max(start, enable - 20e-9)) & (time <= min(end - 1e-9, enable + 300e-9))
+    time, columns = data.read_named(run / "wake.dat", ["en", "clk", "vreg", "outcm", "iref", "ready"])
+    _, enable = wake.record_edges(1, time, columns["en"], columns["clk"], logic_level)
+    inside = (time >= enable - 20e-9) & (time <= enable + 300e-9)
     since = (time[inside] - enable) * 1e9
 
     plt = pyplot()
@@ -375,7 +373,7 @@ def plot_wake(folders, corner, logic_level, path):
         axes[0].plot(since, columns[name][inside], color=colour, linewidth=1, label=name)
     axes[0].set_ylabel("voltage (V)")
     axes[0].legend(fontsize=7, ncol=4, loc="lower right")
-    axes[0].set_title(f"first wake record at {corner}, maximum codes, en before a clock edge", fontsize=8)
+    axes[0].set_title(f"wake record 1 at {corner}, maximum codes, en before a clock edge", fontsize=8)
     axes[1].plot(since, columns["iref"][inside] * 1e6, color="tab:purple", linewidth=1)
     axes[1].set_ylabel("iref (uA)")
     axes[1].set_xlabel("time from en (ns)")

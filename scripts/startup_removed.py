@@ -11,31 +11,43 @@ FIGURE = "t_ref_settle_ns"
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 
 
+RECORDS = ["1", "2", "3"]
+
+
 def read_log(path):
-    """Corner, figures, row lines and exit status of one signoff sim log of the wake bench."""
+    """Corner, figures of each wake record, row lines and exit status of one signoff sim log of the wake bench."""
     corner = path.stem
     text = path.read_text()
-    figures = None
+    figures = {}
     rows = {}
     status = None
     for line in text.splitlines():
-        if line.startswith(f"wake {corner}: "):
-            if figures is not None:
-                raise ValueError(f"{path}: two figure lines for {corner}")
-            figures = parse_figures(line[len(f"wake {corner}: "):], path)
+        if match := re.match(rf"wake {corner} record=(\d+)(?:\.0)?: (.*)", line):
+            if match[1] in figures:
+                raise ValueError(f"{path}: two figure lines for record {match[1]} at {corner}")
+            figures[match[1]] = parse_figures(match[2], path)
         elif match := re.fullmatch(r"row (\w+), (met|missed|not measured)\b[^:]*: (.*)", line):
             rows[match[1]] = (match[2], match[3])
         elif match := re.fullmatch(r"signoff sim exit status (\d+)", line):
             status = int(match[1])
     if status is None:
         raise ValueError(f"{path}: no exit status, so the run did not finish")
-    if figures is None:
-        raise ValueError(f"{path}: no wake figures at {corner}")
-    if FIGURE not in figures:
-        raise ValueError(f"{path}: no {FIGURE} at {corner}")
+    if sorted(figures) != RECORDS:
+        raise ValueError(f"{path}: wake figures of records {', '.join(sorted(figures)) or 'none'} at {corner}, "
+                         f"not {', '.join(RECORDS)}")
+    for record, found in figures.items():
+        if FIGURE not in found:
+            raise ValueError(f"{path}: no {FIGURE} in record {record} at {corner}")
     if ROW not in rows:
         raise ValueError(f"{path}: no {ROW} row at {corner}")
     return corner, figures, rows, status
+
+
+def every_record_missed(detail):
+    """Whether a missed row's detail leaves no record inside the limit ('3 values from a to b, 3 outside')."""
+    if match := re.search(r"(\d+) values\b.*?(\d+) outside", detail):
+        return match[1] == match[2]
+    return "values" not in detail
 
 
 def parse_figures(text, path):
@@ -62,13 +74,15 @@ def main():
         except (OSError, ValueError) as error:
             problems.append(str(error))
 
-    # Tabulate the figures of every corner that ran
+    # Tabulate the figures of every record at every corner that ran
     if results:
-        names = list(dict.fromkeys(name for _, figures, _, _ in results for name in figures))
-        table = [["figure", *(corner for corner, _, _, _ in results)]]
-        table += [[name, *(figures.get(name, "not printed") for _, figures, _, _ in results)] for name in names]
-        table.append([ROW, *(rows[ROW][0] for _, _, rows, _ in results)])
-        table.append(["signoff sim exit status", *(str(status) for _, _, _, status in results)])
+        columns = [(corner, record, found, rows[ROW][0], str(status))
+                   for corner, figures, rows, status in results for record, found in figures.items()]
+        names = list(dict.fromkeys(name for *_, found, _, _ in columns for name in found))
+        table = [["figure", *(f"{corner} record {record}" for corner, record, *_ in columns)]]
+        table += [[name, *(found.get(name, "not printed") for _, _, found, _, _ in columns)] for name in names]
+        table.append([ROW, *(verdict for *_, verdict, _ in columns)])
+        table.append(["signoff sim exit status", *(status for *_, status in columns)])
         widths = [max(len(line[column]) for line in table) for column in range(len(table[0]))]
         print()
         for line in table:
@@ -79,16 +93,19 @@ def main():
         print(f"\nrows at {corner}:")
         for name, (verdict, detail) in rows.items():
             print(f"  {name}, {verdict}: {detail}")
-        if rows[ROW][0] != "missed":
-            problems.append(f"{ROW} was {rows[ROW][0]} at {corner}, so the settling figure passed a reference "
+        verdict, detail = rows[ROW]
+        if verdict != "missed":
+            problems.append(f"{ROW} was {verdict} at {corner}, so the settling figure passed a reference "
                             "without its start-up")
+        elif not every_record_missed(detail):
+            problems.append(f"{ROW} held in some record at {corner}: {detail}")
 
     print()
     for problem in problems:
         print(f"problem: {problem}")
     if problems:
         return 1
-    print(f"{ROW} missed at every corner ({', '.join(corner for corner, _, _, _ in results)})")
+    print(f"{ROW} missed in every record at every corner ({', '.join(corner for corner, _, _, _ in results)})")
     return 0
 
 

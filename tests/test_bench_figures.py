@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -7,7 +8,7 @@ import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "bench_figures.py"
-NAMES = ["en", "vreg", "outcm", "iref", "ready", "replica", "bypass", "incm"]
+NAMES = ["en", "clk", "vreg", "outcm", "iref", "ready", "replica", "bypass", "incm"]
 
 
 def run(*args):
@@ -22,22 +23,27 @@ def figures(text):
     return found
 
 
-def wake_file(path, records=3):
-    time = np.arange(0, 2112e-9, 0.2e-9)
+def wake_file(path, rises=(11.9e-9,), falls=(), cm_gain=-0.5):
+    """One wake record: en rises (and falls) as given, the figures counted from the last rise."""
+    time = np.arange(0, rises[-1] + 600e-9, 0.2e-9)
     columns = {name: np.zeros_like(time) for name in NAMES}
-    rises = [11.9e-9, 712.1e-9, 1511.9e-9][:records]
-    falls = [611.9e-9, 1312.1e-9, 2200e-9][:records]
-    for rise, fall in zip(rises, falls):
-        on = (time > rise) & (time <= fall)
-        after = np.clip(time - rise, 0, None)
-        columns["en"][on] = 1.2
-        columns["vreg"][on] = 1.13 * (1 - np.exp(-after[on] / 15e-9))
-        columns["replica"][on] = columns["vreg"][on]
-        columns["outcm"][on] = 0.56 * (1 - np.exp(-np.clip(after[on] - 60e-9, 0, None) / 10e-9))
-        columns["incm"][on] = columns["outcm"][on]
-        columns["iref"][on] = 16e-6 * (1 - np.exp(-after[on] / 5e-9))
-        columns["ready"][on & (after > 175e-9)] = 1.2
-        columns["bypass"][on & (after > 20e-9) & (after < 125e-9)] = 3.3
+    edges = np.arange(2e-9, time[-1], 5e-9)
+    columns["clk"] = np.interp(time, np.sort(np.concatenate([edges, edges + 50e-12])),
+                               np.tile([0, 1.2, 1.2, 0], len(edges))[:2 * len(edges)])
+    corners = sorted(list(rises) + list(falls))
+    levels = [1.2 if corner in rises else 0.0 for corner in corners]
+    columns["en"] = np.interp(time, [0] + [t + d for t in corners for d in (0, 50e-12)],
+                              [0] + [level for before, level in zip([0] + levels, levels) for level in (before, level)])
+    after = np.clip(time - rises[-1], 0, None)
+    on = time > rises[-1]
+    columns["vreg"][on] = 1.13 * (1 - np.exp(-after[on] / 15e-9))
+    columns["replica"][on] = columns["vreg"][on]
+    columns["iref"][on] = 16e-6 * (1 - np.exp(-after[on] / 5e-9))
+    columns["ready"][on & (after > 175e-9)] = 1.2
+    columns["bypass"][on & (after > 20e-9) & (after < 125e-9)] = 3.3
+    kick = -1e-3 * np.exp(-np.clip(after - 125e-9, 0, None) / 100e-9) * (after > 125e-9)
+    columns["incm"][on] = 0.56 + kick[on]
+    columns["outcm"][on] = 0.56 * (1 - np.exp(-np.clip(after[on] - 60e-9, 0, None) / 10e-9)) + cm_gain * kick[on]
     rows = [" ".join(["time", *NAMES])] + [" ".join(f"{value:.9e}" for value in row)
                                             for row in zip(time, *(columns[name] for name in NAMES))]
     path.write_text("\n".join(rows) + "\n")
@@ -45,18 +51,52 @@ def wake_file(path, records=3):
 
 def test_wake_figures_from_a_known_file(tmp_path):
     wake_file(tmp_path / "wake.dat")
-    done = run("wake", "--folder", str(tmp_path), "--logic", "1.2")
+    done = run("wake", "--folder", str(tmp_path), "--logic", "1.2", "--record", "1")
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["t_rail_settle_ns"] == [pytest.approx(15 * np.log(100), abs=0.5)]
+    assert found["t_cm_settle_ns"][0] == pytest.approx(60 + 10 * np.log(100), abs=0.5)
+    assert found["t_ready_ns"][0] == pytest.approx(175, abs=0.3)
+    assert found["rail_final_v"][0] == pytest.approx(1.13, rel=1e-4)
+    assert found["cm_gain"] == [pytest.approx(-0.5, rel=0.01)]
+
+
+def test_third_record_counts_from_the_second_rise_and_takes_signoff_s_number(tmp_path):
+    wake_file(tmp_path / "wake.dat", rises=(11.9e-9, 111.9e-9), falls=(91.9e-9,), cm_gain=2.0)
+    done = subprocess.run([sys.executable, str(SCRIPT), "wake", "--folder", str(tmp_path), "--logic", "1.2"],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_RECORD": "3.0"})
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["t_rail_settle_ns"][0] == pytest.approx(15 * np.log(100), abs=0.5)
-    assert found["t_cm_settle_ns"][0] == pytest.approx(60 + 10 * np.log(100), abs=0.5)
-    assert found["t_ready_ns"][0] == pytest.approx(175, abs=0.3)
-    assert len(found["rail_final_v"]) == 3
+    assert found["cm_gain"] == [pytest.approx(2.0, rel=0.01)]
 
 
-def test_wake_figures_need_three_records(tmp_path):
-    wake_file(tmp_path / "wake.dat", records=2)
-    assert run("wake", "--folder", str(tmp_path), "--logic", "1.2").returncode != 0
+def test_wake_figures_refuse_the_wrong_record(tmp_path):
+    wake_file(tmp_path / "wake.dat")
+    for record in ("2", "3", "4", "1.5"):
+        assert run("wake", "--folder", str(tmp_path), "--logic", "1.2", "--record", record).returncode != 0, record
+
+
+def test_wake_figures_need_a_record_number(tmp_path):
+    wake_file(tmp_path / "wake.dat")
+    done = subprocess.run([sys.executable, str(SCRIPT), "wake", "--folder", str(tmp_path), "--logic", "1.2"],
+                          capture_output=True, text=True, env={k: v for k, v in os.environ.items() if k != "SIGNOFF_RECORD"})
+    assert done.returncode != 0
+
+
+def test_small_common_mode_step_prints_no_gain(tmp_path):
+    wake_file(tmp_path / "wake.dat")
+    text = (tmp_path / "wake.dat").read_text().splitlines()
+    header = text[0].split()
+    rows = [[float(word) for word in line.split()] for line in text[1:]]
+    column = header.index("incm")
+    for row in rows:
+        row[column] = 0.56
+    (tmp_path / "wake.dat").write_text("\n".join([text[0]] + [" ".join(f"{v:.9e}" for v in row) for row in rows]) + "\n")
+    done = run("wake", "--folder", str(tmp_path), "--logic", "1.2", "--record", "1")
+    assert done.returncode == 0, done.stderr
+    assert "cm_gain" not in figures(done.stdout)
+    assert "cm_gain not printed" in done.stdout
 
 
 @pytest.mark.parametrize("bench", ["precursor", "postcursor", "link", "wake"])

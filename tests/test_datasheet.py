@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import datasheet
@@ -177,3 +178,42 @@ def test_script_fails_without_values(tmp_path):
     assert done.returncode != 0
     assert "values.csv: no such file" in done.stdout
     assert (tmp_path / "datasheet.md").read_text() == f"{datasheet.BEGIN}\n{datasheet.END}\n"
+
+
+# Wake records, each in a folder of its own
+
+def test_record_run_folder_from_its_where_entry():
+    assert datasheet.run_folder_name(datasheet.run_of("slow_cold record=2")) == "slow_cold_record_2"
+    assert datasheet.corner_of("slow_cold record=2") == "slow_cold"
+
+
+def write_wake_record(folder, rise):
+    time = np.arange(0, rise + 600e-9, 0.1e-9)
+    edges = np.arange(2e-9, time[-1], 5e-9)
+    clock = np.interp(time, np.sort(np.concatenate([edges, edges + 50e-12])),
+                      np.tile([0, 1.2, 1.2, 0], len(edges))[:2 * len(edges)])
+    enable = np.interp(time, [0, rise, rise + 50e-12], [0, 0, 1.2])
+    after = np.clip(time - rise, 0, None)
+    vreg = 1.13 * (1 - np.exp(-after / 15e-9))
+    columns = [enable, clock, vreg, vreg / 2, 16e-6 * (after > 5e-9), 1.2 * (after > 175e-9)]
+    folder.mkdir(parents=True)
+    lines = ["time en clk vreg outcm iref ready"] + [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *columns)]
+    (folder / "wake.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_wake_plot_reads_record_1(tmp_path):
+    write_wake_record(tmp_path / "spec" / "wake" / "tt_record_1", 11.9e-9)
+    datasheet.plot_wake([tmp_path / "spec"], "tt", 1.2, tmp_path / "wake.png")
+    assert (tmp_path / "wake.png").stat().st_size > 0
+
+
+def test_wake_plot_refuses_a_record_after_the_clock_edge(tmp_path):
+    write_wake_record(tmp_path / "spec" / "wake" / "tt_record_1", 12.1e-9)
+    with pytest.raises(ValueError):
+        datasheet.plot_wake([tmp_path / "spec"], "tt", 1.2, tmp_path / "wake.png")
+
+
+def test_wake_plot_needs_the_record_folder(tmp_path):
+    write_wake_record(tmp_path / "spec" / "wake" / "tt", 11.9e-9)
+    with pytest.raises(ValueError, match="tt_record_1"):
+        datasheet.plot_wake([tmp_path / "spec"], "tt", 1.2, tmp_path / "wake.png")

@@ -116,18 +116,6 @@ def test_record_figures_of_known_waveforms():
     assert figures["input_cm_error_at_bypass_pct"] == pytest.approx(0, abs=0.1)
 
 
-def test_worst_over_records_in_either_order():
-    fast = wake.record_figures(TIME, record(), ENABLE, 1.2)
-    slow = wake.record_figures(TIME, record(rail_tau=20e-9, cm_delay=150e-9, ready_at=180e-9, peak=1.4), ENABLE, 1.2)
-    for records in ([fast, slow], [slow, fast]):
-        result = wake.worst(records)
-        assert result["t_rail_settle_ns"] == pytest.approx(slow["t_rail_settle_ns"])
-        assert result["t_cm_settle_ns"] == pytest.approx(slow["t_cm_settle_ns"])
-        assert result["t_ready_ns"] == pytest.approx(fast["t_ready_ns"])
-        assert result["ready_margin_ns"] == pytest.approx(slow["ready_margin_ns"])
-        assert result["rail_peak_v"] == pytest.approx(slow["rail_peak_v"])
-
-
 def test_a_bypass_that_never_opens_fails():
     columns = record()
     columns["bypass"] = np.zeros_like(TIME)
@@ -135,22 +123,108 @@ def test_a_bypass_that_never_opens_fails():
         wake.record_figures(TIME, columns, ENABLE, 1.2)
 
 
-def test_worst_needs_a_record():
-    with pytest.raises(ValueError):
-        wake.worst([])
-
-
-def test_split_records_keeps_long_records_from_the_second_rise():
-    time = np.linspace(0, 2000e-9, 200001)
+def enable_and_clock(rises, falls, end=720e-9):
+    time = np.linspace(0, end, int(end / 0.05e-9) + 1)
     enable = np.zeros_like(time)
-    for rise, fall in ((10e-9, 620e-9), (700e-9, 780e-9), (800e-9, 1410e-9), (1500e-9, 1600e-9)):
+    for rise, fall in zip(rises, falls + [1.0]):
         enable[(time > rise) & (time <= fall)] = 1.2
-    spans = wake.split_records(time, enable, 1.2)
-    assert len(spans) == 2
-    assert spans[0][1] == pytest.approx(10e-9, abs=0.02e-9)
-    assert spans[1][0] == pytest.approx(780e-9, abs=0.02e-9)
-    assert spans[1][1] == pytest.approx(800e-9, abs=0.02e-9)
-    assert spans[1][2] == pytest.approx(1410e-9, abs=0.02e-9)
+    clock = np.where((time - 2e-9) % 10e-9 < 5e-9, 1.2, 0.0) * (time >= 2e-9)
+    return time, enable, clock
+
+
+def test_record_edges_of_each_record():
+    time, enable, clock = enable_and_clock([11.9e-9], [])
+    first, last = wake.record_edges(1, time, enable, clock, 1.2)
+    assert first == pytest.approx(11.9e-9, abs=0.06e-9) and last == first
+    time, enable, clock = enable_and_clock([12.1e-9], [])
+    assert wake.record_edges(2, time, enable, clock, 1.2)[0] == pytest.approx(12.1e-9, abs=0.06e-9)
+    time, enable, clock = enable_and_clock([11.9e-9, 111.9e-9], [91.9e-9])
+    first, last = wake.record_edges(3, time, enable, clock, 1.2)
+    assert first == pytest.approx(11.9e-9, abs=0.06e-9)
+    assert last == pytest.approx(111.9e-9, abs=0.06e-9)
+
+
+def test_record_edges_refuse_the_wrong_side_of_the_clock_or_a_missing_drop():
+    time, enable, clock = enable_and_clock([11.9e-9], [])
+    with pytest.raises(ValueError):
+        wake.record_edges(2, time, enable, clock, 1.2)
+    time, enable, clock = enable_and_clock([12.1e-9], [])
+    with pytest.raises(ValueError):
+        wake.record_edges(1, time, enable, clock, 1.2)
+    with pytest.raises(ValueError):
+        wake.record_edges(3, time, enable, clock, 1.2)
+    with pytest.raises(ValueError):
+        wake.record_edges(4, time, enable, clock, 1.2)
+    time, enable, clock = enable_and_clock([11.9e-9, 81.9e-9], [41.9e-9])
+    with pytest.raises(ValueError, match="not 80 ns after for 20 ns"):
+        wake.record_edges(3, time, enable, clock, 1.2)
+
+
+def test_record_edges_refuse_a_short_record():
+    time, enable, clock = enable_and_clock([11.9e-9], [], end=500e-9)
+    with pytest.raises(ValueError):
+        wake.record_edges(1, time, enable, clock, 1.2)
+
+
+def test_peaks_count_from_the_first_rise():
+    columns = record()
+    settled_peak = columns["vreg"][TIME >= ENABLE].max()
+    columns["vreg"][(TIME > 5e-9) & (TIME < 8e-9)] = 1.45
+    columns["replica"] = columns["vreg"] + 0.01
+    late = wake.record_figures(TIME, columns, ENABLE, 1.2)
+    early = wake.record_figures(TIME, columns, ENABLE, 1.2, peaks_from=4e-9)
+    assert late["rail_peak_v"] == pytest.approx(settled_peak, abs=1e-9)
+    assert early["rail_peak_v"] == pytest.approx(1.45, abs=1e-9)
+    assert early["replica_peak_v"] == pytest.approx(1.46, abs=1e-9)
+    assert early["t_rail_settle_ns"] == late["t_rail_settle_ns"]
+
+
+def common_mode(gain, step, opened=150e-9):
+    """Input common mode kicked by step at the bypass release, decaying in 100 ns; output gain times it, plus a
+    fast 5 mV ring in the first 10 ns and a drift that ends before the fit."""
+    time = np.linspace(0, 700e-9, 14001)
+    after = np.clip(time - opened, 0, None)
+    kick = step * np.exp(-after / 100e-9) * (time >= opened)
+    incm = 0.55 + kick
+    ring = 5e-3 * np.exp(-after / 2e-9) * np.sin(after / 1e-9) * (time >= opened)
+    outcm = 0.6 + gain * kick + ring + 2e-3 * np.exp(-time / 10e-9)
+    return time, incm, outcm, opened
+
+
+@pytest.mark.parametrize("gain", [-5.0, -0.2, 0.01, 3.0])
+def test_cm_gain_of_a_known_chain(gain):
+    time, incm, outcm, opened = common_mode(gain, -1e-3)
+    found, step = wake.cm_gain(time, incm, outcm, opened)
+    assert found == pytest.approx(gain, rel=0.01, abs=1e-3)
+    assert step == pytest.approx(1e-3 * np.exp(-0.4), rel=0.01)
+
+
+def test_cm_gain_keeps_its_sign_for_either_step():
+    time, incm, outcm, opened = common_mode(-2.0, 2e-3)
+    assert wake.cm_gain(time, incm, outcm, opened)[0] == pytest.approx(-2.0, rel=0.01)
+    time, incm, outcm, opened = common_mode(2.0, -2e-3)
+    assert wake.cm_gain(time, incm, outcm, opened)[0] == pytest.approx(2.0, rel=0.01)
+
+
+def test_cm_gain_refuses_a_step_too_small_to_divide_by():
+    time, incm, outcm, opened = common_mode(-2.0, 0.1e-3)
+    gain, step = wake.cm_gain(time, incm, outcm, opened)
+    assert gain is None
+    assert step < wake.CM_GAIN_LEAST_INPUT
+
+
+def test_cm_gain_refuses_garbled_waveforms():
+    time, incm, outcm, opened = common_mode(-2.0, 1e-3)
+    broken = incm.copy()
+    broken[9000] = np.nan
+    with pytest.raises(ValueError):
+        wake.cm_gain(time, broken, outcm, opened)
+    with pytest.raises(ValueError):
+        wake.cm_gain(time, incm[:-5], outcm, opened)
+    with pytest.raises(ValueError):
+        wake.cm_gain(time[::-1], incm, outcm, opened)
+    with pytest.raises(ValueError):
+        wake.cm_gain(time, incm, outcm, 620e-9)
 
 
 def test_zero_threshold_sees_a_baseline_shift():

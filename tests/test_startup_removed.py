@@ -24,19 +24,30 @@ def table_row(text, name):
 def test_missed_row_is_tabulated_and_passes():
     done = run(CASES / "missed" / "tt.log")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert table_row(done.stdout, "t_ref_settle_ns") == ["600.07"]
-    assert table_row(done.stdout, "ready_margin_ns") == ["-429.83"]
-    assert table_row(done.stdout, "rail_final_v") == ["-0.0020714", "to", "0.0077783"]
-    assert table_row(done.stdout, "reference_startup") == ["missed"]
-    assert table_row(done.stdout, "signoff sim exit status") == ["1"]
+    assert table_row(done.stdout, "figure") == ["tt", "record", "1", "tt", "record", "2", "tt", "record", "3"]
+    assert table_row(done.stdout, "t_ref_settle_ns") == ["600.07"] * 3
+    assert table_row(done.stdout, "ready_margin_ns") == ["-429.82", "-429.83", "-429.82"]
+    assert table_row(done.stdout, "cm_gain") == ["0.0121", "not", "printed", "-0.0332"]
+    assert table_row(done.stdout, "reference_startup") == ["missed"] * 3
+    assert table_row(done.stdout, "signoff sim exit status") == ["1"] * 3
 
 
 def test_met_row_fails_but_is_still_tabulated():
     done = run(CASES / "missed" / "tt.log", CASES / "met" / "tt.log")
     assert done.returncode == 1
-    assert table_row(done.stdout, "t_ref_settle_ns") == ["600.07", "48.5"]
-    assert table_row(done.stdout, "reference_startup") == ["missed", "met"]
+    assert table_row(done.stdout, "t_ref_settle_ns") == ["600.07"] * 3 + ["48.5", "48.6", "48.4"]
+    assert table_row(done.stdout, "reference_startup") == ["missed"] * 3 + ["met"] * 3
     assert "problem: reference_startup was met at tt" in done.stdout
+
+
+def test_row_met_in_one_record_fails(tmp_path):
+    text = (CASES / "missed" / "tt.log").read_text().replace(
+        "600.07 ns (at most 200) at tt record=1; 3 values from 600.07 to 600.07, 3 outside\nrow wake_ready,",
+        "600.07 ns (at most 200) at tt record=1; 3 values from 48.5 to 600.07, 2 outside\nrow wake_ready,")
+    (tmp_path / "tt.log").write_text(text)
+    done = run(tmp_path / "tt.log")
+    assert done.returncode == 1
+    assert "problem: reference_startup held in some record at tt" in done.stdout
 
 
 def test_crashed_run_fails():
@@ -45,8 +56,17 @@ def test_crashed_run_fails():
     assert "cannot read figure" in done.stdout
 
 
+def test_missing_record_fails(tmp_path):
+    text = "\n".join(line for line in (CASES / "missed" / "tt.log").read_text().splitlines()
+                     if not line.startswith("wake tt record=3:"))
+    (tmp_path / "tt.log").write_text(text)
+    done = run(tmp_path / "tt.log")
+    assert done.returncode == 1
+    assert "records 1, 2 at tt" in done.stdout
+
+
 def test_garbled_figure_fails(tmp_path):
-    text = (CASES / "missed" / "tt.log").read_text().replace("t_ref_settle_ns=600.07", "t_ref_settle_ns=6O0.07")
+    text = (CASES / "missed" / "tt.log").read_text().replace("t_ref_settle_ns=600.07", "t_ref_settle_ns=6O0.07", 1)
     (tmp_path / "tt.log").write_text(text)
     done = run(tmp_path / "tt.log")
     assert done.returncode == 1
@@ -55,7 +75,7 @@ def test_garbled_figure_fails(tmp_path):
 
 def test_missing_figure_row_or_status_fails(tmp_path):
     text = (CASES / "missed" / "tt.log").read_text()
-    cuts = {"figure": text.replace("t_ref_settle_ns=600.07, ", ""),
+    cuts = {"figure": text.replace("t_ref_settle_ns=600.07, ", "", 1),
             "row": "\n".join(line for line in text.splitlines() if "reference_startup" not in line),
             "status": "\n".join(line for line in text.splitlines() if "exit status" not in line)}
     for name, cut in cuts.items():
