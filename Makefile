@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares offset-nodesets sequencer sequencer-flow datasheet startup-removed clean
+.PHONY: all setup build rtl stimulus layout extracted layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares offset-nodesets bias-nodesets sequencer sequencer-flow datasheet startup-removed clean
 
 all: build
 
@@ -97,6 +97,19 @@ offset-nodesets: build
 	 --command "make offset-nodesets, which runs benches/offset_record.sp at tt on the schematic" \
 	 > $(OFFSET_RECORD)/offset_nodesets.inc
 	mv $(OFFSET_RECORD)/offset_nodesets.inc benches/offset_nodesets.inc
+
+# The benches that build the chip's bias start every operating point from the bias of their corner, written by
+# bias-nodesets from one operating point a corner. The record bench runs from a configuration of its own in build.
+BIAS_RECORD := build/bias_nodesets
+BIAS_CORNERS := tt,slow_cold,fast_hot
+bias-nodesets: build
+	mkdir -p $(BIAS_RECORD)
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "bias_record"\ndeck = "benches/bias_record.sp"\n' \
+	 > $(BIAS_RECORD)/record.toml
+	signoff sim $(BIAS_RECORD)/record.toml bias_record --corner $(BIAS_CORNERS) --samples 0 -j 3 --out $(BIAS_RECORD)/run
+	$(PYTHON) scripts/bias_nodesets.py $(BIAS_RECORD)/run/spec/bias_record \
+	 --command "make bias-nodesets, which runs benches/bias_record.sp at $(BIAS_CORNERS)" > $(BIAS_RECORD)/bias_nodesets.inc
+	mv $(BIAS_RECORD)/bias_nodesets.inc benches/bias_nodesets.inc
 
 mismatch-shares: build
 	$(PYTHON) scripts/mismatch_shares.py --corner fast_hot --samples 20 --jobs 3

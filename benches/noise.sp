@@ -39,6 +39,10 @@ XWYN yn vss cparasitic c=8f
 
 .include slicer_load.inc
 
+* Start the operating points from the bias of this corner, because from zero each spent seconds in gmin
+* stepping. Node sets seed the solution and are then released, so a stale value only costs time.
+.include bias_nodesets.inc
+
 .control
 * integrate output noise, 10 MHz to 10 GHz
 * The figure is an estimate from .noise, because ngspice has no periodic noise. The slicer is held in reset.

@@ -52,6 +52,10 @@ Xwire_yp_fixed yp_fixed vss cparasitic c=8f
 Xwire_yn_fixed yn_fixed vss cparasitic c=8f
 
 .include slicer_load.inc
+* Start the operating points from the bias of this corner, because from zero each spent seconds in gmin
+* stepping. Node sets seed the solution and are then released, so a stale value only costs time.
+.include bias_nodesets.inc
+
 .save v(outp) v(outn) v(outp_fixed) v(outn_fixed) v(vreg)
 
 .control

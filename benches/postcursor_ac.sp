@@ -60,6 +60,10 @@ IOUT 0 outp dc 0 ac 0
 .include ../cells/precursor.sp
 
 
+* Start every operating point from the bias of this corner, because from zero each of the 18 spent about 3 s in
+* gmin stepping. Node sets seed the solution and are then released, so a stale value only costs time.
+.include bias_nodesets.inc
+
 .save v(yp) v(yn) v(outp) v(outn) v(at0)
 
 .control

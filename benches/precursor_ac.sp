@@ -57,6 +57,10 @@ XWYN yn vss cparasitic c=8f
 .include ../cells/postcursor.sp
 
 
+* Start every operating point from the bias of this corner, because from zero each of the 18 spent about 3 s in
+* gmin stepping. Node sets seed the solution and are then released, so a stale value only costs time.
+.include bias_nodesets.inc
+
 .save v(xp) v(xn) v(yp) v(yn) v(vddl)
 
 .control

@@ -12,7 +12,7 @@ xbypass_shift logic_low bypass_h bypass_unused vddl vdd33 0 level_shifter
 
 * load the chip's rail with the chain at maximum codes
 xref iref en_h enb_h vdd33 0 cgm_ref
-xreg iref vreg en_h enb_h charge_h vdd33 0 rail_regulator
+xrail iref vreg en_h enb_h charge_h vdd33 0 rail_regulator
 vcode_on code_on 0 {vddl}
 vquiet quiet_source 0 0.6
 rquiet quiet_source quiet 25
@@ -86,6 +86,10 @@ xhalf14 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
 xhalf15 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
 xhalf16 in_half out_half vreg 0 vreg 0 gm_unit wscale=0.5
 vam_half out_half trip_half 0
+
+* Start both analyses from the bias of this corner, because from zero each spent about 4 s in gmin stepping.
+* Node sets seed the solution and are then released, so a stale value only costs time.
+.include bias_nodesets.inc
 
 .control
 op

@@ -45,6 +45,10 @@ Xwire_en en_h vss cparasitic c=20f
 Xwire_enb enb_h vss cparasitic c=20f
 
 .include ../benches/slicer_load.inc
+* Start the operating points from the bias of this corner, because from zero each spent seconds in gmin
+* stepping. Node sets seed the solution and are then released, so a stale value only costs time.
+.include ../benches/bias_nodesets.inc
+
 .save v(outp) v(outn)
 
 .control
