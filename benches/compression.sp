@@ -48,6 +48,10 @@ XWYN yn vss cparasitic c=8f
 
 .include slicer_load.inc
 
+* Start the operating points from the bias of this corner, because from zero each spent seconds in gmin
+* stepping. Node sets seed the solution and are then released, so a stale value only costs time.
+.include bias_nodesets.inc
+
 .save v(inp) v(inn) v(outp) v(outn)
 
 .control
@@ -56,11 +60,12 @@ set p1db = 0
 set last_in = 0
 set last_gain = 0
 
-* step the source amplitude, take the fundamental over the last 4 cycles
+* Step the source amplitude and take the fundamental over the last 4 cycles. The 5 ps grid is for the Fourier
+* sums, and the 10 ps largest step keeps the gains within 0.01 dB of a 5 ps one at half the time.
 foreach amplitude 0.02 0.1 0.2 0.3
   alter VSP sin = [ 0 $amplitude 1.25g ]
   alter VSN sin = [ 0 -$amplitude 1.25g ]
-  tran 5p 7n 3.8n
+  tran 5p 7n 3.8n 10p
   linearize v(inp) v(inn) v(outp) v(outn)
   let phase = 2 * pi * 1.25e9 * time
   let vin = v(inp) - v(inn)
