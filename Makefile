@@ -99,7 +99,7 @@ offset-nodesets: build
 	mv $(OFFSET_RECORD)/offset_nodesets.inc benches/offset_nodesets.inc
 
 # The benches that build the chip's bias start every operating point from the bias of their corner, written by
-# bias-nodesets from one operating point a corner. The record bench runs from a configuration of its own in build.
+# bias-nodesets from one operating point a corner. The loop bench's two copies of the bias get theirs apart. The record bench runs from a configuration of its own in build.
 BIAS_RECORD := build/bias_nodesets
 BIAS_CORNERS := tt,slow_cold,fast_hot
 bias-nodesets: build
@@ -109,7 +109,9 @@ bias-nodesets: build
 	signoff sim $(BIAS_RECORD)/record.toml bias_record --corner $(BIAS_CORNERS) --samples 0 -j 3 --out $(BIAS_RECORD)/run
 	$(PYTHON) scripts/bias_nodesets.py $(BIAS_RECORD)/run/spec/bias_record \
 	 --command "make bias-nodesets, which runs benches/bias_record.sp at $(BIAS_CORNERS)" > $(BIAS_RECORD)/bias_nodesets.inc
-	mv $(BIAS_RECORD)/bias_nodesets.inc benches/bias_nodesets.inc
+	$(PYTHON) scripts/bias_nodesets.py $(BIAS_RECORD)/run/spec/bias_record --suffixes _max,_min \
+	 --command "make bias-nodesets, which runs benches/bias_record.sp at $(BIAS_CORNERS)" > $(BIAS_RECORD)/loop_nodesets.inc
+	mv $(BIAS_RECORD)/bias_nodesets.inc $(BIAS_RECORD)/loop_nodesets.inc benches/
 
 mismatch-shares: build
 	$(PYTHON) scripts/mismatch_shares.py --corner fast_hot --samples 20 --jobs 3

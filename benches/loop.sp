@@ -18,7 +18,7 @@ rquiet quiet_source quiet 25
 
 * load the rail with the whole chain at maximum codes
 xref_max iref_max en_h enb_h vdd33 0 cgm_ref
-xreg_max iref_max vreg_max en_h enb_h charge_h vdd33 0 rail_regulator
+xrail_max iref_max vreg_max en_h enb_h charge_h vdd33 0 rail_regulator
 xin_max quiet quiet xp_max xn_max bypass_h vreg_max 0 input_bias
 xpre_max xp_max xn_max yp_max yn_max code_on code_on code_on code_on code_on vreg_max 0 precursor
 xpost_max yp_max yn_max outp_max outn_max code_on code_on code_on code_on code_on vreg_max 0 postcursor
@@ -27,7 +27,7 @@ xslicer_max outp_max outn_max vreg_max 0 slicer_load
 
 * repeat at minimum codes
 xref_min iref_min en_h enb_h vdd33 0 cgm_ref
-xreg_min iref_min vreg_min en_h enb_h charge_h vdd33 0 rail_regulator
+xrail_min iref_min vreg_min en_h enb_h charge_h vdd33 0 rail_regulator
 xin_min quiet quiet xp_min xn_min bypass_h vreg_min 0 input_bias
 xpre_min xp_min xn_min yp_min yn_min code_off code_off code_off code_off code_off vreg_min 0 precursor
 xpost_min yp_min yn_min outp_min outn_min code_off code_off code_off code_off code_off vreg_min 0 postcursor
@@ -39,16 +39,20 @@ xslicer_min outp_min outn_min vreg_min 0 slicer_load
 * Tian probes across the pass-gate resistor XR2
 * A current J across a resistor R equals a series source J*R, so the voltage
 * injection needs R. The copy below is the same rppd as XR2 and gives it.
-ijmax xreg_max.pg xreg_max.pgate dc 0 ac 0
-iimax 0 xreg_max.pg dc 0 ac 0
-ijmin xreg_min.pg xreg_min.pgate dc 0 ac 0
-iimin 0 xreg_min.pg dc 0 ac 0
+ijmax xrail_max.pg xrail_max.pgate dc 0 ac 0
+iimax 0 xrail_max.pg dc 0 ac 0
+ijmin xrail_min.pg xrail_min.pgate dc 0 ac 0
+iimin 0 xrail_min.pg dc 0 ac 0
 vrcal rcal 0 1
 xrcal rcal 0 0 rppd w=1u l=4u
 
+* Start every operating point from the bias of this corner, in both copies, because from zero each spent seconds
+* in gmin stepping. Node sets seed the solution and are then released, so a stale value only costs time.
+.include loop_nodesets.inc
+
 .control
-save v(vreg_max) v(vreg_min) v(xreg_max.pg) v(xreg_max.pgate) v(xreg_min.pg) v(xreg_min.pgate) i(vrcal)
-save @n.xreg_max.xm11.nsg13_hv_pmos[ids] @n.xreg_min.xm11.nsg13_hv_pmos[ids]
+save v(vreg_max) v(vreg_min) v(xrail_max.pg) v(xrail_max.pgate) v(xrail_min.pg) v(xrail_min.pgate) i(vrcal)
+save @n.xrail_max.xm11.nsg13_hv_pmos[ids] @n.xrail_min.xm11.nsg13_hv_pmos[ids]
 op
 let rg = -1/i(vrcal)
 let gg = 1/rg
@@ -56,8 +60,8 @@ let rail_max_codes = v(vreg_max)
 let rail_min_codes = v(vreg_min)
 
 * read the rail load from the pass device, which carries all of it at dc
-let load_max_codes_ma = 1e3 * abs(@n.xreg_max.xm11.nsg13_hv_pmos[ids])
-let load_min_codes_ma = 1e3 * abs(@n.xreg_min.xm11.nsg13_hv_pmos[ids])
+let load_max_codes_ma = 1e3 * abs(@n.xrail_max.xm11.nsg13_hv_pmos[ids])
+let load_min_codes_ma = 1e3 * abs(@n.xrail_min.xm11.nsg13_hv_pmos[ids])
 let load_change_pct = 100 * (load_min_codes_ma / load_max_codes_ma - 1)
 print load_max_codes_ma load_min_codes_ma load_change_pct
 
@@ -65,8 +69,8 @@ print load_max_codes_ma load_min_codes_ma load_change_pct
 alter @ijmax[acmag] = gg
 alter @ijmin[acmag] = gg
 ac dec 40 1e4 1e10
-let tv_max = -v(xreg_max.pg)/(v(xreg_max.pg)+1)
-let tv_min = -v(xreg_min.pg)/(v(xreg_min.pg)+1)
+let tv_max = -v(xrail_max.pg)/(v(xrail_max.pg)+1)
+let tv_min = -v(xrail_min.pg)/(v(xrail_min.pg)+1)
 
 * current injection
 alter @ijmax[acmag] = 0
@@ -74,8 +78,8 @@ alter @ijmin[acmag] = 0
 alter @iimax[acmag] = 1
 alter @iimin[acmag] = 1
 ac dec 40 1e4 1e10
-let ib_max = (v(xreg_max.pg)-v(xreg_max.pgate))/op1.rg
-let ib_min = (v(xreg_min.pg)-v(xreg_min.pgate))/op1.rg
+let ib_max = (v(xrail_max.pg)-v(xrail_max.pgate))/op1.rg
+let ib_min = (v(xrail_min.pg)-v(xrail_min.pgate))/op1.rg
 let ti_max = (1-ib_max)/ib_max
 let ti_min = (1-ib_min)/ib_min
 

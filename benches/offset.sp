@@ -37,6 +37,9 @@ xslicer outp outn vreg vss slicer_load
 * start from the settled chip, written by make offset-nodesets
 * ngspice ignores, with a warning, a node set on a net that an extracted array names otherwise.
 .include offset_nodesets.inc
+* Replace the tt values of the bias nodes with those of this corner, because from tt's the slow_cold samples
+* fell back to gmin stepping.
+.include bias_nodesets.inc
 .save v(vreg) v(outp) v(outn)
 
 .control

@@ -59,11 +59,22 @@ def nodeset_lines(corners):
     return lines
 
 
+def with_suffix(voltages, suffix):
+    """The same nodes in a copy of the bias whose nets and instances end in suffix (vreg_max, xrail_max.cg)."""
+    renamed = {}
+    for name, value in voltages.items():
+        top, dot, rest = name.partition(".")
+        renamed[f"{top}{suffix}{dot}{rest}"] = value
+    return renamed
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=Path, help="folder with one CORNER/bias_record.raw for each corner")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "rodlink_eq.toml")
     parser.add_argument("--command", required=True, help="the command that wrote the include, for its first line")
+    parser.add_argument("--suffixes", default="", help="write the node sets for copies of the bias named with these "
+                        "suffixes, with commas between them (_max,_min)")
     args = parser.parse_args()
     try:
         supplies = corner_supplies(args.config)
@@ -73,7 +84,11 @@ def main():
             print(f"reading {path}", file=sys.stderr)
             if not path.is_file():
                 raise ValueError(f"{path}: no such file")
-            corners.append((vdd, bias_voltages(read_last_point(path.read_text()))))
+            found = bias_voltages(read_last_point(path.read_text()))
+            suffixes = [suffix for suffix in args.suffixes.split(",") if suffix]
+            if suffixes:
+                found = {name: value for suffix in suffixes for name, value in with_suffix(found, suffix).items()}
+            corners.append((vdd, found))
         lines = nodeset_lines(corners)
     except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"bias_nodesets: {error}", file=sys.stderr)

@@ -93,3 +93,8 @@ def test_script_fails_on_a_missing_corner_or_a_garbled_record(tmp_path):
     done = run(tmp_path / "garbled")
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def test_copies_of_the_bias_take_the_suffix_after_the_instance_or_net():
+    renamed = bias_nodesets.with_suffix({"vreg": 1.1, "iref": 2.4, "xrail.pg": 2.0, "xref.n1": 0.7}, "_max")
+    assert renamed == {"vreg_max": 1.1, "iref_max": 2.4, "xrail_max.pg": 2.0, "xref_max.n1": 0.7}
