@@ -56,10 +56,16 @@ layout-pictures: layout
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
+# Run the arrays' own configurations beside the lane's, because they are short and the lane's run is the critical
+# path. Their logs are printed when they end, and the target fails if any of the three fails.
 signoff: build extracted
-	signoff run $(CONFIG)
-	signoff run signoff/precursor.toml
-	signoff run signoff/postcursor.toml
+	mkdir -p build/logs
+	signoff run signoff/precursor.toml > build/logs/precursor.log 2>&1 & precursor=$$!; \
+	signoff run signoff/postcursor.toml > build/logs/postcursor.log 2>&1 & postcursor=$$!; \
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	wait $$precursor || status=$$?; cat build/logs/precursor.log; \
+	wait $$postcursor || status=$$?; cat build/logs/postcursor.log; \
+	exit $$status
 
 # Check the datasheet codes against the worst-corner code-pair search on this run's own stage responses
 RUN_RESPONSES := build/signoff/rodlink_eq/spec

@@ -1,66 +1,66 @@
 * Written by make offset-nodesets, which runs benches/offset_record.sp at tt on the schematic
-.nodeset v(bypass_h)=8.24768e-10
-.nodeset v(charge_h)=6.60704e-10
+.nodeset v(bypass_h)=8.25775e-10
+.nodeset v(charge_h)=6.60737e-10
 .nodeset v(en_h)=3.3
-.nodeset v(enb_h)=6.62461e-10
+.nodeset v(enb_h)=6.62468e-10
 .nodeset v(inn)=0.6
 .nodeset v(inp)=0.6
 .nodeset v(iref)=2.42638
-.nodeset v(outn)=0.575951
-.nodeset v(outp)=0.575951
+.nodeset v(outn)=0.575928
+.nodeset v(outp)=0.575928
 .nodeset v(vreg)=1.13428
-.nodeset v(xdummies.a0_off)=4.20876e-08
-.nodeset v(xdummies.a0_on)=1.13428
-.nodeset v(xdummies.a1_off)=1.13428
-.nodeset v(xdummies.a1_on)=1.59934e-07
+.nodeset v(xdummies.a0_off)=1.13428
+.nodeset v(xdummies.a0_on)=1.18579e-07
+.nodeset v(xdummies.a1_off)=4.20192e-08
+.nodeset v(xdummies.a1_on)=1.13428
 .nodeset v(xdummies.at0_off)=4.18463e-08
 .nodeset v(xdummies.at0_on)=1.13428
 .nodeset v(xdummies.at1_off)=1.13428
 .nodeset v(xdummies.at1_on)=2.42645e-07
 .nodeset v(xdummies.at2_off)=1.13428
 .nodeset v(xdummies.at2_on)=2.42645e-07
-.nodeset v(xdummies.b0_off)=4.20876e-08
-.nodeset v(xdummies.b0_on)=1.13428
+.nodeset v(xdummies.b0_off)=1.13428
+.nodeset v(xdummies.b0_on)=1.18579e-07
 .nodeset v(xdummies.b1_off)=1.13428
 .nodeset v(xdummies.b1_on)=1.59934e-07
-.nodeset v(xdummies.bt0_off)=1.13428
-.nodeset v(xdummies.bt0_on)=2.42645e-07
+.nodeset v(xdummies.bt0_off)=4.18463e-08
+.nodeset v(xdummies.bt0_on)=1.13428
 .nodeset v(xdummies.bt1_off)=1.13428
 .nodeset v(xdummies.bt1_on)=2.42645e-07
 .nodeset v(xdummies.bt2_off)=1.13428
 .nodeset v(xdummies.bt2_on)=2.42645e-07
-.nodeset v(xdummies.dummy_na0)=1.66942e-07
-.nodeset v(xdummies.dummy_na1)=0.575731
-.nodeset v(xdummies.dummy_nb0)=1.66942e-07
+.nodeset v(xdummies.dummy_na0)=0.575731
+.nodeset v(xdummies.dummy_na1)=3.27197e-07
+.nodeset v(xdummies.dummy_nb0)=0.575731
 .nodeset v(xdummies.dummy_nb1)=0.575731
-.nodeset v(xdummies.dummy_nt0a)=6.47766e-07
-.nodeset v(xdummies.dummy_nt0b)=0.575731
+.nodeset v(xdummies.dummy_nt0a)=6.47745e-07
+.nodeset v(xdummies.dummy_nt0b)=6.47745e-07
 .nodeset v(xdummies.dummy_nt1a)=0.575731
 .nodeset v(xdummies.dummy_nt1b)=0.575731
 .nodeset v(xdummies.dummy_nt2a)=0.575731
 .nodeset v(xdummies.dummy_nt2b)=0.575731
-.nodeset v(xdummies.dummy_pa0)=1.66942e-07
-.nodeset v(xdummies.dummy_pa1)=0.575731
-.nodeset v(xdummies.dummy_pb0)=1.66942e-07
+.nodeset v(xdummies.dummy_pa0)=0.575731
+.nodeset v(xdummies.dummy_pa1)=3.27197e-07
+.nodeset v(xdummies.dummy_pb0)=0.575731
 .nodeset v(xdummies.dummy_pb1)=0.575731
-.nodeset v(xdummies.dummy_pt0a)=6.47766e-07
-.nodeset v(xdummies.dummy_pt0b)=0.575731
+.nodeset v(xdummies.dummy_pt0a)=6.47745e-07
+.nodeset v(xdummies.dummy_pt0b)=6.47745e-07
 .nodeset v(xdummies.dummy_pt1a)=0.575731
 .nodeset v(xdummies.dummy_pt1b)=0.575731
 .nodeset v(xdummies.dummy_pt2a)=0.575731
 .nodeset v(xdummies.dummy_pt2b)=0.575731
-.nodeset v(xdummies.xna0.sn)=0.000188176
-.nodeset v(xdummies.xna0.sp)=0.236907
-.nodeset v(xdummies.xna1.sn)=0.00454563
-.nodeset v(xdummies.xna1.sp)=1.12729
-.nodeset v(xdummies.xnb0.sn)=0.000188176
-.nodeset v(xdummies.xnb0.sp)=0.236907
-.nodeset v(xdummies.xnb1_.sn)=0.00454563
+.nodeset v(xdummies.xna0.sn)=0.00454563
+.nodeset v(xdummies.xna0.sp)=1.12729
+.nodeset v(xdummies.xna1.sn)=0.000265452
+.nodeset v(xdummies.xna1.sp)=0.236907
+.nodeset v(xdummies.xnb0.sn)=0.00454563
+.nodeset v(xdummies.xnb0.sp)=1.12729
+.nodeset v(xdummies.xnb1_.sn)=0.00454564
 .nodeset v(xdummies.xnb1_.sp)=1.12729
-.nodeset v(xdummies.xnt0_.sn)=0.00454564
-.nodeset v(xdummies.xnt0_.sp)=1.12729
-.nodeset v(xdummies.xnt0a.sn)=0.000348393
-.nodeset v(xdummies.xnt0a.sp)=0.23691
+.nodeset v(xdummies.xnt0_.sn)=0.000348543
+.nodeset v(xdummies.xnt0_.sp)=0.236909
+.nodeset v(xdummies.xnt0a.sn)=0.000348543
+.nodeset v(xdummies.xnt0a.sp)=0.236909
 .nodeset v(xdummies.xnt1_.sn)=0.00454564
 .nodeset v(xdummies.xnt1_.sp)=1.12729
 .nodeset v(xdummies.xnt1a.sn)=0.00454564
@@ -69,18 +69,18 @@
 .nodeset v(xdummies.xnt2_.sp)=1.12729
 .nodeset v(xdummies.xnt2a.sn)=0.00454564
 .nodeset v(xdummies.xnt2a.sp)=1.12729
-.nodeset v(xdummies.xpa0.sn)=0.000188176
-.nodeset v(xdummies.xpa0.sp)=0.236907
-.nodeset v(xdummies.xpa1.sn)=0.00454563
-.nodeset v(xdummies.xpa1.sp)=1.12729
-.nodeset v(xdummies.xpb0.sn)=0.000188176
-.nodeset v(xdummies.xpb0.sp)=0.236907
-.nodeset v(xdummies.xpb1_.sn)=0.00454563
+.nodeset v(xdummies.xpa0.sn)=0.00454563
+.nodeset v(xdummies.xpa0.sp)=1.12729
+.nodeset v(xdummies.xpa1.sn)=0.000265452
+.nodeset v(xdummies.xpa1.sp)=0.236907
+.nodeset v(xdummies.xpb0.sn)=0.00454563
+.nodeset v(xdummies.xpb0.sp)=1.12729
+.nodeset v(xdummies.xpb1_.sn)=0.00454564
 .nodeset v(xdummies.xpb1_.sp)=1.12729
-.nodeset v(xdummies.xpt0_.sn)=0.00454564
-.nodeset v(xdummies.xpt0_.sp)=1.12729
-.nodeset v(xdummies.xpt0a.sn)=0.000348393
-.nodeset v(xdummies.xpt0a.sp)=0.23691
+.nodeset v(xdummies.xpt0_.sn)=0.000348543
+.nodeset v(xdummies.xpt0_.sp)=0.236909
+.nodeset v(xdummies.xpt0a.sn)=0.000348543
+.nodeset v(xdummies.xpt0a.sp)=0.236909
 .nodeset v(xdummies.xpt1_.sn)=0.00454564
 .nodeset v(xdummies.xpt1_.sp)=1.12729
 .nodeset v(xdummies.xpt1a.sn)=0.00454564
@@ -96,133 +96,133 @@
 .nodeset v(xinput.xcp.1)=0.6
 .nodeset v(xinput.xrn.dt)=0
 .nodeset v(xinput.xrp.dt)=0
-.nodeset v(xn)=0.575613
-.nodeset v(xp)=0.575613
-.nodeset v(xpost.b0_en)=1.13428
-.nodeset v(xpost.b0_enb)=7.99604e-08
-.nodeset v(xpost.b1_en)=2.74562e-07
+.nodeset v(xn)=0.575612
+.nodeset v(xp)=0.575612
+.nodeset v(xpost.b0_en)=1.75461e-07
+.nodeset v(xpost.b0_enb)=1.13428
+.nodeset v(xpost.b1_en)=2.73832e-07
 .nodeset v(xpost.b1_enb)=1.13428
-.nodeset v(xpost.bt0_en)=4.72043e-07
-.nodeset v(xpost.bt0_enb)=1.13428
-.nodeset v(xpost.bt1_en)=4.72043e-07
+.nodeset v(xpost.bt0_en)=1.13428
+.nodeset v(xpost.bt0_enb)=1.9342e-07
+.nodeset v(xpost.bt1_en)=4.70582e-07
 .nodeset v(xpost.bt1_enb)=1.13428
-.nodeset v(xpost.bt2_en)=4.72043e-07
+.nodeset v(xpost.bt2_en)=4.70582e-07
 .nodeset v(xpost.bt2_enb)=1.13428
-.nodeset v(xpost.cmo)=0.575876
-.nodeset v(xpost.lpn)=0.575818
-.nodeset v(xpost.lpp)=0.575818
-.nodeset v(xpost.xcc.1)=0.575876
-.nodeset v(xpost.xcm.sn)=0.00455366
+.nodeset v(xpost.cmo)=0.575861
+.nodeset v(xpost.lpn)=0.57582
+.nodeset v(xpost.lpp)=0.57582
+.nodeset v(xpost.xcc.1)=0.575861
+.nodeset v(xpost.xcm.sn)=0.00455281
 .nodeset v(xpost.xcm.sp)=1.1273
-.nodeset v(xpost.xnb0.sn)=0.00454035
-.nodeset v(xpost.xnb0.sp)=1.12728
-.nodeset v(xpost.xnb1_.sn)=0.38236
-.nodeset v(xpost.xnb1_.sp)=0.742387
-.nodeset v(xpost.xnc.1)=0.575818
-.nodeset v(xpost.xnd.sn)=0.00455044
+.nodeset v(xpost.xnb0.sn)=0.382464
+.nodeset v(xpost.xnb0.sp)=0.742808
+.nodeset v(xpost.xnb1_.sn)=0.382464
+.nodeset v(xpost.xnb1_.sp)=0.742809
+.nodeset v(xpost.xnc.1)=0.57582
+.nodeset v(xpost.xnd.sn)=0.00455054
 .nodeset v(xpost.xnd.sp)=1.1273
-.nodeset v(xpost.xnf.sn)=0.00454074
+.nodeset v(xpost.xnf.sn)=0.0045411
 .nodeset v(xpost.xnf.sp)=1.12728
-.nodeset v(xpost.xnl.sn)=0.00454035
+.nodeset v(xpost.xnl.sn)=0.00454078
 .nodeset v(xpost.xnl.sp)=1.12728
 .nodeset v(xpost.xnr.dt)=0
-.nodeset v(xpost.xns.sn)=0.00455084
+.nodeset v(xpost.xns.sn)=0.00455086
 .nodeset v(xpost.xns.sp)=1.1273
-.nodeset v(xpost.xnt0_.sn)=0.38236
-.nodeset v(xpost.xnt0_.sp)=0.742388
-.nodeset v(xpost.xnt1_.sn)=0.38236
-.nodeset v(xpost.xnt1_.sp)=0.742388
-.nodeset v(xpost.xnt2_.sn)=0.38236
-.nodeset v(xpost.xnt2_.sp)=0.742388
-.nodeset v(xpost.xpb0.sn)=0.00454035
-.nodeset v(xpost.xpb0.sp)=1.12728
-.nodeset v(xpost.xpb1_.sn)=0.38236
-.nodeset v(xpost.xpb1_.sp)=0.742387
-.nodeset v(xpost.xpc.1)=0.575818
-.nodeset v(xpost.xpd.sn)=0.00455044
+.nodeset v(xpost.xnt0_.sn)=0.00454078
+.nodeset v(xpost.xnt0_.sp)=1.12728
+.nodeset v(xpost.xnt1_.sn)=0.382463
+.nodeset v(xpost.xnt1_.sp)=0.742809
+.nodeset v(xpost.xnt2_.sn)=0.382463
+.nodeset v(xpost.xnt2_.sp)=0.742809
+.nodeset v(xpost.xpb0.sn)=0.382464
+.nodeset v(xpost.xpb0.sp)=0.742808
+.nodeset v(xpost.xpb1_.sn)=0.382464
+.nodeset v(xpost.xpb1_.sp)=0.742809
+.nodeset v(xpost.xpc.1)=0.57582
+.nodeset v(xpost.xpd.sn)=0.00455054
 .nodeset v(xpost.xpd.sp)=1.1273
-.nodeset v(xpost.xpf.sn)=0.00454074
+.nodeset v(xpost.xpf.sn)=0.0045411
 .nodeset v(xpost.xpf.sp)=1.12728
-.nodeset v(xpost.xpl.sn)=0.00454035
+.nodeset v(xpost.xpl.sn)=0.00454078
 .nodeset v(xpost.xpl.sp)=1.12728
 .nodeset v(xpost.xpr.dt)=0
-.nodeset v(xpost.xps.sn)=0.00455084
+.nodeset v(xpost.xps.sn)=0.00455086
 .nodeset v(xpost.xps.sp)=1.1273
-.nodeset v(xpost.xpt0_.sn)=0.38236
-.nodeset v(xpost.xpt0_.sp)=0.742388
-.nodeset v(xpost.xpt1_.sn)=0.38236
-.nodeset v(xpost.xpt1_.sp)=0.742388
-.nodeset v(xpost.xpt2_.sn)=0.38236
-.nodeset v(xpost.xpt2_.sp)=0.742388
-.nodeset v(xpre.a0_en)=1.13428
-.nodeset v(xpre.a0_enb)=7.99908e-08
-.nodeset v(xpre.a1_en)=2.76431e-07
-.nodeset v(xpre.a1_enb)=1.13428
+.nodeset v(xpost.xpt0_.sn)=0.00454078
+.nodeset v(xpost.xpt0_.sp)=1.12728
+.nodeset v(xpost.xpt1_.sn)=0.382463
+.nodeset v(xpost.xpt1_.sp)=0.742809
+.nodeset v(xpost.xpt2_.sn)=0.382463
+.nodeset v(xpost.xpt2_.sp)=0.742809
+.nodeset v(xpre.a0_en)=1.76735e-07
+.nodeset v(xpre.a0_enb)=1.13428
+.nodeset v(xpre.a1_en)=1.13428
+.nodeset v(xpre.a1_enb)=1.17858e-07
 .nodeset v(xpre.at0_en)=1.13428
-.nodeset v(xpre.at0_enb)=1.93588e-07
-.nodeset v(xpre.at1_en)=4.75781e-07
+.nodeset v(xpre.at0_enb)=1.9359e-07
+.nodeset v(xpre.at1_en)=4.75678e-07
 .nodeset v(xpre.at1_enb)=1.13428
-.nodeset v(xpre.at2_en)=4.75781e-07
+.nodeset v(xpre.at2_en)=4.75678e-07
 .nodeset v(xpre.at2_enb)=1.13428
-.nodeset v(xpre.cm)=0.575639
-.nodeset v(xpre.lpn)=0.575933
-.nodeset v(xpre.lpp)=0.575933
-.nodeset v(xpre.xcc.1)=0.575639
-.nodeset v(xpre.xcm.sn)=0.00454055
+.nodeset v(xpre.cm)=0.575646
+.nodeset v(xpre.lpn)=0.575936
+.nodeset v(xpre.lpp)=0.575936
+.nodeset v(xpre.xcc.1)=0.575646
+.nodeset v(xpre.xcm.sn)=0.00454094
 .nodeset v(xpre.xcm.sp)=1.12728
-.nodeset v(xpre.xna0.sn)=0.00453915
-.nodeset v(xpre.xna0.sp)=1.12728
-.nodeset v(xpre.xna1.sn)=0.382087
-.nodeset v(xpre.xna1.sp)=0.734276
-.nodeset v(xpre.xnc.1)=0.575933
-.nodeset v(xpre.xnd.sn)=0.00455684
+.nodeset v(xpre.xna0.sn)=0.382094
+.nodeset v(xpre.xna0.sp)=0.734898
+.nodeset v(xpre.xna1.sn)=0.00453911
+.nodeset v(xpre.xna1.sp)=1.12728
+.nodeset v(xpre.xnc.1)=0.575936
+.nodeset v(xpre.xnd.sn)=0.00455697
 .nodeset v(xpre.xnd.sp)=1.1273
-.nodeset v(xpre.xnf.sn)=0.00453915
+.nodeset v(xpre.xnf.sn)=0.00453911
 .nodeset v(xpre.xnf.sp)=1.12728
-.nodeset v(xpre.xnl.sn)=0.00454006
+.nodeset v(xpre.xnl.sn)=0.00454
 .nodeset v(xpre.xnl.sp)=1.12728
 .nodeset v(xpre.xnr.dt)=0
-.nodeset v(xpre.xns.sn)=0.00455593
+.nodeset v(xpre.xns.sn)=0.00455608
 .nodeset v(xpre.xns.sp)=1.1273
-.nodeset v(xpre.xnt0a.sn)=0.00453915
+.nodeset v(xpre.xnt0a.sn)=0.00453911
 .nodeset v(xpre.xnt0a.sp)=1.12728
-.nodeset v(xpre.xnt1a.sn)=0.382087
-.nodeset v(xpre.xnt1a.sp)=0.734279
-.nodeset v(xpre.xnt2a.sn)=0.382087
-.nodeset v(xpre.xnt2a.sp)=0.734279
-.nodeset v(xpre.xpa0.sn)=0.00453915
-.nodeset v(xpre.xpa0.sp)=1.12728
-.nodeset v(xpre.xpa1.sn)=0.382087
-.nodeset v(xpre.xpa1.sp)=0.734276
-.nodeset v(xpre.xpc.1)=0.575933
-.nodeset v(xpre.xpd.sn)=0.00455684
+.nodeset v(xpre.xnt1a.sn)=0.382094
+.nodeset v(xpre.xnt1a.sp)=0.734901
+.nodeset v(xpre.xnt2a.sn)=0.382094
+.nodeset v(xpre.xnt2a.sp)=0.734901
+.nodeset v(xpre.xpa0.sn)=0.382094
+.nodeset v(xpre.xpa0.sp)=0.734898
+.nodeset v(xpre.xpa1.sn)=0.00453911
+.nodeset v(xpre.xpa1.sp)=1.12728
+.nodeset v(xpre.xpc.1)=0.575936
+.nodeset v(xpre.xpd.sn)=0.00455697
 .nodeset v(xpre.xpd.sp)=1.1273
-.nodeset v(xpre.xpf.sn)=0.00453915
+.nodeset v(xpre.xpf.sn)=0.00453911
 .nodeset v(xpre.xpf.sp)=1.12728
-.nodeset v(xpre.xpl.sn)=0.00454006
+.nodeset v(xpre.xpl.sn)=0.00454
 .nodeset v(xpre.xpl.sp)=1.12728
 .nodeset v(xpre.xpr.dt)=0
-.nodeset v(xpre.xps.sn)=0.00455593
+.nodeset v(xpre.xps.sn)=0.00455608
 .nodeset v(xpre.xps.sp)=1.1273
-.nodeset v(xpre.xpt0a.sn)=0.00453915
+.nodeset v(xpre.xpt0a.sn)=0.00453911
 .nodeset v(xpre.xpt0a.sp)=1.12728
-.nodeset v(xpre.xpt1a.sn)=0.382087
-.nodeset v(xpre.xpt1a.sp)=0.734279
-.nodeset v(xpre.xpt2a.sn)=0.382087
-.nodeset v(xpre.xpt2a.sp)=0.734279
+.nodeset v(xpre.xpt1a.sn)=0.382094
+.nodeset v(xpre.xpt1a.sp)=0.734901
+.nodeset v(xpre.xpt2a.sn)=0.382094
+.nodeset v(xpre.xpt2a.sp)=0.734901
 .nodeset v(xrail.cg)=2.14216
 .nodeset v(xrail.chargeb)=3.3
 .nodeset v(xrail.chd)=1.13428
-.nodeset v(xrail.chg)=2.96407
-.nodeset v(xrail.cz)=0.833425
+.nodeset v(xrail.chg)=2.96435
+.nodeset v(xrail.cz)=0.8334
 .nodeset v(xrail.na)=1.17257
-.nodeset v(xrail.out1)=0.833425
+.nodeset v(xrail.out1)=0.8334
 .nodeset v(xrail.park)=0.837637
-.nodeset v(xrail.pg)=2.0017
-.nodeset v(xrail.pgate)=2.0017
+.nodeset v(xrail.pg)=2.00452
+.nodeset v(xrail.pgate)=2.00452
 .nodeset v(xrail.rep)=1.13325
 .nodeset v(xrail.tail)=2.41975
-.nodeset v(xrail.xc1.1)=0.833425
+.nodeset v(xrail.xc1.1)=0.8334
 .nodeset v(xrail.xc2.1)=1.13428
 .nodeset v(xrail.xr1.dt)=0
 .nodeset v(xrail.xr2.dt)=0
@@ -427,9 +427,9 @@
 .nodeset v(xref.xr5.dt)=0
 .nodeset v(xslicer.dnn)=1.13428
 .nodeset v(xslicer.dnp)=1.13428
-.nodeset v(xslicer.dpn)=7.48157e-07
-.nodeset v(xslicer.dpp)=7.48157e-07
-.nodeset v(xslicer.tailn)=0.452897
-.nodeset v(xslicer.tailp)=0.715543
-.nodeset v(yn)=0.575625
-.nodeset v(yp)=0.575625
+.nodeset v(xslicer.dpn)=7.44778e-07
+.nodeset v(xslicer.dpp)=7.44778e-07
+.nodeset v(xslicer.tailn)=0.451287
+.nodeset v(xslicer.tailp)=0.715366
+.nodeset v(yn)=0.575633
+.nodeset v(yp)=0.575633
