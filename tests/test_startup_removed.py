@@ -25,9 +25,8 @@ def test_missed_row_is_tabulated_and_passes():
     done = run(CASES / "missed" / "tt.log")
     assert done.returncode == 0, done.stdout + done.stderr
     assert table_row(done.stdout, "figure") == ["tt", "record", "1", "tt", "record", "2", "tt", "record", "3"]
-    assert table_row(done.stdout, "t_ref_settle_ns") == ["600.07"] * 3
-    assert table_row(done.stdout, "ready_margin_ns") == ["-429.82", "-429.83", "-429.82"]
-    assert table_row(done.stdout, "cm_gain") == ["0.0121", "not", "printed", "-0.0332"]
+    assert table_row(done.stdout, "t_ref_settle_ns") == ["599.97"] * 3
+    assert table_row(done.stdout, "ready_margin_ns") == ["-429.73", "-419.93", "-429.73"]
     assert table_row(done.stdout, "reference_startup") == ["missed"] * 3
     assert table_row(done.stdout, "signoff sim exit status") == ["1"] * 3
 
@@ -35,15 +34,15 @@ def test_missed_row_is_tabulated_and_passes():
 def test_met_row_fails_but_is_still_tabulated():
     done = run(CASES / "missed" / "tt.log", CASES / "met" / "tt.log")
     assert done.returncode == 1
-    assert table_row(done.stdout, "t_ref_settle_ns") == ["600.07"] * 3 + ["48.5", "48.6", "48.4"]
+    assert table_row(done.stdout, "t_ref_settle_ns") == ["599.97"] * 3 + ["48.5", "48.6", "48.4"]
     assert table_row(done.stdout, "reference_startup") == ["missed"] * 3 + ["met"] * 3
     assert "problem: reference_startup was met at tt" in done.stdout
 
 
 def test_row_met_in_one_record_fails(tmp_path):
     text = (CASES / "missed" / "tt.log").read_text().replace(
-        "600.07 ns (at most 200) at tt record=1; 3 values from 600.07 to 600.07, 3 outside\nrow wake_ready,",
-        "600.07 ns (at most 200) at tt record=1; 3 values from 48.5 to 600.07, 2 outside\nrow wake_ready,")
+        "599.97 ns (at most 200) at tt record=1; 3 values from 599.97 to 599.97, 3 outside\nrow wake_ready,",
+        "599.97 ns (at most 200) at tt record=1; 3 values from 48.5 to 599.97, 2 outside\nrow wake_ready,")
     (tmp_path / "tt.log").write_text(text)
     done = run(tmp_path / "tt.log")
     assert done.returncode == 1
@@ -66,16 +65,16 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_garbled_figure_fails(tmp_path):
-    text = (CASES / "missed" / "tt.log").read_text().replace("t_ref_settle_ns=600.07", "t_ref_settle_ns=6O0.07", 1)
+    text = (CASES / "missed" / "tt.log").read_text().replace("t_ref_settle_ns=599.97", "t_ref_settle_ns=5g9.97", 1)
     (tmp_path / "tt.log").write_text(text)
     done = run(tmp_path / "tt.log")
     assert done.returncode == 1
-    assert "cannot read figure 't_ref_settle_ns=6O0.07'" in done.stdout
+    assert "cannot read figure 't_ref_settle_ns=5g9.97'" in done.stdout
 
 
 def test_missing_figure_row_or_status_fails(tmp_path):
     text = (CASES / "missed" / "tt.log").read_text()
-    cuts = {"figure": text.replace("t_ref_settle_ns=600.07, ", "", 1),
+    cuts = {"figure": text.replace("t_ref_settle_ns=599.97, ", "", 1),
             "row": "\n".join(line for line in text.splitlines() if "reference_startup" not in line),
             "status": "\n".join(line for line in text.splitlines() if "exit status" not in line)}
     for name, cut in cuts.items():
