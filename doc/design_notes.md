@@ -515,3 +515,100 @@ would have given a small offset and met the row. It now prints the figure only w
 between a quarter and three quarters of the rail. With both outputs tied to vss through 1 ohm in a copy of the
 deck, `signoff sim signoff/rodlink_eq.toml offset --corner tt --samples 0` printed no figure and exited 1, and the
 unchanged deck at slow_cold gave the same 20 samples as before (-7.9 to +12.7 mV, sigma 6.38 mV).
+
+## Wake records run apart
+The wake rows are judged at each record, so the wake bench runs one 600 ns record a run, chosen by the record
+parameter, and the nine runs of a corner sweep share the cores. The three records once ran in one 2112 ns transient
+with en low for 100 ns between them, so records 2 and 3 started with the input coupling and rail decoupling
+capacitors partly charged from the record before. Each record now starts from rest, as record 1 always did. The
+table gives the figures of the one transient and of the runs apart (`signoff sim signoff/rodlink_eq.toml wake
+--corner tt,slow_cold,fast_hot --samples 0 -j 3`, extracted arrays).
+
+| Corner, record | t_rail_settle_ns | t_cm_settle_ns | ready_margin_ns | rail_peak_v | replica_peak_v |
+| --- | --- | --- | --- | --- | --- |
+| tt, 1 | 66.16 and 66.16 | 66.15 and 66.15 | 104.1 and 104.1 | 1.139 and 1.139 | 1.177 and 1.177 |
+| tt, 2 | 77.97 and 72.07 | 77.84 and 71.95 | 102.1 and 108.0 | 1.135 and 1.135 | 1.180 and 1.177 |
+| tt, 3 | 70.05 and 70.04 | 67.67 and 67.65 | 100.2 and 100.2 | 1.137 and 1.138 | 1.180 and 1.180 |
+| slow_cold, 1 | 105.8 and 105.8 | 105.5 and 105.5 | 64.55 and 64.55 | 1.376 and 1.376 | 1.318 and 1.318 |
+| slow_cold, 2 | 81.89 and 101.6 | 81.82 and 101.4 | 98.21 and 78.51 | 1.274 and 1.353 | 1.319 and 1.318 |
+| slow_cold, 3 | 73.41 and 74.27 | 70.26 and 70.80 | 96.89 and 96.04 | 1.276 and 1.367 | 1.319 and 1.319 |
+| fast_hot, 1 | 63.67 and 63.67 | 63.55 and 63.55 | 106.6 and 106.6 | 0.989 and 0.989 | 1.023 and 1.023 |
+| fast_hot, 2 | 71.27 and 70.00 | 71.08 and 69.80 | 108.7 and 110.0 | 0.988 and 0.988 | 1.022 and 1.023 |
+| fast_hot, 3 | 64.56 and 64.56 | 62.94 and 62.93 | 105.7 and 105.7 | 0.989 and 0.989 | 1.022 and 1.023 |
+
+Each cell gives the one transient first. Record 1 is the same run in both. At slow_cold, record 2 from rest settles
+20 ns later than after the 100 ns off, and record 3's peaks now count from its first rise, which starts from rest
+too, so its rail peak reads 1.367 V against 1.276 V from the second rise alone. Every row is met. t_ref_settle_ns,
+t_ready_ns and rail_final_v are unchanged to the printed digits.
+
+## Common-mode gain of the chain
+The wake bench prints the chain's common-mode gain as `cm_gain`, at maximum codes in records 1 and 2 and at minimum
+codes in record 3. The bypass release kicks the input common mode (the mean of xp and xn) by about 1 mV, and it
+decays through the bias resistors over about 120 ns. The chain follows within a few ns, so the output common mode
+moves by the chain's dc common-mode gain times the input's deviation. The figure is the least-squares ratio of the
+output common-mode deviation to the input common-mode deviation, both from their means over the last 20 ns, from
+40 ns after the bypass opens to the end of the record. The rail recovers from the release in about 20 ns and moves
+the output common mode by about half its own deviation, so the fit starts later. On the records of the one
+transient, a fit with the rail as a second input moved the ratio by 0.0007 or less at maximum codes and by 3% or
+less at minimum codes, but the rail's own weight came out unstable at fast_hot record 3 (0.36 to -19 as the start
+moved from 10 to 100 ns), where the rail only follows the input, so the plain ratio is printed. No figure is printed when the input common mode moves by less than 0.1 mV over the fit, because a
+microvolt of rail or solver residual would then move the ratio by 0.01.
+
+| Corner | Record 1 | Record 2 | Record 3 |
+| --- | --- | --- | --- |
+| tt | 0.00934 | 0.00936 | -0.218 |
+| slow_cold | 0.00832 | 0.00795 | -0.234 |
+| fast_hot | 0.0116 | 0.0117 | -0.212 |
+
+The diode-loaded stages give a small gain at maximum codes, where the precursor's low-pass path nearly cancels its
+flat path at dc, and -0.21 to -0.23 at minimum codes. At slow_cold record 2 the input deviation over the fit is only
+0.12 mV, because the input's own settling from rest cancels most of the kick, and the ratio still agrees with record
+1 within 0.0004.
+
+## CI time
+CI used 176 to 196 CPU minutes against about 170 for its 25 minutes on 8 cores. Every bench was timed at the corners
+and samples of its rows (the CI CPU time document lists them), and the cuts below were made without moving a limit
+or dropping a row's corner, sample or record. Each before and after pair comes from `signoff sim
+signoff/rodlink_eq.toml BENCH -j 3` under `/usr/bin/time` on the same extracted arrays.
+
+Most operating points spent 3 to 4 s in dynamic gmin stepping, because the beta-multiplier reference and the
+regulator loop do not converge from zero, and every `ac` recomputes its own operating point. The stage decks ran 18
+of them, unit_gm two in each of its 63 runs. `make bias-nodesets` now runs one operating point of the bias at each
+corner (benches/bias_record.sp) and writes node sets for the reference and regulator nets that pick the corner's
+value by its vdd. The tt values alone did not help at slow_cold, where each operating point still fell back to gmin
+stepping, while the corner's own values converged at once. Node sets only seed the solution, and every figure came
+out the same to the printed digits.
+
+| Bench | CPU before | CPU after | Figures |
+| --- | --- | --- | --- |
+| unit_gm (63 runs) | 14.5 min | 6.9 min | every value within 2.5e-5 of its printed value; 12 of 20 fast_hot samples still fall back to gmin stepping |
+| precursor_ac | 3.1 min | 1.3 min | the same |
+| postcursor_ac | 3.2 min | 1.2 min | the same, and every response within 3.3e-11 |
+| loop | 1.9 min | 0.9 min | the same |
+| nyquist | 0.9 min | 0.5 min | the same |
+| noise | 0.6 min | 0.4 min | the same |
+| offset (bias node sets of the corner after the tt ones) | 7.5 min | 7.0 min | the same; no slow_cold sample falls back to gmin stepping, against all 20 before |
+| model (its stage and pulse decks) | 22.3 min | 18.3 min | the same |
+
+The compression bench took its largest step at its 5 ps print step. At 10 ps the fast_hot p1db moved from 854.12 to
+854.02 mVppd and the gains by 0.005 dB or less, at 58% of the CPU time (8.3 to 4.8 minutes with the node sets). At
+20 ps the input amplitude read 0.2% low, because the Fourier sums then interpolate across 40 points a period, so
+10 ps was kept.
+
+The replica fault was aimed at the locked unit_gm row, which draws 20 mismatch samples at tt, while the replica at
+twice the channel length moves every unit's gm without mismatch. It now fails unit_gm_corners, one run a corner
+(-42.0% at slow_cold on a patched copy, 0.4 CPU minutes against 3.4). The model's postcursor fault reran the model
+bench at every corner, about 6 CPU minutes each, and the slip already fails at tt (eye_ratio 1.163 against 1.5). A
+typical copy of model_eye_gain now carries it, and a patched copy missed that row at 1.163.
+
+Four cuts were tried and not kept.
+
+| Attempt | CPU | Figures | Kept |
+| --- | --- | --- | --- |
+| KLU in place of Sparse 1.3, link_prbs7 at tt | 376 s against 370 s | | no, the device models take the time |
+| link_prbs7 at tt with a 40 ps largest step against 20 ps | 282 s against 370 s | eye_frac 0.781 against 0.835, full swing 10.62 against 9.90 mV | no |
+| wake record 1 at tt with a 2 ns largest step against 0.5 ns | 203 s against 215 s, run side by side | 13% fewer steps, settling times within 0.06 ns | no, the clock edges set the cost |
+| power with a 0.4 ns largest step against 0.1 ns | 388 s against 392 s, run side by side | p_active_mw 8.05300 against 8.05311 | no |
+
+The link figures moving by 0.05 of eye_frac between 20 and 40 ps means that the 20 ps step itself is worth a check
+against 10 ps.
