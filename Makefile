@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/rodlink_eq.toml
 ARRAYS := precursor postcursor
 
-.PHONY: all setup build rtl stimulus layout extracted wiring layout-pictures unit-test test signoff link code-search datasheet-codes crossed-corners mismatch-shares offset-nodesets bias-nodesets sequencer sequencer-flow datasheet startup-removed clean
+.PHONY: all setup build rtl stimulus layout extracted wiring layout-pictures unit-test test signoff link link-440 code-search datasheet-codes crossed-corners mismatch-shares offset-nodesets bias-nodesets sequencer sequencer-flow datasheet startup-removed clean
 
 all: build
 
@@ -78,6 +78,18 @@ test: build extracted unit-test signoff
 link: build extracted
 	status=0; signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0 || status=$$?; \
 	$(PYTHON) scripts/plot_eye.py build/signoff/rodlink_eq.sim.link_prbs9 build/plots --order 9 --polarity -1 || exit $$?; \
+	exit $$status
+
+# The eye at 440 mVppd at the transmitter, the amplitude of the published 22FDX equalizer's measurements, outside CI.
+# The figures are written even when a row at 200 mVppd is missed, and the target then exits with the status.
+LINK_440 := build/link_440
+link-440: build extracted
+	status=0; signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0 --at amplitude_scale=2.2 --out $(LINK_440) || status=$$?; \
+	(echo "Written by make link-440, which runs signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0 --at amplitude_scale=2.2"; \
+	 echo "(440 mVppd at the transmitter, extracted arrays, datasheet codes)"; \
+	 grep -h " = " $(LINK_440)/spec/link_prbs9/*/post.log) > doc/link_440.txt || exit 1; \
+	cat doc/link_440.txt; \
+	grep -q "^eye_mv = " doc/link_440.txt || exit 1; \
 	exit $$status
 
 code-search:

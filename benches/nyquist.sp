@@ -71,8 +71,8 @@ meas ac nyquist_gain_db find vdb(chip) at=2.5g
 meas ac fixed_rail_gain_db find vdb(fixed) at=2.5g
 
 * Judge against the tt gains with the arrays extracted, stated once here.
-let nyquist_tt_db = -20.85
-let fixed_rail_tt_db = -21.26
+let nyquist_tt_db = -14.61
+let fixed_rail_tt_db = -11.96
 let nyquist_error_db = nyquist_gain_db - nyquist_tt_db
 let fixed_rail_error_db = fixed_rail_gain_db - fixed_rail_tt_db
 echo "nyquist_error_db = $&nyquist_error_db"

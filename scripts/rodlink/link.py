@@ -49,15 +49,17 @@ def zero_threshold(time, value, order, polarity, offset):
 
 
 def pwl_lines(order):
-    """Two behavioural sources, chp and chn, that replay the channel output at the stated amplitude and common mode.
+    """Two behavioural sources, chp and chn, that replay the channel output about the stated common mode.
 
-    A B source with pwl(TIME, ...) is used because a PWL voltage source sets a breakpoint at every point, and
-    ngspice then takes four or five steps between points, which made the link benches several times slower.
+    Each holds the stated amplitude times the deck's parameter amplitude_scale, so one stimulus serves the 200 mVppd
+    benches and the 440 mVppd run. A B source with pwl(TIME, ...) is used because a PWL voltage source sets a
+    breakpoint at every point, and ngspice then takes four or five steps between points, which made the link benches
+    several times slower.
     """
     time, _, _, received = channel_record(order)
     time, received = time[::DECIMATE], received[::DECIMATE]
     lines = []
     for name, sign in (("chp", 1), ("chn", -1)):
-        points = ", ".join(f"{t:.5e}, {COMMON_MODE + sign * AMPLITUDE * value:.6f}" for t, value in zip(time, received))
-        lines.append(f"B{name} {name} vss V = pwl(TIME, {points})")
+        points = ", ".join(f"{t:.5e}, {sign * AMPLITUDE * value:.7f}" for t, value in zip(time, received))
+        lines.append(f"B{name} {name} vss V = {COMMON_MODE:.6f} + amplitude_scale * pwl(TIME, {points})")
     return lines
