@@ -82,7 +82,7 @@ def test_stimulus_lines_replay_the_channel():
     assert first[0] == 0 and first[2] > 0
     assert first[1] == pytest.approx(-second[1], abs=1e-7) and first[1] != 0
     for line in lines:
-        assert f"V = {link.COMMON_MODE:.6f} + amplitude_scale * pwl(TIME, " in line
+        assert f"V = {link.COMMON_MODE:.6f} + {{amplitude_scale}} * pwl(TIME, " in line
 
 
 def test_stimulus_is_200_mvppd_differential_at_the_transmitter():

@@ -61,5 +61,5 @@ def pwl_lines(order):
     lines = []
     for name, sign in (("chp", 1), ("chn", -1)):
         points = ", ".join(f"{t:.5e}, {sign * AMPLITUDE * value:.7f}" for t, value in zip(time, received))
-        lines.append(f"B{name} {name} vss V = {COMMON_MODE:.6f} + amplitude_scale * pwl(TIME, {points})")
+        lines.append(f"B{name} {name} vss V = {COMMON_MODE:.6f} + {{amplitude_scale}} * pwl(TIME, {points})")
     return lines
