@@ -519,15 +519,16 @@ unchanged deck at slow_cold gave the same 20 samples as before (-7.9 to +12.7 mV
 ## Resistor-loaded output nodes
 yp, yn, outp and outn are now loaded by rppd resistors to a common-mode node of their own stage, and the low-pass
 nodes keep diode loads with MIM capacitors. Each common-mode node is held by 12 diode-connected units and about
-0.5 pF of MIM. The composition below was sized on the schematic with the array wiring added as cparasitic
+0.5 pF of MIM. The composition below was first sized on the schematic with the array wiring added as cparasitic
 elements in a copy of the cells that is not committed, and judged by the stage benches at tt, slow_cold and
-fast_hot and the worst-corner code-pair search over their responses (`make datasheet-codes`).
+fast_hot and the worst-corner code-pair search over their responses (`make datasheet-codes`). Its two low-pass
+MIM capacitors and the postcursor's base were then set on the drawn arrays (below, on the extracted arrays).
 
 | Node | Driven by, each half | Load | Notes |
 | --- | --- | --- | --- |
-| precursor low-pass node | 32 units from xp | 16 diode units, 10 fF MIM | gain about 1.75 |
+| precursor low-pass node | 32 units from xp | 16 diode units, 20 fF MIM | gain about 1.75 |
 | yp, yn | 9.5 flat units plus code a (0 to 7.5), 10.5 low-pass units | 160 ohm rppd, 4 um wide | 18.4 flat units of low-pass gain against 17 at a = 7.5 |
-| postcursor low-pass node | 4 units plus code b (0 to 7.5) from yp | 5 diode units, 125 fF MIM | |
+| postcursor low-pass node | 3 units plus code b (0 to 7.5) from yp | 5 diode units, 150 fF MIM | |
 | outp, outn | 14 flat units, 4 low-pass units | 550 ohm rppd, 2 um wide | |
 | common-mode nodes | | 12 diode units, 0.5 pF MIM each | |
 
@@ -639,6 +640,47 @@ best pair is a = 2.5, b = 0 at 0.727, and a = 2.5, b = 1 (0.724) is taken so tha
 The output offset sigma misses its 6 mV row at tt, where the node model reads 4.4 mV, so a unit's offset or another
 contribution is larger than the model assumes. The outp node carries the largest share.
 
+## Resistor-loaded stages on the extracted arrays
+The arrays of the schematic sizing were drawn and extracted (`make layout extracted`), and both stage benches were
+run at the three corners with the worst-corner search over their responses (`signoff sim signoff/rodlink_eq.toml
+precursor_ac postcursor_ac --corner tt,slow_cold,fast_hot --samples 0 -j 3`, then `python3
+scripts/datasheet_codes.py` on that run). The extraction put less wiring on the signal nets than the sizing copy
+(1.18 fF a unit on xp, 0.95 on the precursor's low-pass node, 1.26 on yp and 1.18 on outp, from `make wiring`), so
+the stages came out faster than on the schematic. Two rows failed: the precursor range at fast_hot (1.83 dB) and
+the postcursor's strongest code at fast_hot (2.67 GHz). The peak frequency is read on the bench's log grid, whose
+points near the limit are 2.24, 2.38, 2.52 and 2.67 GHz.
+
+| Design | Precursor range, lowest | Postcursor peaks | Codes | Worst-corner eye_frac | Eye, lowest |
+| --- | --- | --- | --- | --- | --- |
+| Schematic sizing: precursor MIM 10 fF, postcursor base 4 with 125 fF | 1.83 dB at fast_hot | 1.59 to 2.67 GHz | a = 3.5, b = 2 | 0.785 | 13.0 mV |
+| Precursor MIM 20 fF, postcursor 156 fF | 2.05 dB | 1.50 to 2.52 GHz | a = 3, b = 2 | 0.762 | 14.2 mV |
+| Precursor MIM 23 fF, postcursor 175 fF | 2.13 dB | 1.42 to 2.38 GHz | a = 3, b = 0 (end of range) | 0.744 | 12.1 mV |
+| Precursor MIM 20 fF, postcursor 195 fF | 2.05 dB | 1.34 to 2.24 GHz | a = 3, b = 0 (end of range) | 0.733 | 15.5 mV |
+| Postcursor base 3, 156 fF (committed) | 2.05 dB | 1.34 to 2.38 GHz | a = 3, b = 4 | 0.765 | 14.2 mV |
+| Postcursor base 3, 138 fF | 2.05 dB | 1.42 to 2.52 GHz | a = 3, b = 4 | 0.775 | 14.2 mV |
+
+A larger postcursor MIM lowers every code's peak, but with the base of 4 units even b = 0 then peaks too much for
+slow_cold, and the search went to the end of code b's range. A base of 3 units lowers the weakest code's peaking to
+about 1.3 dB and takes the strongest code's drive down with it, so the fast_hot peak moves to 2.38 GHz at 156 fF
+while the codes stay inside their ranges. Mixing the stages of two runs in the search showed that the precursor MIM
+step (10 to 20 fF) cost 0.006 of worst-corner eye_frac and the postcursor step most of the rest. The precursor range
+at fast_hot is held at 2.05 dB, close to its 2 dB row, because every further femtofarad on its low-pass node costs
+eye at tt.
+
+The committed design then ran whole in `make test` on the integration tree (the run whose figures the README
+quotes). Every locked row is met at every corner on the extracted arrays. The output offset sigma is 5.28, 5.25 and
+5.54 mV at tt, slow_cold and fast_hot, under its 6 mV row and the 5.7 mV tt budget, where the schematic attempt had
+read 6.36 mV at tt: the extracted run has its own operating point and node sets, and the node model's 4.4 mV
+remains the lower bound. The absolute eye is 14.8 mV on PRBS-9 at tt and 14.2 to 16.7 mV on PRBS-7, about twice the
+diode-loaded chain's and short of the plan's 20 mV. Three attempts of the split are recorded: the first schematic
+sizing (14.4 mV at slow_cold), the committed schematic sizing (15.2 to 16.4 mV) and the extracted one above. The
+precursor range at fast_hot, the postcursor peak window and the eye_ratio rows (1.531 at tt and fast_hot) hold the
+gain, so the 40 mV rows stay open.
+
+The postcursor's planted fault stopped applying, because its patch quoted the diode-loaded netlist's lines, and a
+fault whose patch does not apply is not a catch. The patch was written again against the new netlist, with the same
+slip (the P half's low-pass drive and code b units on yn).
+
 ## Wake records run apart
 The wake rows are judged at each record, so the wake bench runs one 600 ns record a run, chosen by the record
 parameter, and the nine runs of a corner sweep share the cores. The three records once ran in one 2112 ns transient
@@ -687,6 +729,11 @@ The diode-loaded stages give a small gain at maximum codes, where the precursor'
 flat path at dc, and -0.21 to -0.23 at minimum codes. At slow_cold record 2 the input deviation over the fit is only
 0.12 mV, because the input's own settling from rest cancels most of the kick, and the ratio still agrees with record
 1 within 0.0004.
+
+On the resistor-loaded stages (the `make test` run of the integration tree) the figure is -0.196, -0.263 and
+-0.119 at maximum codes at tt, slow_cold and fast_hot, and -2.99 and -2.75 at minimum codes at tt and fast_hot. At
+slow_cold, record 3 printed no figure, because the input common mode moved by under 0.1 mV over the fit. The output
+common mode settled within 110 ns in every record, the worst at slow_cold record 1.
 
 ## CI time
 CI used 176 to 196 CPU minutes against about 170 for its 25 minutes on 8 cores. Every bench was timed at the corners
