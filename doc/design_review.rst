@@ -241,8 +241,9 @@ Review of the landed design
 
 The findings below came from reading the landed design (DR24 to DR31), from a review of the plan's change to
 resistor-loaded stages (DR32 to DR38), and from the code-pair search run again on the landed responses (DR39).
-The resistor-loaded stages were sized and drawn once but not kept (design notes, resistor-loaded stages held back
-by the precursor output), so the fixes that depend on them stand open, and the status column says so.
+The resistor-loaded stages were sized and drawn once but not kept at first (design notes, resistor-loaded stages
+held back by the precursor output). They are built now, and the rows that waited on them name the runs that cover
+them.
 
 .. list-table::
    :header-rows: 1
@@ -311,13 +312,13 @@ by the precursor output), so the fixes that depend on them stand open, and the s
      - The first node table asked yp for a gain of 1.0 at 4 GHz within 110 fF, which its units cannot give.
      - serious
      - yp budgeted at 150 fF with 50 fF of wiring and 23 to 26 flat units.
-     - ``precursor_ac`` printing the yp pole. Open with the resistor-loaded stages: the drawn composition put
-       about 70 fF of wiring on yp, and the node carried about 210 fF.
+     - ``precursor_ac`` printing the yp pole, and ``make wiring``. The resistor-loaded arrays put 34.7 fF of wiring
+       on yp in the precursor array and 32.1 fF in the postcursor array, and the output pole is 3.88 GHz at tt.
    * - DR34
      - The first node table's offset column gave an output sigma of 6.3 to 10.3 mV.
      - serious
      - A chain offset budget of 6 mV, with the output and low-pass units sized for it.
-     - ``offset`` at three corners. ``output_offset_sigma`` is listed as missed.
+     - ``offset`` at three corners. ``output_offset_sigma`` is met on the resistor-loaded arrays (5.54 mV worst).
    * - DR35
      - A wake transient per mismatch sample would take CI past 30 minutes.
      - serious
@@ -327,20 +328,133 @@ by the precursor output), so the fixes that depend on them stand open, and the s
      - With four diodes the common-mode node's gain is larger than the differential gain.
      - moderate
      - Each stage's common-mode gain is printed and the wake bench's kick check stays.
-     - Open with the resistor-loaded stages. The landed stages have no common-mode node.
+     - ``wake`` prints the chain's common-mode gain (DR55 below). Covered.
    * - DR37
      - A low-pass pole at 1.3 to 1.6 GHz still passes about half of that path at Nyquist.
      - moderate
      - The Nyquist budget carries the term.
-     - Open with the resistor-loaded stages. On the schematic, lowering the precursor's low-pass pole to about
-       1.5 GHz lowered the best eye_frac from 0.79 to 0.69.
+     - ``nyquist`` at tt on the resistor-loaded arrays. Covered.
    * - DR38
      - Short rppd loads drift against R_ref through their heads.
      - moderate
      - Node resistors at least 1 um wide.
-     - Open with the resistor-loaded stages, whose loads were 1 to 2 um wide.
+     - Every node resistor is 2 um wide or more (yp's 4 um). Covered by ``unit_gm`` and ``nyquist``.
    * - DR39
      - The datasheet codes were stale: the search on the landed responses gives a = 5, b = 1.
      - moderate
      - The codes follow the search, and make test fails unless they come within 0.01 of its best.
      - ``scripts/check_datasheet_codes.py`` in ``make test``. The codes are now a = 5, b = 1. Covered.
+
+Review of the level work
+------------------------
+
+The findings below came from the node model of the landed chain and the CI run time (DR40 to DR44, DR48 to DR50),
+and from a review of the plan's resistor-loaded composition (DR55 to DR62). The figures come from ``make test`` in
+the integration tree at commit 908a717 (arrays extracted), with the Nyquist errors from the nyquist bench run again
+after its tt references were restated (commit 5066a9a).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - DR40
+     - Diode loads on every node give 8 to 12 mV of eye, and resistors on every node lose eye_ratio or the peak
+       window.
+     - serious
+     - Output nodes on rppd to each stage's common-mode node, low-pass nodes on diode units with MIM capacitors,
+       sized from a node table (design notes, resistor-loaded output nodes).
+     - ``nyquist`` at tt (-14.61 dB), ``link_prbs9`` at tt (14.83 mV) and ``link_prbs7`` at every corner (14.15 to
+       16.66 mV), extracted. The 40 mV rows stay listed with three recorded attempts. Covered.
+   * - DR41
+     - The wake bench's three records in one process are CI's critical path.
+     - serious
+     - One 600 ns record a run, chosen by the record parameter that the locked rows' at key sets.
+     - The CI run's wall time (19 minutes 7 seconds for ``make test`` in the integration tree) and the CPU list in
+       ``README.md``. Covered.
+   * - DR42
+     - The datasheet codes sit on a ridge of the tt code table, and eye_ratio at the other corners clears 1.5 by
+       little.
+     - moderate
+     - The datasheet codes are the pair with the best worst-corner eye_frac over the three corners' measured stage
+       responses.
+     - ``scripts/check_datasheet_codes.py`` in ``make test`` (a = 3, b = 4, 0.0000 below the best). One step of
+       either code loses 0.01 to 0.02 of worst-corner eye_frac. Covered; the adaptive codes are not built.
+   * - DR43
+     - output_offset_sigma missed while a composition that met it on the schematic was not taken.
+     - moderate
+     - The resistor-loaded output node carries 14 flat and 4 low-pass units a half.
+     - ``offset`` with 20 samples a corner: sigma 5.28, 5.25 and 5.54 mV at tt, slow_cold and fast_hot, worst sample
+       -9.42 to +9.96 mV. Met.
+   * - DR44
+     - The plan's pin table lost its outp row.
+     - moderate
+     - outp and outn are the equalized output near VREG/2.
+     - None needed (the plan). The README's pin table states them.
+   * - DR48
+     - Running the wake records apart saves no CPU, and the added work takes CI past 30 minutes.
+     - serious
+     - CI budgeted in CPU minutes a bench, node sets of the corner's bias for every operating point, shorter fault
+       runs, and the arrays' configurations beside the lane's.
+     - ``make test`` took 123 CPU minutes and 19 minutes 7 seconds on 8 cores in the integration tree, against 176 to
+       196 before. Covered.
+   * - DR49
+     - An interdigitated rppd carries every segment's heads, which LVS does not see.
+     - moderate
+     - The schematic carries the same segments.
+     - Open. The reference and regulator are not drawn yet.
+   * - DR50
+     - The wake peak rows would check one record only.
+     - moderate
+     - Both rows get the record at key, and record 3's peaks count from its first rise.
+     - ``wake_rail_peak`` and ``wake_replica_peak`` at records 1 to 3 (1.389 and 1.319 V worst, slow_cold). Covered.
+   * - DR55
+     - With 4 diode units on each common-mode node the chain's common-mode gain reaches -9 to -17, and record 3's
+       output common mode misses 200 ns.
+     - serious
+     - 12 diode units and about 0.5 pF of MIM on each stage's common-mode node. The wake bench prints cm_gain.
+     - ``wake`` at every corner and record: cm_gain -0.12 to -0.27 at maximum codes and -2.75 to -2.99 at minimum
+       codes (slow_cold record 3 prints no figure, because its input common mode moves by under 0.1 mV), output
+       common mode within 110 ns. Covered.
+   * - DR56
+     - The plan's eye was taken at codes chosen for the level, not at the datasheet codes.
+     - serious
+     - The budget is stated at the datasheet codes, 20 mV or more at the worst corner.
+     - ``link_prbs9`` and ``link_prbs7`` at the datasheet codes: 14.15 mV worst, under that budget. Listed in
+       ``signoff/pending``.
+   * - DR57
+     - A single factor between model and transistor peaks admitted transistor peaks over 2.5 GHz.
+     - serious
+     - The postcursor MIM was set on the extracted arrays, not on a model factor.
+     - ``postcursor_ac`` at fast_hot on the extraction: strongest code at 2.38 GHz. Met.
+   * - DR58
+     - The model's precursor range missed 2 dB at fast_hot.
+     - serious
+     - A MIM capacitor on the precursor's low-pass node, set on the extracted arrays.
+     - ``precursor_ac`` at every corner on the extraction: 2.41, 2.69 and 2.05 dB at tt, slow_cold and fast_hot. Met,
+       with 0.05 dB of margin at fast_hot.
+   * - DR59
+     - A 5.95 mV sigma at tt reads about 6.3 mV at fast_hot.
+     - moderate
+     - Budget 5.7 mV at tt.
+     - ``offset`` at every corner: 5.28 mV at tt, 5.54 mV at fast_hot. Met.
+   * - DR60
+     - A 1 um wide yp load drifts against R_ref through its heads.
+     - moderate
+     - yp's loads are 4 um wide, outp's 2 um.
+     - ``unit_gm`` and ``nyquist`` at the corner extremes: Nyquist gain within -0.56 and +0.61 dB of its tt value.
+       Covered.
+   * - DR61
+     - The node model scaled the resistor-loaded gains by the wrong factors at the corners.
+     - moderate
+     - None in the design. The sizing was judged on transistor responses.
+     - None needed (the plan's model).
+   * - DR62
+     - The node model held the input network at 0.93 and left out the Miller load on yp.
+     - moderate
+     - None in the design. The code search puts the input network in front of the stages.
+     - ``nyquist`` at tt. Covered.
