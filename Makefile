@@ -81,7 +81,8 @@ link: build extracted
 	exit $$status
 
 # The eye at 440 mVppd at the transmitter, the amplitude of the published 22FDX equalizer's measurements, outside CI.
-# The figures are written even when a row at 200 mVppd is missed, and the target then exits with the status.
+# The rows are judged at this amplitude too and some miss, so the figures are written first and the target then
+# exits with the simulation's status.
 LINK_440 := build/link_440
 link-440: build extracted
 	status=0; signoff sim $(CONFIG) link_prbs9 --corner tt --samples 0 --at amplitude_scale=2.2 --out $(LINK_440) || status=$$?; \

@@ -1,5 +1,9 @@
 3.3 V supply power with enable low and with PRBS data at maximum codes
 .include ../build/stimulus/link_prbs9.inc
+
+* hold the transmitter at its 200 mVppd
+.param amplitude_scale=1
+
 .include chip_common.inc
 .include static_drive.inc
 .param t_enable=30n

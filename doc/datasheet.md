@@ -49,11 +49,14 @@ of each code are binary and the high bits are thermometer-coded, so the pins add
 - a = 0.5 a0 + a1 + 2 (at0 + at1 + at2)
 - b = b0 + 2 b1 + 4 (bt0 + bt1 + bt2)
 
-The datasheet codes are a = 5 and b = 1 (a1, at0 and at1 high, b0 high, every other code pin low). They are the
-best pair found by `make datasheet-codes`, which passes the extracted tt stage responses through the reference
-channel (result in `doc/datasheet_codes.txt`), and every link run at every corner uses them unchanged. Codes a above
-6 close the eye on the reference channel, because the precursor's dc gain crosses zero near a = 7. Every testbench
-holds the codes static, and a code change while data runs has not been simulated.
+The datasheet codes are a = 3 and b = 4 (a1 and at0 high, bt0 high, every other code pin low). They are the pair
+with the best worst-corner eye_frac that `make datasheet-codes` finds by passing the extracted stage responses of
+tt, slow_cold and fast_hot, each behind the input network, through the reference channel (result in
+`doc/datasheet_codes.txt`), and every link run at every corner uses them unchanged. One step of either code from
+them loses 0.02 or less of that eye_frac. Codes a above 6 close the eye on the reference channel, because the
+precursor's flat path then nearly cancels its low-pass path at low frequencies. The precursor's dc gain stays
+positive at every code a and corner, so its zero stays in the right half plane. Every testbench holds the codes
+static, and a code change while data runs has not been simulated.
 
 ## Operating conditions
 
@@ -103,9 +106,18 @@ current from the vreg node that its reset switches are tied to. Each output driv
 PMOS of 3 um by 0.13 um, whose pairs have their clocked tails off and their drains held by the reset switches.
 The figures hold for that load. A larger load lowers the postcursor's output pole.
 
+The output nodes are loaded by rppd resistors to a common-mode node held by diode-connected units, so their gain is
+a unit count times gm_u R_L, and the regulated rail holds gm_u R_L as a ratio of like resistors. At the datasheet
+codes the chain's gain at 2.5 GHz is -14.61 dB at tt and stays within -0.56 to +0.61 dB of that at the other
+corners. For 200 mVppd at the transmitter, through the reference channel, the vertical eye at the slicer input is
+14.8 mV on PRBS-9 at tt and 14.2 to 16.7 mV on PRBS-7 over the corners. For 440 mVppd at the transmitter the PRBS-9
+eye at tt is 28.9 mV inside a full swing of 41.3 mV (`make link-440`, result in `doc/link_440.txt`). Its eye_frac
+is 0.699 against 0.765 at 200 mVppd, because the stages begin to compress. Your slicer must resolve that eye beyond
+its own offset after calibration and the output noise (0.60 mVrms, estimated from .noise).
+
 The chain is dc-coupled from the input bias node to the slicer input, so the mismatch of every unit reaches the
 output as a differential offset. Over 20 mismatch samples at each corner, with the inputs at rest and the datasheet
-codes, the offset stays within -7.9 to +17.1 mV and its standard deviation is 6.4 to 7.0 mV (offset testbench,
+codes, the offset stays within -9.4 to +10.0 mV and its standard deviation is 5.25 to 5.54 mV (offset testbench,
 `output_offset` and `output_offset_sigma` in the table below). That is comparable with the eye, so your slicer must
 have an offset calibration that absorbs at least +-20 mV at its input.
 
@@ -264,19 +276,17 @@ out the model's own latency. The figure `model.pulse_error` is the largest diffe
 +8 UI, divided by the transistors' main cursor.
 
 At the datasheet codes the model and the transistors agree closely. In the model bench of the same CI run at tt,
-the isolated bit's main cursor is -10.69 mV on the transistors and -10.86 mV on the model, and the worst cursor
-differs by 1.5% of the main cursor (1.6% at fast_hot).
+the isolated bit's main cursor is -20.94 mV on the transistors and -21.75 mV on the model, and the worst cursor
+differs by 3.9% of the main cursor (4.6% at slow_cold).
 
 ## Known limitations
 
-- The absolute eye at the slicer input is below the project's 40 mV row at every corner. The array wiring took the
-  bandwidth that the eye rows need, and each stage node's gain was traded for its pole, so the chain has too little
-  gain. Stages loaded by rppd resistors instead of diode units gave about 13 mV in the code-pair search over their
-  extracted stage responses, but missed either the eye_ratio row at slow_cold or the peak frequency row at
-  fast_hot, so they are not used. The slicer must resolve the eye that the table states.
-- The output offset sigma is above the 6 mV chain budget (see Output and slicer).
+- The absolute eye at the slicer input is below the project's 40 mV row at every corner (14.2 to 16.7 mV). The
+  precursor range at fast_hot, the postcursor's peak window and the eye ratio rows bound the gain of the present
+  composition. The slicer must resolve the eye that the table states.
 - At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
-  settles at 0.938 V, slightly under 0.95 V, while ss with bcs passives at 3.0 V and -20 C gives 1.313 V
+  settled at 0.938 V, slightly under 0.95 V, while ss with bcs passives at 3.0 V and -20 C gave 1.313 V
   (`make crossed-corners`, result in `doc/crossed_corners.txt`). The crossed corners span more than the rail
-  window, so recentring the rail cannot hold both.
+  window, so recentring the rail cannot hold both. These corners were run on the diode-loaded stages that came
+  before and not again with the present stages.
 - The codes are set on pins. There is no adaptive search for codes a and b from slicer errors.
