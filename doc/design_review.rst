@@ -369,7 +369,9 @@ after its tt references were restated (commit 5066a9a).
      - Output nodes on rppd to each stage's common-mode node, low-pass nodes on diode units with MIM capacitors,
        sized from a node table (design notes, resistor-loaded output nodes).
      - ``nyquist`` at tt (-14.61 dB), ``link_prbs9`` at tt (14.83 mV) and ``link_prbs7`` at every corner (14.15 to
-       16.66 mV), extracted. The 40 mV rows stay listed with three recorded attempts. Covered.
+       16.66 mV), extracted. The 40 mV rows stay listed with three recorded attempts. The eye_ratio rows hold at
+       the link benches' 20 ps step but not at 10 ps (1.429 on PRBS-9 at tt), which ``signoff/pending`` lists.
+       Open.
    * - DR41
      - The wake bench's three records in one process are CI's critical path.
      - serious

@@ -21,103 +21,122 @@ from enable in under 200 ns.
 
 ## Results
 
-The precursor and postcursor arrays are drawn and extracted (capacitance only), and every transistor figure below
-simulates them as extracted, with every other block as its schematic. The model figures come from the real-number
-model with its parameters fitted to those simulations at the same corner, and the sequencer figures from its RTL in
-Icarus and from the OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of
-`.ci/run` on a fresh clone of commit 879be67 on this machine (8 cores, 28 minutes 48 seconds of wall time, 196
-minutes of CPU). The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt,
-3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure
-is the worst over the corners that its row names.
+The signal nodes at the stage outputs (yp and yn, outp and outn) are loaded by rppd resistors to a common-mode node
+of their own stage, held by 12 diode-connected units and a MIM capacitor, while the low-pass nodes keep diode loads
+with MIM capacitors. A resistor-loaded node's gain is n gm_u R_L, and the loop holds gm_u R_ref constant with R_ref
+of the same rppd, so the gain holds over the corners as a ratio of like resistors. The precursor and postcursor
+arrays are drawn and extracted (capacitance only), and every transistor figure below simulates them as extracted,
+with every other block as its schematic. The model figures come from the real-number model with its parameters
+fitted to those simulations at the same corner, and the sequencer figures from its RTL in Icarus and from the
+OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of `.ci/run` on a fresh
+clone of commit 2ffea61 on this machine, with an empty HOME (8 cores, @WALL@ of wall time, @CPU@ minutes of CPU).
+The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt, 3.3 V, 27 C),
+slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst
+over the corners that its row names.
 
 | Figure | Bench | Limit | Result | Where |
 | --- | --- | --- | --- | --- |
-| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -4.7 to +2.7% | tt |
+| Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -4.9 to +4.2% | tt |
 | Unit gm error at every corner, no mismatch (project row) | unit_gm | within +-15% | -7.2 to +10.6% | slow_cold, fast_hot |
-| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -12.1 to +13.3% | slow_cold, fast_hot |
-| Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 4.05 dB | fast_hot |
-| Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.42 to 2.38 GHz | slow_cold, fast_hot |
-| Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 3.02 dB | slow_cold |
-| Rail settled to 1% from en | wake | 200 ns or less | 105.7 ns | slow_cold |
-| Output common mode settled to 1% from en | wake | 200 ns or less | 105.5 ns | slow_cold |
-| Reference current settled to 1% from zero | wake | 200 ns or less | 68.4 ns | slow_cold |
-| ready after en | wake | 200 ns or less | 180.1 ns | slow_cold |
-| ready after the later settling | wake | 0 ns or more | 64.6 ns | slow_cold |
+| Unit gm error, 20 mismatch samples at the extremes (project row) | unit_gm | within +-15% | -12.9 to +14.0% | slow_cold, fast_hot |
+| Postcursor peaking range across code b | postcursor_ac | 3 dB or more | 4.30 dB | fast_hot |
+| Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.34 to 2.38 GHz | slow_cold, fast_hot |
+| Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 2.05 dB | fast_hot |
+| Precursor dc gain, lowest over code a, positive while the zero is in the right half plane (project row) | precursor_ac | above 0 | 0.0149 | fast_hot |
+| Rail settled to 1% from en, each of three records | wake | 200 ns or less | 112.5 ns | slow_cold, record 1 |
+| Output common mode settled to 1% from en, each of three records | wake | 200 ns or less | 109.9 ns | slow_cold, record 1 |
+| Reference current settled to 1% from zero | wake | 200 ns or less | 68.4 ns | slow_cold, record 3 |
+| ready after en | wake | 200 ns or less | 180.1 ns | slow_cold, record 2 |
+| ready after the later settling | wake | 0 ns or more | 57.9 ns | slow_cold, record 1 |
 | Rail at the end of the wake record | wake | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
-| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 69.4 degrees | fast_hot |
+| Peak rail and replica node during wake, each record from its first en rise (project rows) | wake | 1.5 V or less | 1.389 and 1.319 V | slow_cold |
+| Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 70.4 degrees | fast_hot |
 | Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
-| Active power, all codes at maximum, PRBS data | power | 9 mW or less | 8.05 mW | tt |
+| Active power, all codes at maximum, PRBS data | power | 9 mW or less | 8.59 mW | tt |
 | Powered-down current | power | 2 uA or less | 0.2 nA | tt |
-| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.780 | tt |
-| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 1.561 | tt |
-| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.817 | slow_cold |
-| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.578 | slow_cold |
-| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.650 | tt |
-| Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.66 to +0.43 dB | fast_hot, slow_cold |
-| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 7.96 mV, missed | tt |
-| Absolute PRBS-7 eye for 200 mVppd at the transmitter (project row) | link_prbs7 | 40 mV or more | 7.50 mV, missed | fast_hot |
-| Output offset, inputs at rest, 20 mismatch samples a corner (project row) | offset | within +-20 mV | -7.9 to +17.1 mV | slow_cold, fast_hot |
-| Output offset sigma over the same samples (project row) | offset | 6 mV or less | 7.0 mV, missed | fast_hot |
-| Peak rail and replica node during wake (project rows) | wake | 1.5 V or less | 1.38 and 1.32 V | slow_cold |
-| Model eye_frac, best codes, PRBS-9 through the reference channel | model | 0.40 or more | 0.809 | slow_cold |
-| Model eye_ratio, best codes | model | 1.5 or more | 1.619 | slow_cold |
-| Model against extracted postcursor peaking, every code b | model | 0.5 dB or less | 0.004 dB | fast_hot |
-| Model against the transistor chain, isolated bit, worst cursor over the main cursor (project row) | model | 0.1 or less | 0.016 | fast_hot |
+| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.765 | tt |
+| PRBS-9 eye_ratio, whole circuit from en (1.429 at a 10 ps step, below) | link_prbs9 | 1.5 or more | 1.531 | tt |
+| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.793 | fast_hot |
+| PRBS-7 eye_ratio, whole circuit from en (1.466 at tt at a 10 ps step, below) | link_prbs7 | 1.5 or more | 1.531 | fast_hot |
+| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.641 | tt |
+| Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | @NYQ@ | fast_hot, slow_cold |
+| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 14.83 mV, missed | tt |
+| Absolute PRBS-7 eye for 200 mVppd at the transmitter (project row) | link_prbs7 | 40 mV or more | 14.15 mV, missed | fast_hot |
+| Output offset, inputs at rest, 20 mismatch samples a corner (project row) | offset | within +-20 mV | -9.4 to +10.0 mV | fast_hot |
+| Output offset sigma over the same samples (project row) | offset | 6 mV or less | 5.54 mV | fast_hot |
+| Model eye_frac, best codes, PRBS-9 through the reference channel | model | 0.40 or more | 0.766 | slow_cold |
+| Model eye_ratio, best codes | model | 1.5 or more | 1.534 | slow_cold |
+| Model against extracted postcursor peaking, every code b | model | 0.5 dB or less | 0.005 dB | slow_cold |
+| Model against the transistor chain, isolated bit, worst cursor over the main cursor (project row) | model | 0.1 or less | 0.046 | slow_cold |
 | Sequencer bench failures (1,039 checks) | sequencer | 0 | 0 | RTL |
 | Sequencer outputs unknown after reset | sequencer | 0 | 0 | RTL |
 | Sequencer routing and antenna violations | sequencer_flow | 0 | 0 and 0 | OpenROAD flow |
 | Sequencer setup and hold slack, 5% derate, slow corner | sequencer_flow | 0 ns or more | 4.20 and 0.38 ns | OpenROAD flow |
 | Sequencer setup and hold slack, 5% derate, fast corner | sequencer_flow | 0 ns or more | 4.67 and 0.13 ns | OpenROAD flow |
-| Precursor range, drawn array on its own (precursor configuration) | precursor_ac | 2 dB or more | 3.01 dB | slow_cold |
-| Postcursor peaking range, drawn array on its own (postcursor configuration) | postcursor_ac | 3 dB or more | 4.05 dB | fast_hot |
-| Input 1-dB compression (stretch) | compression | 400 mVppd or more | 858 mVppd | fast_hot |
-| Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.65 mVrms | fast_hot |
+| Precursor range, drawn array on its own (precursor configuration) | precursor_ac | 2 dB or more | 2.05 dB | fast_hot |
+| Postcursor peaking range, drawn array on its own (postcursor configuration) | postcursor_ac | 3 dB or more | 4.30 dB | fast_hot |
+| Input 1-dB compression (stretch) | compression | 400 mVppd or more | 328 mVppd, missed | slow_cold |
+| Output noise, estimated from .noise (stretch) | noise | 1 mVrms or less | 0.60 mVrms | fast_hot |
 
 The four planted faults are patches in `tests/faults/`, which `signoff run` applies to a copy of the project.
 Each must make a passing check fail, and the postcursor fault has a second entry on the lane model.
 
 | Fault | Configuration | Check that catches it | Figure with the fault (same run) |
 | --- | --- | --- | --- |
-| Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm | -24.5 to -18.0% at tt |
+| Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm_corners | -42.0% at slow_cold |
 | Postcursor P half takes its low-pass path from yn | rodlink_eq | spec:postcursor_peaking_range | 0 dB at every corner |
-| The same postcursor fault, seen by the lane model | rodlink_eq | spec:model_eye_gain | 1.116 to 1.217 |
-| One precursor flat-path unit drawn with its output on yn | precursor | lvs | 51 devices of each kind in the layout against 50, port yn with an extra source/drain |
+| The same postcursor fault, seen by the lane model | rodlink_eq | spec:model_eye_gain_typical | eye_ratio 1.287 at tt |
+| One precursor flat-path unit drawn with its output on yn | precursor | lvs | caught |
 | ready raised one cycle early (READY_START = 15) | rodlink_eq | spec:sequencer_bench | 26 failures |
 
-The postcursor fault leaves the model's best eye_frac above 0.40, because the channel alone already gives 0.50, so
-its model entry is judged on the eye ratio. A deliberate run with the reference's start-up disconnected
-(`make startup-removed`, outside CI) makes reference_startup fail at every corner with the 600 ns record length
-(`doc/startup_removed.txt`).
+The replica fault moves every unit's gm without mismatch, so it is aimed at the corner row of unit_gm, one run a
+corner, rather than at the locked row's 20 samples at tt. The model's postcursor fault fails at tt already, so it is
+aimed at a typical copy of the model_eye_gain row (model_eye_gain_typical), and the locked row still runs at every
+corner. A deliberate run with the reference's start-up disconnected (`make startup-removed`, outside CI) makes
+reference_startup fail at every corner with the 600 ns record length (`doc/startup_removed.txt`, from the
+diode-loaded stages; it was not run again with the resistor-loaded ones).
 
 Both arrays pass the kit's DRC with no error and match their schematics in LVS (`signoff run
 signoff/precursor.toml` and `signoff/postcursor.toml` end in SIGNOFF PASS). The whole equalizer ends in SIGNOFF
-OPEN, because the two absolute eye rows and the output offset sigma are missed. They, the rail at one crossed
-corner outside CI and the resistor-loaded stages that were not kept are the items in `signoff/pending`, which CI
-prints, each with its best figure and the attempts recorded in `doc/design_notes.md`.
+OPEN, because the two absolute eye rows are missed. They, the rail at one crossed corner outside CI and the link
+benches' time step are the items in `signoff/pending`, which CI prints, each with its best figure and the attempts
+recorded in `doc/design_notes.md`.
 
-The regulated rail holds the Nyquist gain within -0.66 to +0.43 dB of its tt value (-20.85 dB), while the same
-chain on a fixed 1.2 V bench rail moves by -2.09 dB at fast_hot (nyquist bench, same run). The chain's gain is
-low, however. The array wiring of about 50 fF on each precursor net and 20 to 30 fF on each postcursor net took
-the bandwidth that the eye rows need, so each stage node's gain was traded for its pole. The PRBS-9 eye at tt is
-7.96 mV inside a full swing of 10.2 mV for 200 mVppd at the transmitter, against the 40 mV of the project row,
-and the slicer that follows must resolve that. Stages loaded by rppd resistors to a common-mode node were sized
-and drawn as well. None that gave more than 10 mV of eye met both the eye_ratio row at slow_cold with the tt
-codes and the peak frequency row at fast_hot, because the precursor output's gain times pole stays near 2 GHz
-with its wiring and the postcursor input, so they were not kept. `doc/design_notes.md` records the attempts.
+The eye_ratio rows are met in CI at the link benches' 20 ps largest step, but not at a finer one. Run once outside
+CI at 10 ps, the resistor-loaded chain gives eye_ratio 1.429 on PRBS-9 at tt and 1.466, 1.477 and 1.630 on PRBS-7
+at tt, slow_cold and fast_hot, because its full swing at the sampling phase grows at the finer step, while the
+diode-loaded chain that came before moves only from 1.561 to 1.552 (design notes, link eye_ratio at a finer time
+step). The link_gain_prbs9 and link_gain_prbs7 rows are therefore in doubt for this chain until the link benches
+run at a converged step and the split is re-balanced for it, and no release can be cut before then.
 
-With mismatch, the output offset stays within -7.9 to +17.1 mV over 20 samples at each corner, with a sigma of
-6.4 to 7.0 mV. The chain is dc-coupled from the input bias to the slicer, so the slicer's offset calibration must
-absorb it. Dummy units beside the code groups, enabled while each group is disabled, hold the rail's load current
-at its maximum-code value at both code extremes (within 0.002%).
+### Level at the slicer
 
-The datasheet codes are a = 5 and b = 1. They are the best pair that `make datasheet-codes` finds by passing the
-extracted tt stage responses through the reference channel (`doc/datasheet_codes.txt`), and every link run at
-every corner uses them unchanged. Codes a above 6 close the eye, because the precursor's dc gain crosses zero
-near a = 7.
+The chain's Nyquist gain is -14.61 dB at tt, against -20.85 dB for the diode-loaded stages that came before. The
+regulated rail holds it within @NYQ@ of that value, while the same chain on a fixed 1.2 V bench rail moves by
+@FIXED@ (nyquist bench, same run). The eye at the slicer input is 14.83 mV on PRBS-9 at tt and 14.15 to 16.66 mV on
+PRBS-7 over the corners for 200 mVppd at the transmitter, about twice the 7.96 mV of the diode-loaded stages, and
+still short of the 40 mV of the project rows. The precursor range at fast_hot (2.05 dB), the postcursor's peak
+window and the eye_ratio rows (1.531 at tt and fast_hot) are what bound the gain of the present composition. At
+440 mVppd at the transmitter, the amplitude at which the published 22FDX equalizer was measured (A 10-Gbps
+Continuous-Time Linear Equalizer for mm-Wave Dielectric Waveguide Communication, Section IV), the PRBS-9 eye at tt
+is 28.9 mV inside a full swing of 41.3 mV, with eye_frac 0.699 against 0.765 at 200 mVppd as the stages begin to
+compress (`make link-440`, outside CI, result in `doc/link_440.txt`).
+
+With mismatch, the output offset stays within -9.4 to +10.0 mV over 20 samples at each corner, with a sigma of
+5.25 to 5.54 mV. The chain is dc-coupled from the input bias to the slicer, so the slicer's offset calibration must
+absorb it. The common-mode gain of the chain, printed by the wake bench at the bypass release, is -0.12 to -0.27
+at maximum codes and -2.75 to -2.99 at minimum codes. Dummy units beside the code groups, enabled while each group
+is disabled, hold the rail's load current at its maximum-code value at both code extremes (within 0.002%).
+
+The datasheet codes are a = 3 and b = 4. They are the pair with the best worst-corner eye_frac that `make
+datasheet-codes` finds by passing the extracted stage responses of tt, slow_cold and fast_hot, each behind the
+input network, through the reference channel (`doc/datasheet_codes.txt`), and every link run at every corner uses
+them unchanged. `make test` checks that they come within 0.01 of the same search on the run's own responses.
 
 Each block's shortest bench was also run once at six crossed corners outside CI (`make crossed-corners`, result in
-`doc/crossed_corners.txt`). At ff with wcs passives, 3.6 V and 85 C the rail is 0.938 V, under the 0.95 V of
-rail_low. That case is listed in `signoff/pending`.
+`doc/crossed_corners.txt`), on the diode-loaded stages. At ff with wcs passives, 3.6 V and 85 C the rail was 0.938
+V, under the 0.95 V of rail_low. That case is listed in `signoff/pending`, and the crossed corners were not run
+again with the resistor-loaded stages.
 
 ![PRBS-9 eye at tt](doc/eye_prbs9_tt.png)
 
@@ -129,6 +148,10 @@ The output is inverting, so it is plotted with the polarity that the pins table 
 ![Postcursor array](doc/layout_postcursor.png)
 
 The array pictures are written by `make layout-pictures` from the layout that `make layout` draws.
+
+### CI time
+
+@CPUTABLE@
 
 ## Set-up and use
 
@@ -160,6 +183,9 @@ and fast corners). Runs that take too long for CI are make targets whose printed
 | `make mismatch-shares` | Splits the unit gm mismatch by part, 20 samples at fast_hot | printed, and recorded in `doc/design_notes.md` |
 | `make offset-nodesets` | Runs the chip at tt on the schematic from en to its settled state at the datasheet codes and writes the node sets from which every sample of the offset bench starts its operating point | `benches/offset_nodesets.inc` |
 | `make startup-removed` | Runs the wake bench at tt, slow_cold and fast_hot on copies of the project with the reference start-up disconnected, and fails unless reference_startup fails at each | `doc/startup_removed.txt` |
+| `make link-440` | Runs link_prbs9 at tt with 440 mVppd at the transmitter and writes its eye figures | `doc/link_440.txt` |
+| `make bias-nodesets` | Runs one operating point of the bias at each corner and writes the node sets from which the benches that build the bias start their operating points | `benches/bias_nodesets.inc`, `benches/loop_nodesets.inc` |
+| `make wiring` | Prints the extracted wiring of every signal net of both arrays, in total and for each unit and drawn tile on the net | printed |
 | `make layout-pictures` | Draws the array pictures | `doc/layout_*.png` |
 | `make datasheet` | Writes the electrical characteristics table and the curves of the datasheet from the run folders of the last whole `signoff run` (`build/signoff/rodlink_eq/spec`) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 

@@ -284,6 +284,9 @@ differs by 3.9% of the main cursor (4.6% at slow_cold).
 - The absolute eye at the slicer input is below the project's 40 mV row at every corner (14.2 to 16.7 mV). The
   precursor range at fast_hot, the postcursor's peak window and the eye ratio rows bound the gain of the present
   composition. The slicer must resolve the eye that the table states.
+- The eye ratio in the table comes from link testbenches with a 20 ps largest time step. At 10 ps the eye ratio
+  is 1.43 on PRBS-9 at tt and 1.47 and 1.48 on PRBS-7 at tt and slow_cold, under the 1.5 of the specification,
+  because the full swing at the sampling phase is larger. Treat the eye ratio as unconfirmed for this chain.
 - At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
   settled at 0.938 V, slightly under 0.95 V, while ss with bcs passives at 3.0 V and -20 C gave 1.313 V
   (`make crossed-corners`, result in `doc/crossed_corners.txt`). The crossed corners span more than the rail

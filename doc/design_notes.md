@@ -681,6 +681,29 @@ The postcursor's planted fault stopped applying, because its patch quoted the di
 fault whose patch does not apply is not a catch. The patch was written again against the new netlist, with the same
 slip (the P half's low-pass drive and code b units on yn).
 
+## Link eye_ratio at a finer time step
+The link benches take their largest step at 20 ps (`tran 20p 316n` and `tran 20p 238n`), and the channel stimulus
+holds a point every 12.5 ps. A 40 ps step had already moved the diode-loaded chain's PRBS-7 eye_frac by 0.05 (CI
+time, below), so the resistor-loaded chain was run once at 10 ps outside CI, on copies of the two decks with
+`tran 20p 316n 0 10p` and `tran 20p 238n 0 10p` under configurations of their own in build/, with the extracted
+arrays and the datasheet codes. The diode-loaded chain's PRBS-9 deck was run the same way on its own extraction.
+
+| Chain, bench, corner | eye_frac at 20 ps | eye_frac at 10 ps | eye_ratio at 20 ps | eye_ratio at 10 ps | Full swing at 20 and 10 ps |
+| --- | --- | --- | --- | --- | --- |
+| Resistor-loaded, PRBS-9, tt | 0.765 | 0.714 | 1.531 | 1.429 | 19.38 and 20.49 mV |
+| Resistor-loaded, PRBS-7, tt | 0.814 | 0.759 | 1.573 | 1.466 | 18.91 and 19.99 mV |
+| Resistor-loaded, PRBS-7, slow_cold | 0.818 | 0.765 | 1.580 | 1.477 | 20.37 and 21.30 mV |
+| Resistor-loaded, PRBS-7, fast_hot | 0.793 | 0.844 | 1.531 | 1.630 | 17.85 and 16.76 mV |
+| Diode-loaded, PRBS-9, tt | 0.780 | 0.775 | 1.561 | 1.552 | 10.2 and 10.09 mV |
+
+The inner eye in mV barely moves, but the full swing at the sampling phase grows at the finer step at tt and
+slow_cold, so eye_frac falls. The diode-loaded chain, whose nodes are slower, moves by 0.009 of eye_ratio, and the
+resistor-loaded chain by 0.10. At 10 ps the resistor-loaded chain misses link_gain_prbs9 at tt and link_gain_prbs7
+at tt and slow_cold, which CI's 20 ps runs meet. The CI decks keep the 20 ps step, which the CI time budget was set
+for, and the finding stands in `signoff/pending` (link_eye_ratio_time_step). A converged step must be chosen for
+the link benches (a 5 ps run was started for that), and the split re-balanced for eye_ratio at that step, or the
+diode-loaded stages restored, before a release.
+
 ## Wake records run apart
 The wake rows are judged at each record, so the wake bench runs one 600 ns record a run, chosen by the record
 parameter, and the nine runs of a corner sweep share the cores. The three records once ran in one 2112 ns transient
