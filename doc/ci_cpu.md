@@ -4,7 +4,7 @@ CI runs on 8 cores and is budgeted at 25 minutes of wall time, about 170 CPU min
 The table gives the CPU time of every bench of `signoff/rodlink_eq.toml` at the corners and samples that its rows
 run, and of every fault, before and after the cuts described in the design notes (CI time). Each figure is the user
 and system time of one `signoff sim signoff/rodlink_eq.toml BENCH -j 3` under `/usr/bin/time`, with the arrays
-extracted. The machine was shared with other simulations, and repeat runs of an unchanged bench differed by up to
+extracted, on the diode-loaded stages that came before the resistor-loaded ones (the README lists the benches' time in the last CI run). The machine was shared with other simulations, and repeat runs of an unchanged bench differed by up to
 15% (power gave 6.1 and 7.0 minutes), so compare differences of more than that.
 
 | Bench | Runs | CPU minutes before | CPU minutes after |
