@@ -103,7 +103,7 @@ benches' time step are the items in `signoff/pending`, which CI prints, each wit
 recorded in `doc/design_notes.md`.
 
 The eye_ratio rows are met in CI at the link benches' 20 ps largest step, but not at a finer one. Run once outside
-CI at 10 ps, the resistor-loaded chain gives eye_ratio 1.429 on PRBS-9 at tt and 1.466, 1.477 and 1.630 on PRBS-7
+CI at 10 ps, the resistor-loaded chain gives eye_ratio 1.429 on PRBS-9 at tt (1.454 at 5 ps) and 1.466, 1.477 and 1.630 on PRBS-7
 at tt, slow_cold and fast_hot, because its full swing at the sampling phase grows at the finer step, while the
 diode-loaded chain that came before moves only from 1.561 to 1.552 (design notes, link eye_ratio at a finer time
 step). The link_gain_prbs9 and link_gain_prbs7 rows are therefore in doubt for this chain until the link benches

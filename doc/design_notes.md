@@ -700,8 +700,10 @@ The inner eye in mV barely moves, but the full swing at the sampling phase grows
 slow_cold, so eye_frac falls. The diode-loaded chain, whose nodes are slower, moves by 0.009 of eye_ratio, and the
 resistor-loaded chain by 0.10. At 10 ps the resistor-loaded chain misses link_gain_prbs9 at tt and link_gain_prbs7
 at tt and slow_cold, which CI's 20 ps runs meet. The CI decks keep the 20 ps step, which the CI time budget was set
-for, and the finding stands in `signoff/pending` (link_eye_ratio_time_step). A converged step must be chosen for
-the link benches (a 5 ps run was started for that), and the split re-balanced for eye_ratio at that step, or the
+for, and the finding stands in `signoff/pending` (link_eye_ratio_time_step). A copy of the PRBS-9 deck at a 5 ps
+step (`tran 20p 316n 0 5p`) gave eye_frac 0.727, eye_ratio 1.454, an eye of 14.62 mV and a full swing of 20.11 mV
+at tt, so the figure settles near 1.45, under the row, and the 20 ps figure is the outlier. A converged step must be
+chosen for the link benches within CI's time, and the split re-balanced for eye_ratio at that step, or the
 diode-loaded stages restored, before a release.
 
 ## Wake records run apart
