@@ -29,7 +29,8 @@ arrays are drawn and extracted (capacitance only), and every transistor figure b
 with every other block as its schematic. The model figures come from the real-number model with its parameters
 fitted to those simulations at the same corner, and the sequencer figures from its RTL in Icarus and from the
 OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of `.ci/run` on a fresh
-clone of commit 2ffea61 on this machine, with an empty HOME (8 cores, @WALL@ of wall time, @CPU@ minutes of CPU).
+clone of commit 66cff90 on this machine, with an empty HOME (8 cores, 20 minutes 32 seconds of wall time, 123
+minutes of CPU).
 The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt, 3.3 V, 27 C),
 slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst
 over the corners that its row names.
@@ -59,7 +60,7 @@ over the corners that its row names.
 | PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.793 | fast_hot |
 | PRBS-7 eye_ratio, whole circuit from en (1.466 at tt at a 10 ps step, below) | link_prbs7 | 1.5 or more | 1.531 | fast_hot |
 | Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.641 | tt |
-| Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | @NYQ@ | fast_hot, slow_cold |
+| Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.56 to +0.61 dB | fast_hot, slow_cold |
 | Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 14.83 mV, missed | tt |
 | Absolute PRBS-7 eye for 200 mVppd at the transmitter (project row) | link_prbs7 | 40 mV or more | 14.15 mV, missed | fast_hot |
 | Output offset, inputs at rest, 20 mismatch samples a corner (project row) | offset | within +-20 mV | -9.4 to +10.0 mV | fast_hot |
@@ -112,8 +113,8 @@ run at a converged step and the split is re-balanced for it, and no release can 
 ### Level at the slicer
 
 The chain's Nyquist gain is -14.61 dB at tt, against -20.85 dB for the diode-loaded stages that came before. The
-regulated rail holds it within @NYQ@ of that value, while the same chain on a fixed 1.2 V bench rail moves by
-@FIXED@ (nyquist bench, same run). The eye at the slicer input is 14.83 mV on PRBS-9 at tt and 14.15 to 16.66 mV on
+regulated rail holds it within -0.56 to +0.61 dB of that value, while the same chain on a fixed 1.2 V bench rail
+moves by -6.67 dB at slow_cold and +2.69 dB at fast_hot (nyquist bench, same run). The eye at the slicer input is 14.83 mV on PRBS-9 at tt and 14.15 to 16.66 mV on
 PRBS-7 over the corners for 200 mVppd at the transmitter, about twice the 7.96 mV of the diode-loaded stages, and
 still short of the 40 mV of the project rows. The precursor range at fast_hot (2.05 dB), the postcursor's peak
 window and the eye_ratio rows (1.531 at tt and fast_hot) are what bound the gain of the present composition. At
@@ -151,7 +152,34 @@ The array pictures are written by `make layout-pictures` from the layout that `m
 
 ### CI time
 
-@CPUTABLE@
+CI is budgeted at 25 minutes of wall time on 8 cores, about 170 CPU minutes. The run above took 20 minutes 32
+seconds and 123 CPU minutes for the whole of `.ci/run`, of which `signoff run` spent 971 s on the rows and 145 s on
+the faults. The wake records run apart (one 600 ns record a run, chosen by the record parameter), the benches that
+build the bias start from node sets of their corner (`make bias-nodesets`), the compression bench takes a 10 ps
+largest step, and two faults aim at rows that run once a corner, as the design notes record (CI time). The table
+gives each bench's runs in that CI run and the sum of their times from the deck's start to its last output. Every
+run of a deck is one single-threaded ngspice process, so that time is its CPU time. The model bench runs several
+processes at once, so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages,
+`doc/ci_cpu.md`, which also lists each bench before and after the cuts).
+
+| Bench | Runs | Corners | Minutes |
+| --- | --- | --- | --- |
+| wake | 9 (3 records a corner) | tt, slow_cold, fast_hot | 39.4 |
+| link_prbs7 | 3 | tt, slow_cold, fast_hot | 24.8 |
+| link_prbs9 | 1 | tt | 10.8 |
+| unit_gm | 63 (20 samples at each corner, and each corner without mismatch) | tt, slow_cold, fast_hot | 10.4 |
+| model | 3 | tt, slow_cold, fast_hot | 10.4 |
+| power | 1 | tt | 8.4 |
+| offset | 60 (20 samples a corner) | tt, slow_cold, fast_hot | 5.3 |
+| compression | 3 | tt, slow_cold, fast_hot | 4.1 |
+| sequencer_flow | 1 | none | 2.2 |
+| postcursor_ac | 3 | tt, slow_cold, fast_hot | 1.5 |
+| precursor_ac | 3 | tt, slow_cold, fast_hot | 1.4 |
+| loop | 3 | tt, slow_cold, fast_hot | 0.7 |
+| nyquist | 3 | tt, slow_cold, fast_hot | 0.3 |
+| noise | 3 | tt, slow_cold, fast_hot | 0.2 |
+| sequencer | 1 | none | 0.1 |
+| Faults, four entries on copies of the project | | | 2.4 (wall time) |
 
 ## Set-up and use
 

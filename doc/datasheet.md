@@ -144,33 +144,33 @@ from their extracted layout (capacitance only) and every other block from its sc
 rows are the project's own additions to the specification's rows. Stretch rows gate nothing.
 
 <!-- characteristics: written by make datasheet from a sign-off run; do not edit -->
-The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clone of commit 879be67, 28 minutes 48 seconds on 8 cores), read from that run's `build/signoff/rodlink_eq/spec`.
+The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clone of commit 66cff90 with an empty HOME, 20 minutes 32 seconds on 8 cores), read from that run's `build/signoff/rodlink_eq/spec`.
 
 | Characteristic | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| worst unit gm of both stage arrays against the nominal unit gm, extracted, no trim (`unit_gm.gm_error_pct`) | -15 to 15 % | -4.695 to 2.715 % | tt | extracted arrays, other blocks schematic | met |
-| peaking range across code b, extracted (`postcursor_ac.peaking_range_db`) | 3 dB or more | 4.051 dB | fast_hot | extracted arrays, other blocks schematic | met |
-| lowest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_min_ghz`) | 1.2 GHz or more | 1.415 GHz | slow_cold | extracted arrays, other blocks schematic | met |
+| worst unit gm of both stage arrays against the nominal unit gm, extracted, no trim (`unit_gm.gm_error_pct`) | -15 to 15 % | -4.93 to 4.213 % | tt | extracted arrays, other blocks schematic | met |
+| peaking range across code b, extracted (`postcursor_ac.peaking_range_db`) | 3 dB or more | 4.295 dB | fast_hot | extracted arrays, other blocks schematic | met |
+| lowest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_min_ghz`) | 1.2 GHz or more | 1.336 GHz | slow_cold | extracted arrays, other blocks schematic | met |
 | highest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_max_ghz`) | 2.5 GHz or less | 2.375 GHz | fast_hot | extracted arrays, other blocks schematic | met |
-| range of \|H(2.5 GHz)\| across code a, extracted (`precursor_ac.h25_range_db`) | 2 dB or more | 3.015 dB | slow_cold | extracted arrays, other blocks schematic | met |
-| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 105.8 ns | slow_cold | extracted arrays, other blocks schematic | met |
-| enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 105.5 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| range of \|H(2.5 GHz)\| across code a, extracted (`precursor_ac.h25_range_db`) | 2 dB or more | 2.047 dB | fast_hot | extracted arrays, other blocks schematic | met |
+| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 112.5 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 109.9 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | rail at the end of the wake record, transistors (`wake.rail_final_v`) | 0.95 to 1.32 V | 0.9876 to 1.273 V | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
-| enable to reference current within 1% of its final value, from zero current, transistors (`wake.t_ref_settle_ns`) | 200 ns or less | 68.36 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to reference current within 1% of its final value, from zero current, transistors (`wake.t_ref_settle_ns`) | 200 ns or less | 68.35 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | enable to ready, transistors with the sequencer running (`wake.t_ready_ns`) | 200 ns or less | 180.1 ns | slow_cold | extracted arrays, other blocks schematic | met |
-| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 64.55 ns | slow_cold | extracted arrays, other blocks schematic | met |
-| lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | 69.38 deg | fast_hot | extracted arrays, other blocks schematic | met |
+| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 57.86 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | 70.4 deg | fast_hot | extracted arrays, other blocks schematic | met |
 | lowest regulated rail over both code extremes (`loop.rail_min_v`) | 0.95 V or more | 0.9876 V | fast_hot | extracted arrays, other blocks schematic | met |
 | highest regulated rail over both code extremes (`loop.rail_max_v`) | 1.32 V or less | 1.273 V | slow_cold | extracted arrays, other blocks schematic | met |
-| mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | 8.053 mW | tt | extracted arrays, other blocks schematic | met |
-| 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | 0.0002034 uA | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.78 | tt | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.561 | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.8171 | slow_cold | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.578 | slow_cold | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.8091 | slow_cold | model | met |
-| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.619 | slow_cold | model | met |
-| worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | 0.004052 dB | fast_hot | model | met |
+| mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | 8.586 mW | tt | extracted arrays, other blocks schematic | met |
+| 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | 0.0002057 uA | tt | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7652 | tt | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.531 | tt | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.7926 | fast_hot | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.531 | fast_hot | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.7664 | slow_cold | model | met |
+| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.534 | slow_cold | model | met |
+| worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | 0.004556 dB | slow_cold | model | met |
 | self-checking bench around the model (`sequencer.failures`) | 0 | 0 | tt | RTL | met |
 | outputs unknown after reset in Icarus (`sequencer.unknown_outputs`) | 0 | 0 | tt | RTL | met |
 | routing violations of the stock OpenROAD flow (`sequencer_flow.route_drc_violations`) | 0 | 0 | tt | OpenROAD flow | met |
@@ -180,20 +180,22 @@ The table holds the figures of the CI run of 2026-12-20 (.ci/run on a fresh clon
 | setup slack at the fast corner with the derate (`sequencer_flow.setup_slack_fast_ns`) | 0 ns or more | 4.672 ns | tt | OpenROAD flow | met |
 | hold slack at the fast corner with the derate (`sequencer_flow.hold_slack_fast_ns`) | 0 ns or more | 0.1301 ns | tt | OpenROAD flow | met |
 | on-chip variation derate applied to the timing above (`sequencer_flow.derate_pct`) | 5 % or more | 5 % | tt | OpenROAD flow | met |
-| input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | 854.1 mVppd | fast_hot | extracted arrays, other blocks schematic | met |
-| integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | 0.6618 mVrms | fast_hot | extracted arrays, other blocks schematic | met |
+| input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | 328.2 mVppd | slow_cold | extracted arrays, other blocks schematic | missed |
+| integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | 0.5994 mVrms | fast_hot | extracted arrays, other blocks schematic | met |
 | worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm at every corner, no mismatch, no trim. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -7.246 to 10.55 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
-| worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm, 20 mismatch samples at each corner extreme. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -12.1 to 13.33 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6504 | tt | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.7527 | slow_cold | extracted arrays, other blocks schematic | met |
-| Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.6638 to 0.4334 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
-| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 7.963 mV | tt | extracted arrays, other blocks schematic | missed |
-| vertical eye at the slicer input for 200 mVppd at the transmitter on PRBS-7, datasheet codes, every corner (`link_prbs7.eye_mv`, project row) | 40 mV or more | 7.495 mV | fast_hot | extracted arrays, other blocks schematic | missed |
-| worst cursor difference from -2 to +8 UI between the model and the transistor chain (arrays extracted) for one isolated bit through the reference channel at the datasheet codes, over the transistors' main cursor (`model.pulse_error`, project row) | 0.1 or less | 0.01639 | fast_hot | model | met |
-| differential output voltage with the inputs at rest, datasheet codes, 20 mismatch samples at each corner (`offset.output_offset_mv`, project row) | -20 to 20 mV | -7.93 to 17.06 mV | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
-| standard deviation of the output offset over the same 20 mismatch samples, which the datasheet states (`offset.output_offset_mv`, project row) | 6 mV or less | 6.983 mV | fast_hot | extracted arrays, other blocks schematic | missed |
-| highest rail voltage after en over the three wake records, transistors (`wake.rail_peak_v`, project row) | 1.5 V or less | 1.376 V | slow_cold | extracted arrays, other blocks schematic | met |
-| highest replica node voltage after en over the three wake records, transistors (`wake.replica_peak_v`, project row) | 1.5 V or less | 1.319 V | slow_cold | extracted arrays, other blocks schematic | met |
+| worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm, 20 mismatch samples at each corner extreme. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -12.92 to 14.04 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6411 | tt | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.767 | slow_cold | extracted arrays, other blocks schematic | met |
+| Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.558 to 0.6065 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
+| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 14.83 mV | tt | extracted arrays, other blocks schematic | missed |
+| vertical eye at the slicer input for 200 mVppd at the transmitter on PRBS-7, datasheet codes, every corner (`link_prbs7.eye_mv`, project row) | 40 mV or more | 14.15 mV | fast_hot | extracted arrays, other blocks schematic | missed |
+| equalized over unequalized normalised eye on the model, best codes, at typical (`model.eye_ratio`, project row) | 1.5 or more | 1.614 | tt | model | met |
+| worst cursor difference from -2 to +8 UI between the model and the transistor chain (arrays extracted) for one isolated bit through the reference channel at the datasheet codes, over the transistors' main cursor (`model.pulse_error`, project row) | 0.1 or less | 0.04597 | slow_cold | model | met |
+| differential output voltage with the inputs at rest, datasheet codes, 20 mismatch samples at each corner (`offset.output_offset_mv`, project row) | -20 to 20 mV | -9.424 to 9.956 mV | fast_hot | extracted arrays, other blocks schematic | met |
+| standard deviation of the output offset over the same 20 mismatch samples, which the datasheet states (`offset.output_offset_mv`, project row) | 6 mV or less | 5.538 mV | fast_hot | extracted arrays, other blocks schematic | met |
+| lowest dc gain of the precursor over code a, the real part of (yp - yn)/(xp - xn) at 10 MHz. It is positive while the low-pass path G_lp outweighs the flat path G_f(a), which keeps the zero in the right half plane, and turns negative at any code a where the flat path takes over (`precursor_ac.dc_gain_min`, project row) | 0 or more | 0.01494 | fast_hot | extracted arrays, other blocks schematic | met |
+| highest rail voltage from the first en rise in each of the three wake records, transistors (`wake.rail_peak_v`, project row) | 1.5 V or less | 1.389 V | slow_cold | extracted arrays, other blocks schematic | met |
+| highest replica node voltage from the first en rise in each of the three wake records, transistors (`wake.replica_peak_v`, project row) | 1.5 V or less | 1.319 V | slow_cold | extracted arrays, other blocks schematic | met |
 <!-- end of characteristics -->
 
 ## Curves
