@@ -59,6 +59,53 @@ def test_best_eye_finds_latency_and_opening():
     assert inverted < 0
 
 
+def half_sine_record(bits, delay, step=0.1e-12):
+    """Each bit a half-sine lobe of +-1 starting at delay + k UI, finely sampled: the eye's centre is known."""
+    time = np.arange(0, (len(bits) + 2) * UI, step)
+    index = np.floor((time - delay) / UI).astype(int)
+    inside = (index >= 0) & (index < len(bits))
+    value = np.zeros(len(time))
+    phase = (time - delay) - index * UI
+    value[inside] = (2.0 * bits[index[inside]] - 1) * np.sin(np.pi * phase[inside] / UI)
+    return time, value
+
+
+@pytest.mark.parametrize("delay", [0.0, 1.3e-12, 3.1e-12, 4.9e-12])
+def test_best_eye_finds_the_centre_between_grid_points(delay):
+    bits = signals.prbs(7)
+    time, value = half_sine_record(bits, delay)
+    opening, offset = signals.best_eye(time, value, bits, 0.0, search_bits=2)
+    assert offset == pytest.approx(delay + UI / 2, abs=signals.FINE_STEP)
+    assert opening == pytest.approx(2.0, abs=1e-4)
+    inverted, _ = signals.best_eye(time, -value, bits, 0.0, search_bits=2, polarity=-1)
+    assert inverted == pytest.approx(2.0, abs=1e-4)
+
+
+def test_eye_fraction_does_not_move_with_a_delay_between_grid_points():
+    # An over-peaked PRBS-7 record, whose full swing at the sampling phase is set on steep edges
+    from rodlink import link
+    time, _, _, received = link.channel_record(7)
+    step = time[1] - time[0]
+    frequency = np.fft.rfftfreq(len(received), step)
+    zero, pole = 0.4e9, 3.0e9
+    peaking = (1 + 1j * frequency / zero) / (1 + 1j * frequency / pole) ** 2
+    spectrum = np.fft.rfft(received) * peaking
+    fractions = []
+    for delay in (0.0, 1.7e-12, 3.1e-12, 4.6e-12):
+        wave = np.fft.irfft(spectrum * np.exp(-2j * np.pi * frequency * delay), n=len(received))
+        fractions.append(link.eye_fraction(time, wave, 7, 1)[0])
+    assert max(fractions) - min(fractions) < 0.004
+    assert 0.3 < fractions[0] < 1.0
+
+
+def test_best_eye_refuses_a_fine_step_outside_one_grid_step():
+    bits = signals.prbs(7)
+    time, value = half_sine_record(bits, 0.0)
+    for step in (0.0, -1e-12, 2 * UI / signals.STEPS_PER_UI):
+        with pytest.raises(ValueError):
+            signals.best_eye(time, value, bits, 0.0, search_bits=2, fine_step=step)
+
+
 def test_best_eye_refuses_short_or_broken_waveforms():
     bits = signals.prbs(7)
     time, wave = delayed_nrz(bits, 0)

@@ -5,6 +5,8 @@ import numpy as np
 UNIT_INTERVAL = 200e-12
 STEPS_PER_UI = 32
 RUN_BITS = 16
+# phase resolution of the eye search, well under the 0.35 mV/ps slope that sets full swing at the sampling phase
+FINE_STEP = 0.2e-12
 
 
 def prbs(order):
@@ -76,20 +78,35 @@ def sample_grid(time, value, first_bit_time, count, offsets):
     return np.interp(at, time, value)
 
 
-def best_eye(time, value, bits, first_bit_time, polarity=1, search_bits=8):
+def best_eye(time, value, bits, first_bit_time, polarity=1, search_bits=8, fine_step=FINE_STEP):
     """Best inner opening over every phase in one UI and every latency up to search_bits.
 
     time, value: the waveform. bits: the measured bits, bit k driven from first_bit_time + k UI.
-    Returns (opening, sample time offset from first_bit_time).
+    The phases are searched on the stimulus grid (STEPS_PER_UI a UI) and then every fine_step within one grid
+    step either side of the best grid phase, so that the phase found does not depend on where the waveform's
+    delay falls between grid points. Returns (opening, sample time offset from first_bit_time).
     """
     bits = np.asarray(bits)
     if not (bits == 1).any() or not (bits == 0).any():
         raise ValueError("eye needs both bit values")
-    offsets = np.arange(0, search_bits * STEPS_PER_UI) * UNIT_INTERVAL / STEPS_PER_UI
-    values = polarity * sample_grid(time, value, first_bit_time, len(bits), offsets)
-    openings = values[:, bits == 1].min(axis=1) - values[:, bits == 0].max(axis=1)
-    best = int(openings.argmax())
-    return float(openings[best]), float(offsets[best])
+    if not 0 < fine_step <= UNIT_INTERVAL / STEPS_PER_UI:
+        raise ValueError("the fine step must be positive and no longer than a grid step")
+
+    def openings(offsets):
+        values = polarity * sample_grid(time, value, first_bit_time, len(bits), offsets)
+        return values[:, bits == 1].min(axis=1) - values[:, bits == 0].max(axis=1)
+
+    # Search the grid, then refine about its best phase
+    grid = UNIT_INTERVAL / STEPS_PER_UI
+    offsets = np.arange(0, search_bits * STEPS_PER_UI) * grid
+    coarse = openings(offsets)
+    centre = offsets[int(coarse.argmax())]
+    count = int(round(grid / fine_step))
+    fine = centre + np.arange(-count, count + 1) * (grid / count)
+    fine = fine[(fine >= 0) & (fine <= offsets[-1])]
+    found = openings(fine)
+    best = int(found.argmax())
+    return float(found[best]), float(fine[best])
 
 
 def full_swing(time, value, first_bit_time, count, offset):
