@@ -40,14 +40,23 @@ def write_config(folder, name, corner):
 def run(config, bench, corner):
     result = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"],
                             capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    figures = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")]
-    rows = [line for line in output.splitlines() if line.startswith("row ")]
-    # A missed row also makes signoff sim exit non-zero, so only a run that printed no figure failed to run.
-    if not figures:
-        rows.append(f"bench {bench} did not run at {corner} (exit {result.returncode}): "
-                    + " | ".join(output.strip().splitlines()[-3:]))
+    figures, rows = classify(result.stdout + result.stderr, bench, corner, result.returncode)
     return bench, corner, figures, rows
+
+
+def classify(output, bench, corner, status):
+    """Figure lines and row lines of one signoff sim run, with a line of its own if the bench printed no figure.
+
+    A bench prints its figures as 'BENCH CORNER: ...', or 'BENCH CORNER record=N: ...' for each value of a row's
+    at key. A missed row also makes signoff sim exit non-zero, so only a run that printed no figure failed to run.
+    """
+    lines = output.splitlines()
+    figure = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}( \w+=\S+)*: ")
+    figures = [line for line in lines if figure.match(line)]
+    rows = [line for line in lines if line.startswith("row ")]
+    if not figures:
+        rows.append(f"bench {bench} did not run at {corner} (exit {status}): " + " | ".join(output.strip().splitlines()[-3:]))
+    return figures, rows
 
 
 def main():
