@@ -8,7 +8,7 @@ PRBS-7 through the reference channel, whole equalizer from enable
 .include static_drive.inc
 .option xtrtol=7
 * A 1e-4 relative tolerance holds each node to about 60 uV at its 0.6 V common mode. At 1e-3 the PRBS-9 record's
-* full swing read 0.12 mV above the figure that 5 ps and 10 ps steps agree on; 1e-4 took no measurable extra CPU.
+* full swing read 0.12 mV above the figure that 5 ps and 10 ps steps agree on. 1e-4 cost about 6% more CPU.
 .option reltol=1e-4
 .save v(outp) v(outn) v(ready)
 

@@ -182,7 +182,8 @@ numeric checks of ideal stages. The status column names the run that covers each
      - ``make crossed-corners``, whose printed result is ``doc/crossed_corners.txt``. The rail falls to
        0.938 V at ff with wcs passives, 3.6 V and 85 C, while ss with bcs passives at 3.0 V and -20 C gives
        1.313 V. Three mirror ratios each miss one end, so the case is listed in ``signoff/pending`` as out of
-       reach by recentring.
+       reach by recentring. Run again with the resistor-loaded stages, the precursor range misses at ss with bcs
+       passives, 3.0 V and -20 C (1.889 dB), also listed.
    * - DR17
      - With full swing over every time step, ideal stages that meet the peak window reach at most eye_ratio
        1.45 at slow_cold, and a 2 GHz postcursor pole puts the peak at 3.35 GHz at fast_hot.
@@ -368,10 +369,11 @@ after its tt references were restated (commit 5066a9a).
      - serious
      - Output nodes on rppd to each stage's common-mode node, low-pass nodes on diode units with MIM capacitors,
        sized from a node table (design notes, resistor-loaded output nodes).
-     - ``nyquist`` at tt (-14.61 dB), ``link_prbs9`` at tt (14.83 mV) and ``link_prbs7`` at every corner (14.15 to
-       16.66 mV), extracted. The 40 mV rows stay listed with three recorded attempts. The eye_ratio rows hold at
-       the link benches' 20 ps step but not at 10 ps (1.429 on PRBS-9 at tt), which ``signoff/pending`` lists.
-       Open.
+     - ``nyquist`` at tt (-14.61 dB), ``link_prbs9`` at tt (14.85 mV) and ``link_prbs7`` at every corner (14.17 to
+       16.68 mV), extracted. The 40 mV rows stay listed with three recorded attempts. The eye_ratio rows read
+       1.557 on PRBS-9 at tt and 1.579 to 1.644 on PRBS-7 in the CI run of 4e3182f, after the eye search was
+       made to refine its sampling phase between stimulus grid points; at the grid alone they seemed to fall
+       under 1.5 at a 10 ps step (design notes, link eye_ratio at a finer time step). Open for the 40 mV rows.
    * - DR41
      - The wake bench's three records in one process are CI's critical path.
      - serious
@@ -426,7 +428,7 @@ after its tt references were restated (commit 5066a9a).
      - The plan's eye was taken at codes chosen for the level, not at the datasheet codes.
      - serious
      - The budget is stated at the datasheet codes, 20 mV or more at the worst corner.
-     - ``link_prbs9`` and ``link_prbs7`` at the datasheet codes: 14.15 mV worst, under that budget. Listed in
+     - ``link_prbs9`` and ``link_prbs7`` at the datasheet codes: 14.17 mV worst, under that budget. Listed in
        ``signoff/pending``.
    * - DR57
      - A single factor between model and transistor peaks admitted transistor peaks over 2.5 GHz.

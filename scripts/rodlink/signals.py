@@ -5,7 +5,8 @@ import numpy as np
 UNIT_INTERVAL = 200e-12
 STEPS_PER_UI = 32
 RUN_BITS = 16
-# phase resolution of the eye search, well under the 0.35 mV/ps slope that sets full swing at the sampling phase
+# Phase step of the eye search: on the steepest edges met at the sampling phase (about 0.35 mV/ps on a 20 mV
+# swing) a 0.2 ps step moves a sample by under 0.1 mV
 FINE_STEP = 0.2e-12
 
 

@@ -29,7 +29,7 @@ arrays are drawn and extracted (capacitance only), and every transistor figure b
 with every other block as its schematic. The model figures come from the real-number model with its parameters
 fitted to those simulations at the same corner, and the sequencer figures from its RTL in Icarus and from the
 OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of `.ci/run` on a fresh
-clone of commit 66cff90 on this machine, with an empty HOME (8 cores, 20 minutes 32 seconds of wall time, 123
+clone of commit 4e3182f on this machine, with an empty HOME (8 cores, 21 minutes 39 seconds of wall time, 134
 minutes of CPU).
 The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt, 3.3 V, 27 C),
 slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst
@@ -55,18 +55,18 @@ over the corners that its row names.
 | Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
 | Active power, all codes at maximum, PRBS data | power | 9 mW or less | 8.59 mW | tt |
 | Powered-down current | power | 2 uA or less | 0.2 nA | tt |
-| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.765 | tt |
-| PRBS-9 eye_ratio, whole circuit from en (1.429 at a 10 ps step, below) | link_prbs9 | 1.5 or more | 1.531 | tt |
-| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.793 | fast_hot |
-| PRBS-7 eye_ratio, whole circuit from en (1.466 at tt at a 10 ps step, below) | link_prbs7 | 1.5 or more | 1.531 | fast_hot |
-| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.641 | tt |
+| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.778 | tt |
+| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 1.557 | tt |
+| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.818 | slow_cold |
+| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.579 | slow_cold |
+| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.651 | tt |
 | Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.56 to +0.61 dB | fast_hot, slow_cold |
-| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 14.83 mV, missed | tt |
-| Absolute PRBS-7 eye for 200 mVppd at the transmitter (project row) | link_prbs7 | 40 mV or more | 14.15 mV, missed | fast_hot |
+| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 14.85 mV, missed | tt |
+| Absolute PRBS-7 eye for 200 mVppd at the transmitter (project row) | link_prbs7 | 40 mV or more | 14.17 mV, missed | fast_hot |
 | Output offset, inputs at rest, 20 mismatch samples a corner (project row) | offset | within +-20 mV | -9.4 to +10.0 mV | fast_hot |
 | Output offset sigma over the same samples (project row) | offset | 6 mV or less | 5.54 mV | fast_hot |
-| Model eye_frac, best codes, PRBS-9 through the reference channel | model | 0.40 or more | 0.766 | slow_cold |
-| Model eye_ratio, best codes | model | 1.5 or more | 1.534 | slow_cold |
+| Model eye_frac, best codes, PRBS-9 through the reference channel | model | 0.40 or more | 0.772 | slow_cold |
+| Model eye_ratio, best codes | model | 1.5 or more | 1.544 | slow_cold |
 | Model against extracted postcursor peaking, every code b | model | 0.5 dB or less | 0.005 dB | slow_cold |
 | Model against the transistor chain, isolated bit, worst cursor over the main cursor (project row) | model | 0.1 or less | 0.046 | slow_cold |
 | Sequencer bench failures (1,039 checks) | sequencer | 0 | 0 | RTL |
@@ -86,7 +86,7 @@ Each must make a passing check fail, and the postcursor fault has a second entry
 | --- | --- | --- | --- |
 | Replica units drawn at a 0.26 um channel | rodlink_eq | spec:unit_gm_corners | -42.0% at slow_cold |
 | Postcursor P half takes its low-pass path from yn | rodlink_eq | spec:postcursor_peaking_range | 0 dB at every corner |
-| The same postcursor fault, seen by the lane model | rodlink_eq | spec:model_eye_gain_typical | eye_ratio 1.287 at tt |
+| The same postcursor fault, seen by the lane model | rodlink_eq | spec:model_eye_gain_typical | eye_ratio 1.304 at tt |
 | One precursor flat-path unit drawn with its output on yn | precursor | lvs | caught |
 | ready raised one cycle early (READY_START = 15) | rodlink_eq | spec:sequencer_bench | 26 failures |
 
@@ -94,33 +94,33 @@ The replica fault moves every unit's gm without mismatch, so it is aimed at the 
 corner, rather than at the locked row's 20 samples at tt. The model's postcursor fault fails at tt already, so it is
 aimed at a typical copy of the model_eye_gain row (model_eye_gain_typical), and the locked row still runs at every
 corner. A deliberate run with the reference's start-up disconnected (`make startup-removed`, outside CI) makes
-reference_startup fail at every corner with the 600 ns record length (`doc/startup_removed.txt`, from the
-diode-loaded stages; it was not run again with the resistor-loaded ones).
+reference_startup fail in every record at every corner with the 600 ns record length (`doc/startup_removed.txt`,
+run with the resistor-loaded stages).
 
 Both arrays pass the kit's DRC with no error and match their schematics in LVS (`signoff run
 signoff/precursor.toml` and `signoff/postcursor.toml` end in SIGNOFF PASS). The whole equalizer ends in SIGNOFF
-OPEN, because the two absolute eye rows are missed. They, the rail at one crossed corner outside CI and the link
-benches' time step are the items in `signoff/pending`, which CI prints, each with its best figure and the attempts
-recorded in `doc/design_notes.md`.
+OPEN, because the two absolute eye rows are missed. They, the rail and the precursor range at two crossed corners
+outside CI and the input compression stretch row are the items in `signoff/pending`, which CI prints, each with
+its best figure and the attempts recorded in `doc/design_notes.md`.
 
-The eye_ratio rows are met in CI at the link benches' 20 ps largest step, but not at a finer one. Run once outside
-CI at 10 ps, the resistor-loaded chain gives eye_ratio 1.429 on PRBS-9 at tt (1.454 at 5 ps) and 1.466, 1.477 and 1.630 on PRBS-7
-at tt, slow_cold and fast_hot, because its full swing at the sampling phase grows at the finer step, while the
-diode-loaded chain that came before moves only from 1.561 to 1.552 (design notes, link eye_ratio at a finer time
-step). The link_gain_prbs9 and link_gain_prbs7 rows are therefore in doubt for this chain until the link benches
-run at a converged step and the split is re-balanced for it, and no release can be cut before then.
+The eye search samples at the best phase found every 0.2 ps. It first searched the 6.25 ps grid of the channel
+stimulus only, and near the best phase the full swing is set on steep edges, so a delay of a picosecond or two
+between grid points moved eye_frac by up to 0.05: the link figures then seemed to move with the time step (1.429
+on PRBS-9 at tt at a 10 ps step against 1.531 at 20 ps). With the refined search the same saved waveforms read
+1.550 to 1.557 at 5, 10 and 20 ps, and the link decks now also run at a relative tolerance of 1e-4 (design notes,
+link eye_ratio at a finer time step).
 
 ### Level at the slicer
 
 The chain's Nyquist gain is -14.61 dB at tt, against -20.85 dB for the diode-loaded stages that came before. The
 regulated rail holds it within -0.56 to +0.61 dB of that value, while the same chain on a fixed 1.2 V bench rail
-moves by -6.67 dB at slow_cold and +2.69 dB at fast_hot (nyquist bench, same run). The eye at the slicer input is 14.83 mV on PRBS-9 at tt and 14.15 to 16.66 mV on
+moves by -6.67 dB at slow_cold and +2.69 dB at fast_hot (nyquist bench, same run). The eye at the slicer input is 14.85 mV on PRBS-9 at tt and 14.17 to 16.68 mV on
 PRBS-7 over the corners for 200 mVppd at the transmitter, about twice the 7.96 mV of the diode-loaded stages, and
 still short of the 40 mV of the project rows. The precursor range at fast_hot (2.05 dB), the postcursor's peak
-window and the eye_ratio rows (1.531 at tt and fast_hot) are what bound the gain of the present composition. At
+window and the eye_ratio rows (1.557 on PRBS-9 at tt, 1.579 on PRBS-7 at slow_cold) are what bound the gain of the present composition. At
 440 mVppd at the transmitter, the amplitude at which the published 22FDX equalizer was measured (A 10-Gbps
 Continuous-Time Linear Equalizer for mm-Wave Dielectric Waveguide Communication, Section IV), the PRBS-9 eye at tt
-is 28.9 mV inside a full swing of 41.3 mV, with eye_frac 0.699 against 0.765 at 200 mVppd as the stages begin to
+is 28.9 mV inside a full swing of 40.0 mV, with eye_frac 0.724 against 0.778 at 200 mVppd as the stages begin to
 compress (`make link-440`, outside CI, result in `doc/link_440.txt`).
 
 With mismatch, the output offset stays within -9.4 to +10.0 mV over 20 samples at each corner, with a sigma of
@@ -129,15 +129,19 @@ absorb it. The common-mode gain of the chain, printed by the wake bench at the b
 at maximum codes and -2.75 to -2.99 at minimum codes. Dummy units beside the code groups, enabled while each group
 is disabled, hold the rail's load current at its maximum-code value at both code extremes (within 0.002%).
 
-The datasheet codes are a = 3 and b = 4. They are the pair with the best worst-corner eye_frac that `make
-datasheet-codes` finds by passing the extracted stage responses of tt, slow_cold and fast_hot, each behind the
-input network, through the reference channel (`doc/datasheet_codes.txt`), and every link run at every corner uses
-them unchanged. `make test` checks that they come within 0.01 of the same search on the run's own responses.
+The datasheet codes are a = 3 and b = 4. `make datasheet-codes` passes the extracted stage responses of tt,
+slow_cold and fast_hot, each behind the input network, through the reference channel for every pair
+(`doc/datasheet_codes.txt`). Its best worst-corner pair is a = 3, b = 1 at eye_frac 0.776; a = 3 with b = 0 to 5
+lies within 0.011 of it, and b = 4 reads 0.769. b = 4 is kept because it sits inside code b's range and because the
+postcursor's low-frequency gain is 10% higher at b = 1, which would raise the output offset sigma (5.54 mV at
+fast_hot against 6 mV); b = 1 was not run on the whole chain. Every link run at every corner uses a = 3, b = 4
+unchanged, and `make test` checks that they come within 0.01 of the same search on the run's own responses.
 
 Each block's shortest bench was also run once at six crossed corners outside CI (`make crossed-corners`, result in
-`doc/crossed_corners.txt`), on the diode-loaded stages. At ff with wcs passives, 3.6 V and 85 C the rail was 0.938
-V, under the 0.95 V of rail_low. That case is listed in `signoff/pending`, and the crossed corners were not run
-again with the resistor-loaded stages.
+`doc/crossed_corners.txt`, resistor-loaded stages, extracted arrays). At ff with wcs passives, 3.6 V and 85 C the
+rail was 0.938 V, under the 0.95 V of rail_low, and at ss with bcs passives, 3.0 V and -20 C the precursor range was
+1.889 dB, under its 2 dB. Both cases are listed in `signoff/pending`. wake_rail_final misses with the rail at the
+first crossing, and every other row held at every crossing.
 
 ![PRBS-9 eye at tt](doc/eye_prbs9_tt.png)
 
@@ -152,34 +156,36 @@ The array pictures are written by `make layout-pictures` from the layout that `m
 
 ### CI time
 
-CI is budgeted at 25 minutes of wall time on 8 cores, about 170 CPU minutes. The run above took 20 minutes 32
-seconds and 123 CPU minutes for the whole of `.ci/run`, of which `signoff run` spent 971 s on the rows and 145 s on
+CI is budgeted at 25 minutes of wall time on 8 cores, about 170 CPU minutes. The run above took 21 minutes 39
+seconds and 134 CPU minutes for the whole of `.ci/run`, of which `signoff run` spent 998 s on the rows and 187 s on
 the faults. The wake records run apart (one 600 ns record a run, chosen by the record parameter), the benches that
 build the bias start from node sets of their corner (`make bias-nodesets`), the compression bench takes a 10 ps
-largest step, and two faults aim at rows that run once a corner, as the design notes record (CI time). The table
-gives each bench's runs in that CI run and the sum of their times from the deck's start to its last output. Every
-run of a deck is one single-threaded ngspice process, so that time is its CPU time. The model bench runs several
-processes at once, so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages,
-`doc/ci_cpu.md`, which also lists each bench before and after the cuts).
+largest step, and two faults aim at rows that run once a corner, as the design notes record (CI time). The link
+decks' relative tolerance of 1e-4 added about 6% to their time against the run of 66cff90 (26.3 against 24.8 and
+11.6 against 10.8 minutes), within the 15% by which repeat runs of one bench differ. The table gives each bench's
+runs in that CI run and the sum of their times from the deck's start to its last output. Every run of a deck is
+one single-threaded ngspice process, so that time is its CPU time. The model bench runs several processes at once,
+so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages, `doc/ci_cpu.md`, which also
+lists each bench before and after the cuts).
 
 | Bench | Runs | Corners | Minutes |
 | --- | --- | --- | --- |
-| wake | 9 (3 records a corner) | tt, slow_cold, fast_hot | 39.4 |
-| link_prbs7 | 3 | tt, slow_cold, fast_hot | 24.8 |
-| link_prbs9 | 1 | tt | 10.8 |
-| unit_gm | 63 (20 samples at each corner, and each corner without mismatch) | tt, slow_cold, fast_hot | 10.4 |
-| model | 3 | tt, slow_cold, fast_hot | 10.4 |
-| power | 1 | tt | 8.4 |
-| offset | 60 (20 samples a corner) | tt, slow_cold, fast_hot | 5.3 |
-| compression | 3 | tt, slow_cold, fast_hot | 4.1 |
-| sequencer_flow | 1 | none | 2.2 |
-| postcursor_ac | 3 | tt, slow_cold, fast_hot | 1.5 |
-| precursor_ac | 3 | tt, slow_cold, fast_hot | 1.4 |
+| wake | 9 (3 records a corner) | tt, slow_cold, fast_hot | 38.1 |
+| link_prbs7 | 3 | tt, slow_cold, fast_hot | 26.3 |
+| link_prbs9 | 1 | tt | 11.6 |
+| unit_gm | 63 (20 samples at each corner, and each corner without mismatch) | tt, slow_cold, fast_hot | 10.7 |
+| model | 3 | tt, slow_cold, fast_hot | 10.2 |
+| power | 1 | tt | 8.5 |
+| compression | 3 | tt, slow_cold, fast_hot | 5.2 |
+| offset | 60 (20 samples a corner) | tt, slow_cold, fast_hot | 5.1 |
+| sequencer_flow | 1 | none | 2.5 |
+| postcursor_ac | 3 | tt, slow_cold, fast_hot | 1.3 |
+| precursor_ac | 3 | tt, slow_cold, fast_hot | 1.3 |
 | loop | 3 | tt, slow_cold, fast_hot | 0.7 |
 | nyquist | 3 | tt, slow_cold, fast_hot | 0.3 |
-| noise | 3 | tt, slow_cold, fast_hot | 0.2 |
+| noise | 3 | tt, slow_cold, fast_hot | 0.3 |
 | sequencer | 1 | none | 0.1 |
-| Faults, four entries on copies of the project | | | 2.4 (wall time) |
+| Faults, four entries on copies of the project | | | 3.1 (wall time) |
 
 ## Set-up and use
 

@@ -111,8 +111,8 @@ a unit count times gm_u R_L, and the regulated rail holds gm_u R_L as a ratio of
 codes the chain's gain at 2.5 GHz is -14.61 dB at tt and stays within -0.56 to +0.61 dB of that at the other
 corners. For 200 mVppd at the transmitter, through the reference channel, the vertical eye at the slicer input is
 14.8 mV on PRBS-9 at tt and 14.2 to 16.7 mV on PRBS-7 over the corners. For 440 mVppd at the transmitter the PRBS-9
-eye at tt is 28.9 mV inside a full swing of 41.3 mV (`make link-440`, result in `doc/link_440.txt`). Its eye_frac
-is 0.699 against 0.765 at 200 mVppd, because the stages begin to compress. Your slicer must resolve that eye beyond
+eye at tt is 28.9 mV inside a full swing of 40.0 mV (`make link-440`, result in `doc/link_440.txt`). Its eye_frac
+is 0.724 against 0.778 at 200 mVppd, because the stages begin to compress. Your slicer must resolve that eye beyond
 its own offset after calibration and the output noise (0.60 mVrms, estimated from .noise).
 
 The chain is dc-coupled from the input bias node to the slicer input, so the mismatch of every unit reaches the
@@ -144,7 +144,7 @@ from their extracted layout (capacitance only) and every other block from its sc
 rows are the project's own additions to the specification's rows. Stretch rows gate nothing.
 
 <!-- characteristics: written by make datasheet from a sign-off run; do not edit -->
-The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clone of commit 66cff90 with an empty HOME, 20 minutes 32 seconds on 8 cores), read from that run's `build/signoff/rodlink_eq/spec`.
+The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clone of commit 4e3182f with an empty HOME, 21 minutes 39 seconds on 8 cores), read from `build/signoff/rodlink_eq/spec`.
 
 | Characteristic | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -164,12 +164,12 @@ The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clon
 | highest regulated rail over both code extremes (`loop.rail_max_v`) | 1.32 V or less | 1.273 V | slow_cold | extracted arrays, other blocks schematic | met |
 | mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | 8.586 mW | tt | extracted arrays, other blocks schematic | met |
 | 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | 0.0002057 uA | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7652 | tt | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.531 | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.7926 | fast_hot | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.531 | fast_hot | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.7664 | slow_cold | model | met |
-| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.534 | slow_cold | model | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7782 | tt | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.557 | tt | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.8176 | slow_cold | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.579 | slow_cold | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.7715 | slow_cold | model | met |
+| equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.544 | slow_cold | model | met |
 | worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | 0.004556 dB | slow_cold | model | met |
 | self-checking bench around the model (`sequencer.failures`) | 0 | 0 | tt | RTL | met |
 | outputs unknown after reset in Icarus (`sequencer.unknown_outputs`) | 0 | 0 | tt | RTL | met |
@@ -184,12 +184,12 @@ The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clon
 | integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | 0.5994 mVrms | fast_hot | extracted arrays, other blocks schematic | met |
 | worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm at every corner, no mismatch, no trim. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -7.246 to 10.55 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
 | worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm, 20 mismatch samples at each corner extreme. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -12.92 to 14.04 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6411 | tt | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.767 | slow_cold | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6514 | tt | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.7669 | slow_cold | extracted arrays, other blocks schematic | met |
 | Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.558 to 0.6065 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
-| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 14.83 mV | tt | extracted arrays, other blocks schematic | missed |
-| vertical eye at the slicer input for 200 mVppd at the transmitter on PRBS-7, datasheet codes, every corner (`link_prbs7.eye_mv`, project row) | 40 mV or more | 14.15 mV | fast_hot | extracted arrays, other blocks schematic | missed |
-| equalized over unequalized normalised eye on the model, best codes, at typical (`model.eye_ratio`, project row) | 1.5 or more | 1.614 | tt | model | met |
+| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 14.85 mV | tt | extracted arrays, other blocks schematic | missed |
+| vertical eye at the slicer input for 200 mVppd at the transmitter on PRBS-7, datasheet codes, every corner (`link_prbs7.eye_mv`, project row) | 40 mV or more | 14.17 mV | fast_hot | extracted arrays, other blocks schematic | missed |
+| equalized over unequalized normalised eye on the model, best codes, at typical (`model.eye_ratio`, project row) | 1.5 or more | 1.633 | tt | model | met |
 | worst cursor difference from -2 to +8 UI between the model and the transistor chain (arrays extracted) for one isolated bit through the reference channel at the datasheet codes, over the transistors' main cursor (`model.pulse_error`, project row) | 0.1 or less | 0.04597 | slow_cold | model | met |
 | differential output voltage with the inputs at rest, datasheet codes, 20 mismatch samples at each corner (`offset.output_offset_mv`, project row) | -20 to 20 mV | -9.424 to 9.956 mV | fast_hot | extracted arrays, other blocks schematic | met |
 | standard deviation of the output offset over the same 20 mismatch samples, which the datasheet states (`offset.output_offset_mv`, project row) | 6 mV or less | 5.538 mV | fast_hot | extracted arrays, other blocks schematic | met |
@@ -286,12 +286,9 @@ differs by 3.9% of the main cursor (4.6% at slow_cold).
 - The absolute eye at the slicer input is below the project's 40 mV row at every corner (14.2 to 16.7 mV). The
   precursor range at fast_hot, the postcursor's peak window and the eye ratio rows bound the gain of the present
   composition. The slicer must resolve the eye that the table states.
-- The eye ratio in the table comes from link testbenches with a 20 ps largest time step. At 10 ps the eye ratio
-  is 1.43 on PRBS-9 at tt and 1.47 and 1.48 on PRBS-7 at tt and slow_cold, under the 1.5 of the specification,
-  because the full swing at the sampling phase is larger. Treat the eye ratio as unconfirmed for this chain.
 - At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
   settled at 0.938 V, slightly under 0.95 V, while ss with bcs passives at 3.0 V and -20 C gave 1.313 V
-  (`make crossed-corners`, result in `doc/crossed_corners.txt`). The crossed corners span more than the rail
-  window, so recentring the rail cannot hold both. These corners were run on the diode-loaded stages that came
-  before and not again with the present stages.
+  (`make crossed-corners`, result in `doc/crossed_corners.txt`, present stages). The crossed corners span more
+  than the rail window, so recentring the rail cannot hold both. At ss with bcs passives, 3.0 V and -20 C the
+  precursor's range at 2.5 GHz is 1.89 dB, under the 2 dB that the three sign-off corners hold.
 - The codes are set on pins. There is no adaptive search for codes a and b from slicer errors.

@@ -331,9 +331,11 @@ grows from about 0.52% to about 0.74% by the area rule.
 
 ## Rail under its window at ff with slow passives
 Each block's shortest bench was run once at six crossed corners outside CI (`make crossed-corners`, printed in
-`doc/crossed_corners.txt`, extracted arrays). The unit gm stays within -7.1 to +9.3%, the stage rows and the
-Nyquist tracking hold at every crossing (within -0.24 to +0.11 dB), and sf and fs move the unit gm by only +1.3
-and -0.3%. At ff with wcs passives, 3.6 V and 85 C the rail settles at 0.938 V, under the 0.95 V of rail_low and
+`doc/crossed_corners.txt`, extracted arrays). On the diode-loaded stages the unit gm stayed within -7.1 to +9.3%,
+the stage rows and the Nyquist tracking held at every crossing (within -0.24 to +0.11 dB), and sf and fs moved the
+unit gm by only +1.3 and -0.3%. The run was repeated with the resistor-loaded stages: the unit gm and the rail are
+the same, the Nyquist tracking stays within -0.81 to +0.53 dB, the postcursor rows hold (peaks 1.34 to 2.38 GHz),
+and the precursor range misses at one crossing (below). At ff with wcs passives, 3.6 V and 85 C the rail settles at 0.938 V, under the 0.95 V of rail_low and
 wake_rail_final. The wcs resistor lowers the reference current, and the fast devices draw it at a lower rail. The
 case is listed in `signoff/pending`.
 
@@ -349,6 +351,17 @@ crossings on copies with the regulator's reference mirror (XM2) changed, outside
 
 Every ratio misses one end, so the case stays listed as out of reach by recentring. Narrowing the span would need
 a unit whose threshold sum moves less, which is an architecture change.
+
+### Precursor range at ss with bcs passives
+With the resistor-loaded stages the precursor's |H(2.5 GHz)| range is 1.889 dB at ss with bcs passives, 3.0 V and
+-20 C, under the 2 dB of precursor_range; the other crossings give 2.109 (ff, bcs, 3.0 V, -20 C) to 2.839 dB, and
+the sign-off corners 2.047 dB at fast_hot. The range is bounded by the low-pass pole (resistor-loaded stages on the
+extracted arrays, below), and bcs passives raise that pole twice: the 20 fF MIM is smaller, and the loop sets a
+higher unit gm against the lower rppd (+9.3% in the same run). A larger MIM would hold it, at the cost of eye at tt that the extracted
+sizing table records for every femtofarad. The case is listed in `signoff/pending`; no attempt was made.
+
+The diode-loaded stages read 3.16 to 3.86 dB at the same crossings (their run of `make crossed-corners`, in the
+history of `doc/crossed_corners.txt`).
 
 ## Sequencer power grid wider than its core
 At 25% core utilisation the OpenROAD flow stopped in its power grid step with PDN-0185, because the kit's
@@ -683,28 +696,72 @@ slip (the P half's low-pass drive and code b units on yn).
 
 ## Link eye_ratio at a finer time step
 The link benches take their largest step at 20 ps (`tran 20p 316n` and `tran 20p 238n`), and the channel stimulus
-holds a point every 12.5 ps. A 40 ps step had already moved the diode-loaded chain's PRBS-7 eye_frac by 0.05 (CI
-time, below), so the resistor-loaded chain was run once at 10 ps outside CI, on copies of the two decks with
-`tran 20p 316n 0 10p` and `tran 20p 238n 0 10p` under configurations of their own in build/, with the extracted
-arrays and the datasheet codes. The diode-loaded chain's PRBS-9 deck was run the same way on its own extraction.
+holds a point every 12.5 ps. Copies of the two decks at a 10 ps largest step (`tran 20p 316n 0 10p` and
+`tran 20p 238n 0 10p`, configurations of their own in build/, extracted arrays, datasheet codes) first read
+eye_ratio 1.429 on PRBS-9 at tt (1.454 at 5 ps) and 1.466, 1.477 and 1.630 on PRBS-7 at tt, slow_cold and
+fast_hot, against 1.531 to 1.58 at 20 ps, so the 10 ps figures missed link_gain_prbs9 and link_gain_prbs7.
 
-| Chain, bench, corner | eye_frac at 20 ps | eye_frac at 10 ps | eye_ratio at 20 ps | eye_ratio at 10 ps | Full swing at 20 and 10 ps |
+### Cause: the phase grid of the eye search
+The eye search tried sampling phases on the stimulus grid only, every 6.25 ps. At the best phase the inner eye is
+flat within about 0.1 mV over +-5 ps, but the full swing at that phase is set by a few samples that lie on steep
+edges (about 0.35 mV/ps on the PRBS-7 record at tt), so where the waveform's delay fell between grid points
+decided the full swing. The whole chain's small-signal response (an ac run from 1 MHz to 100 GHz at the
+datasheet codes on the extracted arrays, passed through the reference channel in Python) shows it without any
+time step: shifted by -4, -2, 0, +2 and +4 ps it gave PRBS-7 eye_frac 0.836, 0.819, 0.786, 0.834 and 0.822 on the
+grid. Every time-step difference above was this grid effect: 20, 10 and 5 ps moved the waveform's delay by a
+picosecond or two.
+
+The search now refines the phase every 0.2 ps within one grid step of the best grid phase
+(`signals.best_eye`). The shifted responses then all read 0.835, and a unit test holds an over-peaked record's
+eye_frac within 0.004 over delays of 0 to 4.6 ps (the grid search spreads it over 0.05), and finds a half-sine
+eye's centre between grid points. The same saved waveforms, measured again:
+
+| Bench, corner | Run | eye_frac, grid search | eye_frac, refined | eye_ratio, refined | Full swing, refined |
 | --- | --- | --- | --- | --- | --- |
-| Resistor-loaded, PRBS-9, tt | 0.765 | 0.714 | 1.531 | 1.429 | 19.38 and 20.49 mV |
-| Resistor-loaded, PRBS-7, tt | 0.814 | 0.759 | 1.573 | 1.466 | 18.91 and 19.99 mV |
-| Resistor-loaded, PRBS-7, slow_cold | 0.818 | 0.765 | 1.580 | 1.477 | 20.37 and 21.30 mV |
-| Resistor-loaded, PRBS-7, fast_hot | 0.793 | 0.844 | 1.531 | 1.630 | 17.85 and 16.76 mV |
-| Diode-loaded, PRBS-9, tt | 0.780 | 0.775 | 1.561 | 1.552 | 10.2 and 10.09 mV |
+| PRBS-9, tt | 20 ps, reltol 1e-3 (CI run of 66cff90) | 0.765 | 0.778 | 1.557 | 19.08 mV |
+| PRBS-9, tt | 20 ps, reltol 1e-4 | 0.714 | 0.776 | 1.552 | 18.97 mV |
+| PRBS-9, tt | 10 ps, reltol 1e-3 | 0.714 | 0.776 | 1.553 | 18.96 mV |
+| PRBS-9, tt | 5 ps, reltol 1e-3 | 0.727 | 0.775 | 1.550 | 18.95 mV |
+| PRBS-7, tt | 20 ps, reltol 1e-4 | 0.759 | 0.837 | 1.618 | 18.24 mV |
+| PRBS-7, tt | 10 ps, reltol 1e-4 | 0.772 | 0.834 | 1.612 | 18.26 mV |
+| PRBS-7, tt | 10 ps, reltol 1e-4, gear | 0.759 | 0.838 | 1.620 | 18.22 mV |
+| PRBS-7, slow_cold | 10 ps, reltol 1e-3 | 0.765 | 0.805 | 1.555 | 20.40 mV |
+| PRBS-7, fast_hot | 10 ps, reltol 1e-3 | 0.844 | 0.861 | 1.662 | 16.45 mV |
 
-The inner eye in mV barely moves, but the full swing at the sampling phase grows at the finer step at tt and
-slow_cold, so eye_frac falls. The diode-loaded chain, whose nodes are slower, moves by 0.009 of eye_ratio, and the
-resistor-loaded chain by 0.10. At 10 ps the resistor-loaded chain misses link_gain_prbs9 at tt and link_gain_prbs7
-at tt and slow_cold, which CI's 20 ps runs meet. The CI decks keep the 20 ps step, which the CI time budget was set
-for, and the finding stands in `signoff/pending` (link_eye_ratio_time_step). A copy of the PRBS-9 deck at a 5 ps
-step (`tran 20p 316n 0 5p`) gave eye_frac 0.727, eye_ratio 1.454, an eye of 14.62 mV and a full swing of 20.11 mV
-at tt, so the figure settles near 1.45, under the row, and the 20 ps figure is the outlier. A converged step must be
-chosen for the link benches within CI's time, and the split re-balanced for eye_ratio at that step, or the
-diode-loaded stages restored, before a release.
+The channel alone reads 0.4998 on PRBS-9 and 0.5176 on PRBS-7 with the refined search, as before. The refined
+figures agree within 0.007 of eye_ratio over the steps, methods and tolerances. The small-signal response gives
+1.635, 1.535 and 1.711 on PRBS-9 and 1.611, 1.519 and 1.673 on PRBS-7 at tt, slow_cold and fast_hot, so slow_cold
+holds the least margin, about 3.5% on PRBS-7 and 2.3% on PRBS-9 small-signal. The 5 ps and 2.5 ps copies of the
+PRBS-7 deck stopped with 'timestep too small' at 27 ns, on a clock edge, with trapezoidal and gear integration
+alike, so 5 ps is not usable for these decks.
+
+The link decks keep the 20 ps step and now set reltol to 1e-4: at 1e-3 the PRBS-9 full swing read 0.12 mV above
+the figure that 5 and 10 ps agree on, and the 1e-4 copies took 8.4 and 11 minutes against 8.5 and 11.4 in CI.
+
+In the CI run of 4e3182f (fresh clone, empty HOME) the link rows read eye_ratio 1.557 on PRBS-9 at tt and 1.579,
+1.633 and 1.644 on PRBS-7 at slow_cold, tt and fast_hot, and the model's best-code eye_ratio 1.544 to 1.723. The
+datasheet-code search and the sizing tables earlier in these notes were taken with the grid search, so their
+eye_frac figures are not comparable with the refined ones; the refined search was run again only for the
+datasheet codes (below).
+
+### Other causes ruled out or left
+- Amplitude: PRBS-7 at tt with the transmitter at 0.5 and 0.75 of 200 mVppd (20 ps, reltol 1e-4) reads refined
+  eye_frac 0.838 and 0.839 against 0.837, so compression of the chain costs under 0.003 of eye_frac here. A dc
+  sweep of a differential input on the chain at tt shows its low-frequency gain falling to 0.97 at +-60 mV and
+  0.94 at +-90 mV.
+- Bypass release: with data running, the release leaves a differential offset that decays with the 128 ns
+  coupling R C (DR23). On PRBS-9 at tt the output carries -2.8 mV at 130 ns, -1.6 mV at 200 ns and -0.7 mV at
+  300 ns against the small-signal waveform, a drift of about 0.77 mV through the measured period. A copy of
+  input_bias with rhigh coupling resistors of about 670 kohm (R C about 1 us) raised the PRBS-9 eye_ratio at tt
+  to 1.619 (refined), left PRBS-7 at tt and slow_cold at 1.615 and 1.549, and lowered the PRBS-9 eye about the
+  zero threshold from 0.60 to 0.50 of full swing (grid search), because the release offset then stays through
+  the record. It was not taken: slow_cold PRBS-7 is the binding figure and did not move, and the wake rows were
+  not run with it.
+- Datasheet codes: with the refined search the worst-corner search's best pair is a = 3, b = 1 at 0.776, and the
+  committed a = 3, b = 4 reads 0.769, inside make test's 0.01. Code a = 3 with b = 0 to 5 lies within 0.011 of the
+  best. b = 4 is kept because it sits inside code b's range and because the postcursor's gain at 10 MHz is 10%
+  higher at b = 1 (0.870 against 0.790 at tt), which would raise the output offset sigma (5.54 mV at fast_hot
+  against 6 mV) by up to that much. b = 1 was not simulated on the whole chain.
 
 ## Wake records run apart
 The wake rows are judged at each record, so the wake bench runs one 600 ns record a run, chosen by the record
