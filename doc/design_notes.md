@@ -757,6 +757,13 @@ datasheet codes (below).
   zero threshold from 0.60 to 0.50 of full swing (grid search), because the release offset then stays through
   the record. It was not taken: slow_cold PRBS-7 is the binding figure and did not move, and the wake rows were
   not run with it.
+- Re-balances tried before the cause was found, each on the stage responses of the three corners with the
+  worst-corner code search (the loop of `make datasheet-codes` on copies of the cells, layout drawn and extracted,
+  grid search, outside CI): the outp loads at about 450 and 400 ohm gave worst-corner eye_frac 0.761 and 0.756
+  against 0.764, with the strongest postcursor code peaking at 2.67 and 2.82 GHz at fast_hot, over the 2.5 GHz row;
+  the precursor's low-pass node at unity gain (16 units on 16 diodes, to linearise it, with 18.5 or 20 second-stage
+  units) gave 0.752 to 0.758, with the precursor's dc gain negative at a = 7.5 for 18.5 units and the range at
+  fast_hot 1.80 dB without its MIM. None was taken.
 - Datasheet codes: with the refined search the worst-corner search's best pair is a = 3, b = 1 at 0.776, and the
   committed a = 3, b = 4 reads 0.769, inside make test's 0.01. Code a = 3 with b = 0 to 5 lies within 0.011 of the
   best. b = 4 is kept because it sits inside code b's range and because the postcursor's gain at 10 MHz is 10%
