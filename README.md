@@ -162,7 +162,9 @@ the faults. The wake records run apart (one 600 ns record a run, chosen by the r
 build the bias start from node sets of their corner (`make bias-nodesets`), the compression bench takes a 10 ps
 largest step, and two faults aim at rows that run once a corner, as the design notes record (CI time). The link
 decks' relative tolerance of 1e-4 added about 6% to their time against the run of 66cff90 (26.3 against 24.8 and
-11.6 against 10.8 minutes), within the 15% by which repeat runs of one bench differ. The table gives each bench's
+11.6 against 10.8 minutes), within the 15% by which repeat runs of one bench differ. A repeat of `.ci/run` on a fresh clone of 4350fd2, whose
+decks are those of 4e3182f, took 24 minutes 3 seconds and 148 CPU minutes with every bench 10 to 20% slower, so on a
+slower machine the 25-minute budget holds with about one minute to spare. The table gives each bench's
 runs in that CI run and the sum of their times from the deck's start to its last output. Every run of a deck is
 one single-threaded ngspice process, so that time is its CPU time. The model bench runs several processes at once,
 so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages, `doc/ci_cpu.md`, which also
