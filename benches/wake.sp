@@ -2,14 +2,16 @@ Wake from enable, one record chosen by the record parameter
 .include chip_common.inc
 
 * Record 1 raises en 100 ps before the clock edge at 12 ns and record 2 raises it 100 ps after, both at maximum
-* codes. Record 3 holds minimum codes and drops en for 20 ns, 80 ns after its first rise. Every record runs for
-* 600 ns from its last rise, and each starts from rest, so the reference starts from zero.
+* codes. Record 3 holds minimum codes and drops en for 20 ns, 80 ns after its first rise. Record 4 holds minimum
+* codes and raises en once, 100 ps before the edge at 12 ns, so that the input nodes start from rest with the chain's
+* common-mode gain at its highest. Every record runs for 600 ns from its last rise, and each starts from rest, so the
+* reference starts from zero.
 .param record=1
 .param en_rise={record == 2 ? 12.1n : 11.9n}
 .param en_drop={record == 3 ? en_rise + 80n : 10u}
 .param en_return={en_drop + 20n}
 .param en_last={record == 3 ? en_return : en_rise}
-.param code_level={record == 3 ? 0 : vddl}
+.param code_level={record >= 3 ? 0 : vddl}
 .csparam stop_time={en_last + 600n}
 Ven en_source vss PWL(0 0 {en_rise} 0 {en_rise + 50p} {vddl} {en_drop} {vddl} {en_drop + 50p} 0 {en_return} 0
 + {en_return + 50p} {vddl})

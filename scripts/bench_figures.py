@@ -68,7 +68,7 @@ WAKE_COLUMNS = ["en", "clk", "vreg", "outcm", "iref", "ready", "replica", "bypas
 def wake_record(folder, logic_level, record):
     time, columns = data.read_named(folder / "wake.dat", WAKE_COLUMNS)
     first, enable = wake.record_edges(record, time, columns["en"], columns["clk"], logic_level)
-    codes = "minimum" if record == 3 else "maximum"
+    codes = "minimum" if record in (3, 4) else "maximum"
     print(f"record {record} at {codes} codes, en rising at {first * 1e9:.2f} ns" +
           (f" and again at {enable * 1e9:.2f} ns" if enable != first else ""))
     figures = wake.record_figures(time, columns, enable, logic_level, peaks_from=first)
@@ -103,7 +103,7 @@ def main():
     parser.add_argument("--polarity", type=int, choices=[-1, 1], default=1)
     parser.add_argument("--logic", type=float, default=float(os.environ.get("SIGNOFF_VDDL", "1.2")))
     parser.add_argument("--record", type=record_number, default=os.environ.get("SIGNOFF_RECORD"),
-                        help="wake record (1, 2 or 3), from the record parameter")
+                        help="wake record (1 to 4), from the record parameter")
     args = parser.parse_args()
     folder = Path(args.folder)
     print(f"reading {args.bench} results in {folder}")

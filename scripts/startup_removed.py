@@ -11,7 +11,7 @@ FIGURE = "t_ref_settle_ns"
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
 
 
-RECORDS = ["1", "2", "3"]
+RECORDS = ["1", "2", "3", "4"]
 
 
 def read_log(path):

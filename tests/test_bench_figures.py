@@ -71,9 +71,17 @@ def test_third_record_counts_from_the_second_rise_and_takes_signoff_s_number(tmp
     assert found["cm_gain"] == [pytest.approx(2.0, rel=0.01)]
 
 
+def test_fourth_record_reads_one_rise_at_minimum_codes(tmp_path):
+    wake_file(tmp_path / "wake.dat", cm_gain=-3.0)
+    done = run("wake", "--folder", str(tmp_path), "--logic", "1.2", "--record", "4")
+    assert done.returncode == 0, done.stderr
+    assert "record 4 at minimum codes, en rising at 11.90 ns\n" in done.stdout
+    assert figures(done.stdout)["cm_gain"] == [pytest.approx(-3.0, rel=0.01)]
+
+
 def test_wake_figures_refuse_the_wrong_record(tmp_path):
     wake_file(tmp_path / "wake.dat")
-    for record in ("2", "3", "4", "1.5"):
+    for record in ("2", "3", "5", "1.5"):
         assert run("wake", "--folder", str(tmp_path), "--logic", "1.2", "--record", record).returncode != 0, record
 
 

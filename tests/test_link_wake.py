@@ -144,6 +144,9 @@ def test_record_edges_of_each_record():
     first, last = wake.record_edges(3, time, enable, clock, 1.2)
     assert first == pytest.approx(11.9e-9, abs=0.06e-9)
     assert last == pytest.approx(111.9e-9, abs=0.06e-9)
+    time, enable, clock = enable_and_clock([11.9e-9], [])
+    first, last = wake.record_edges(4, time, enable, clock, 1.2)
+    assert first == pytest.approx(11.9e-9, abs=0.06e-9) and last == first
 
 
 def test_record_edges_refuse_the_wrong_side_of_the_clock_or_a_missing_drop():
@@ -155,7 +158,12 @@ def test_record_edges_refuse_the_wrong_side_of_the_clock_or_a_missing_drop():
         wake.record_edges(1, time, enable, clock, 1.2)
     with pytest.raises(ValueError):
         wake.record_edges(3, time, enable, clock, 1.2)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="not just before it"):
+        wake.record_edges(4, time, enable, clock, 1.2)
+    with pytest.raises(ValueError, match="no wake record 5"):
+        wake.record_edges(5, time, enable, clock, 1.2)
+    time, enable, clock = enable_and_clock([11.9e-9, 111.9e-9], [91.9e-9])
+    with pytest.raises(ValueError, match="needs 1 en rises"):
         wake.record_edges(4, time, enable, clock, 1.2)
     time, enable, clock = enable_and_clock([11.9e-9, 81.9e-9], [41.9e-9])
     with pytest.raises(ValueError, match="not 80 ns after for 20 ns"):

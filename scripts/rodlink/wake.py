@@ -32,11 +32,11 @@ def edges(time, enable, logic_level):
 def record_edges(record, time, enable, clock, logic_level):
     """First and last en rise of a record, after checking its en against the record's timing.
 
-    Records 1 and 2 raise en once, within a nanosecond before (1) or after (2) a clock edge. Record 3 raises en
-    just before an edge, drops it 80 ns later for 20 ns and raises it again. The last rise must leave 600 ns of
-    record.
+    Records 1, 2 and 4 raise en once, within a nanosecond before (1 and 4) or after (2) a clock edge. Record 3
+    raises en just before an edge, drops it 80 ns later for 20 ns and raises it again. The last rise must leave
+    600 ns of record.
     """
-    if record not in (1, 2, 3):
+    if record not in (1, 2, 3, 4):
         raise ValueError(f"no wake record {record}")
     rises, falls = edges(time, enable, logic_level)
     expected = 2 if record == 3 else 1
