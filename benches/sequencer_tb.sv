@@ -11,9 +11,9 @@ module sequencer_tb;
   // Cycle 0 is the second rising clock edge after en rises, where the second synchronizer flop goes high.
   localparam int SYNC_EDGES = 2;
 
-  // Phase boundaries in cycles after the synchronizer (Architecture, Wake sequence)
+  // Phase boundaries in cycles after the synchronizer: charge, settle, hold and ready
   localparam int CHARGE_END = 4;
-  localparam int BYPASS_END = 11;
+  localparam int BYPASS_END = 14;
   localparam int READY_START = 16;
 
   // Wake time from en, ns

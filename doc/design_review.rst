@@ -35,8 +35,8 @@ First review
        the fast phase ends, at 225 to 290 ns.
      - serious
      - Charge, settle, hold and ready phases. The input bypass stays closed until the rail has settled and
-       opens 50 ns before ready. Paths subtract by inversion count, so common-mode gain equals dc gain.
-     - ``wake`` runs both en phases at maximum codes and the re-toggle at minimum codes, printing
+       opens 20 ns before ready. Paths subtract by inversion count, so common-mode gain equals dc gain.
+     - ``wake`` runs both en phases at maximum codes, and the re-toggle and one rise from rest at minimum codes, printing
        ``t_cm_settle_ns``, ``ready_margin_ns`` and the rail and input common-mode errors when the bypass opens.
        Covered.
    * - DR3
@@ -350,9 +350,11 @@ Review of the level work
 ------------------------
 
 The findings below came from the node model of the landed chain and the CI run time (DR40 to DR44, DR48 to DR50),
-and from a review of the plan's resistor-loaded composition (DR55 to DR62). The figures come from ``make test`` in
+from a review of the plan's resistor-loaded composition (DR55 to DR62), and from a wake from rest at minimum codes
+(DR63). The figures come from ``make test`` in
 the integration tree at commit 908a717 (arrays extracted), with the Nyquist errors from the nyquist bench run again
-after its tt references were restated (commit 5066a9a).
+after its tt references were restated (commit 5066a9a), and DR63's from the wake sweep in the design notes (Output
+common mode late at minimum codes from rest).
 
 .. list-table::
    :header-rows: 1
@@ -462,3 +464,8 @@ after its tt references were restated (commit 5066a9a).
      - moderate
      - None in the design. The code search puts the input network in front of the stages.
      - ``nyquist`` at tt. Covered.
+   * - DR63
+     - At minimum codes from rest at slow_cold, the input nodes trailed a still-falling rail when the bypass opened.
+     - serious
+     - The bypass opens at cycle 14.
+     - ``wake`` record 4 at every corner: 137 ns at slow_cold. Met.

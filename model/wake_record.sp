@@ -1,21 +1,22 @@
-Wake record for the lane model: maximum codes, en just before a clock edge
+Wake record for the lane model: minimum codes, en just before a clock edge
 .include ../benches/chip_common.inc
 .include sg13g2_stdcell.spice
 
-* raise en 100 ps before the clock edge at 12 ns
+* raise en from rest 100 ps before the clock edge at 12 ns
 Ven en_source vss PWL(0 0 11.9n 0 11.95n {vddl})
 
-* hold every code pin high
-Va0 a0_source vss {vddl}
-Va1 a1_source vss {vddl}
-Vat0 at0_source vss {vddl}
-Vat1 at1_source vss {vddl}
-Vat2 at2_source vss {vddl}
-Vb0 b0_source vss {vddl}
-Vb1 b1_source vss {vddl}
-Vbt0 bt0_source vss {vddl}
-Vbt1 bt1_source vss {vddl}
-Vbt2 bt2_source vss {vddl}
+* Hold every code pin low, where the chain's common-mode gain is highest and the output common mode settles last
+* of the wake bench's single-rise records at every corner, so the model's wake-up time bounds the lane's.
+Va0 a0_source vss 0
+Va1 a1_source vss 0
+Vat0 at0_source vss 0
+Vat1 at1_source vss 0
+Vat2 at2_source vss 0
+Vb0 b0_source vss 0
+Vb1 b1_source vss 0
+Vbt0 bt0_source vss 0
+Vbt1 bt1_source vss 0
+Vbt2 bt2_source vss 0
 
 * hold the input quiet at its source common mode
 Vchp chp vss 0.6

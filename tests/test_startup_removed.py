@@ -24,25 +24,26 @@ def table_row(text, name):
 def test_missed_row_is_tabulated_and_passes():
     done = run(CASES / "missed" / "tt.log")
     assert done.returncode == 0, done.stdout + done.stderr
-    assert table_row(done.stdout, "figure") == ["tt", "record", "1", "tt", "record", "2", "tt", "record", "3"]
-    assert table_row(done.stdout, "t_ref_settle_ns") == ["599.97"] * 3
-    assert table_row(done.stdout, "ready_margin_ns") == ["-429.73", "-419.93", "-429.73"]
-    assert table_row(done.stdout, "reference_startup") == ["missed"] * 3
-    assert table_row(done.stdout, "signoff sim exit status") == ["1"] * 3
+    assert table_row(done.stdout, "figure") == ["tt", "record", "1", "tt", "record", "2", "tt", "record", "3",
+                                                "tt", "record", "4"]
+    assert table_row(done.stdout, "t_ref_settle_ns") == ["599.97"] * 4
+    assert table_row(done.stdout, "ready_margin_ns") == ["-429.73", "-419.93", "-429.73", "-429.73"]
+    assert table_row(done.stdout, "reference_startup") == ["missed"] * 4
+    assert table_row(done.stdout, "signoff sim exit status") == ["1"] * 4
 
 
 def test_met_row_fails_but_is_still_tabulated():
     done = run(CASES / "missed" / "tt.log", CASES / "met" / "tt.log")
     assert done.returncode == 1
-    assert table_row(done.stdout, "t_ref_settle_ns") == ["599.97"] * 3 + ["48.5", "48.6", "48.4"]
-    assert table_row(done.stdout, "reference_startup") == ["missed"] * 3 + ["met"] * 3
+    assert table_row(done.stdout, "t_ref_settle_ns") == ["599.97"] * 4 + ["59.271", "59.311", "59.246", "59.268"]
+    assert table_row(done.stdout, "reference_startup") == ["missed"] * 4 + ["met"] * 4
     assert "problem: reference_startup was met at tt" in done.stdout
 
 
 def test_row_met_in_one_record_fails(tmp_path):
     text = (CASES / "missed" / "tt.log").read_text().replace(
-        "599.97 ns (at most 200) at tt record=1; 3 values from 599.97 to 599.97, 3 outside\nrow wake_ready,",
-        "599.97 ns (at most 200) at tt record=1; 3 values from 48.5 to 599.97, 2 outside\nrow wake_ready,")
+        "599.97 ns (at most 200) at tt record=1; 4 values from 599.97 to 599.97, 4 outside\nrow wake_ready,",
+        "599.97 ns (at most 200) at tt record=1; 4 values from 59.3 to 599.97, 3 outside\nrow wake_ready,")
     (tmp_path / "tt.log").write_text(text)
     done = run(tmp_path / "tt.log")
     assert done.returncode == 1
@@ -61,7 +62,7 @@ def test_missing_record_fails(tmp_path):
     (tmp_path / "tt.log").write_text(text)
     done = run(tmp_path / "tt.log")
     assert done.returncode == 1
-    assert "records 1, 2 at tt" in done.stdout
+    assert "records 1, 2, 4 at tt" in done.stdout
 
 
 def test_garbled_figure_fails(tmp_path):

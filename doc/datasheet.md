@@ -80,8 +80,8 @@ synchronizes en in two flip-flops (10 to 30 ns after en) and then counts cycles 
 | Phase | Cycles after the synchronizer | What happens |
 | --- | --- | --- |
 | charge | 0 to 4 | The charger brings VREG near the replica voltage and the input bias resistors are bypassed |
-| settle | 4 to 11 | The loop is released and settles VREG. The bypass stays on |
-| hold | 11 to 16 | The bypass opens and the output common mode settles |
+| settle | 4 to 14 | The loop is released and settles VREG. The bypass stays on, so the input nodes follow the bias inverter until VREG has settled |
+| hold | 14 to 16 | The bypass opens and the output common mode settles |
 | ready | 16 on | ready is raised, 170 to 190 ns after en |
 
 Lowering en clears the sequencer and powers the lane down within one cycle. ready is a cycle count and does not
@@ -213,7 +213,7 @@ The left plot is the channel output that the equalizer receives, and the right p
 
 ![PRBS-9 eye at tt](datasheet_eye.png)
 
-The wake plot shows the first 300 ns of the first of the three wake records at tt (maximum codes, en just before a
+The wake plot shows the first 300 ns of the first of the four wake records at tt (maximum codes, en just before a
 clock edge), with the reference current starting from zero.
 
 ![Wake from en at tt](datasheet_wake.png)
@@ -253,7 +253,7 @@ holds words and numbers separated by white space:
 
 | Entry | Fields |
 | --- | --- |
-| `wake_ns` | wake-up time in ns, the later of the rail and output common-mode settling times |
+| `wake_ns` | wake-up time in ns, the later of the rail and output common-mode settling times of a wake from rest at minimum codes |
 | `out_cm_v` | output common mode in V |
 | `input 0` | n0, n1, n2, dominant pole in Hz, parasitic pole in Hz |
 | `precursor K` | the same five fields for code index K of code a (K = 2a, 0 to 15) |
@@ -263,7 +263,7 @@ Every code of both stages must be present, and wake_ns and out_cm_v must be posi
 word or a short line stops the simulation with a fatal error.
 
 The parameters are fitted per corner by the model bench, `scripts/model_bench.py`, which signoff runs as the
-command bench `model`. It simulates both stages over their codes and one wake record at the corner, fits the
+command bench `model`. It simulates both stages over their codes and one wake record at the corner (minimum codes, from rest), fits the
 transfer functions, writes `model_parameters.txt` into its run folder, and runs the model over PRBS-9 through the
 reference channel for every pair of codes. The model rows in the table show its best eye and its postcursor peaking
 against the extracted transistors.

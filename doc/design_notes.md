@@ -772,7 +772,7 @@ datasheet codes (below).
 
 ## Wake records run apart
 The wake rows are judged at each record, so the wake bench runs one 600 ns record a run, chosen by the record
-parameter, and the nine runs of a corner sweep share the cores. The three records once ran in one 2112 ns transient
+parameter, and the runs of a corner sweep share the cores. The three records once ran in one 2112 ns transient
 with en low for 100 ns between them, so records 2 and 3 started with the input coupling and rail decoupling
 capacitors partly charged from the record before. Each record now starts from rest, as record 1 always did. The
 table gives the figures of the one transient and of the runs apart (`signoff sim signoff/rodlink_eq.toml wake
@@ -821,8 +821,66 @@ flat path at dc, and -0.21 to -0.23 at minimum codes. At slow_cold record 2 the 
 
 On the resistor-loaded stages (the `make test` run of the integration tree) the figure is -0.196, -0.263 and
 -0.119 at maximum codes at tt, slow_cold and fast_hot, and -2.99 and -2.75 at minimum codes at tt and fast_hot. At
-slow_cold, record 3 printed no figure, because the input common mode moved by under 0.1 mV over the fit. The output
-common mode settled within 110 ns in every record, the worst at slow_cold record 1.
+slow_cold, record 3 printed no figure, because the input common mode moved by under 0.1 mV over the fit. How long
+the output common mode takes at minimum codes from rest is the next section.
+
+## Output common mode late at minimum codes from rest
+At slow_cold with every code pin low and en raised once from rest, the output common mode left its 1% band long
+after 200 ns. No record ran that case: records 1 and 2 run at maximum codes, where the chain's common-mode gain is
+-0.12 to -0.27, and record 3 drops en for only 20 ns, so the coupling capacitors keep their charge. Record 4 of the
+wake bench now runs it at every corner.
+
+Run with the bypass opening at cycle 11 (`signoff sim signoff/rodlink_eq.toml wake --corner slow_cold --at
+record=4 --samples 0`, extracted arrays, other blocks schematic): t_cm_settle_ns read the 600 ns record length,
+because the output common mode still drifted by more than 0.1% over the last 100 ns, so wake_output_cm and
+wake_ready_after_settle missed. A copy of the same deck run to 1000 ns read 363 ns, with ready 193 ns before it.
+The rail (114 ns) and the reference (68 ns) settled in time.
+
+Cause: at slow_cold the reference starts about 28 ns after en, and the charge phase ends with VREG at 0.79 V, so the
+loop slews it to 1.385 V (8.8% over its final 1.273 V) at about 90 ns after en. Three nanoseconds before the bypass
+opened, 121 ns after en, VREG was still 7.7 mV high and falling at 1 mV/ns. The bias inverter follows the rail, and
+the input nodes trail the bias through the switches (about 3.7 kohm and 1.5 pF), so they sat 12.1 mV above their
+final value, 5.6 mV of it lag. Once the switches opened they kept about 8 mV, which decays through the 80 kohm bias
+resistors with a time constant of 144 to 161 ns at slow_cold. The chain's common-mode gain of -3.2 put the output
+common mode 3.9% low.
+
+Fix: the sequencer holds the bypass until cycle 14 (BYPASS_END = 14), so it opens about 150 ns after en, 20 ns
+before ready, with VREG within 0.21 mV of its final value and falling at 0.03 mV/ns. Two sequencer-only attempts
+were run on the same slow_cold record 4 deck: opening at cycle 13 left the input common mode up to 0.75 mV off its
+final value from 40 ns after the release (t_cm_settle_ns 136.9, ready margin 33.4 ns), and cycle 14 left under
+0.1 mV (137.3 ns, 33.0 ns). The later release moves the coupling capacitors' differential charge from the data
+during the bypass closer to the measured bits: PRBS-9 at tt read eye_ratio 1.548 and 1.543 for cycles 13 and 14,
+and PRBS-7 at slow_cold 1.568 and 1.577, against 1.557 and 1.579 with cycle 11 (same decks and codes).
+
+The twelve records with the fix (`signoff sim signoff/rodlink_eq.toml wake --corner tt,slow_cold,fast_hot --samples
+0 -j 8`, extracted arrays, other blocks schematic), settling times in ns:
+
+| Corner | Record | t_rail_settle_ns | t_cm_settle_ns | t_ready_ns | ready_margin_ns | cm_gain |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 77.60 | 79.70 | 170.25 | 90.54 | -0.196 |
+| tt | 2 | 64.75 | 78.12 | 180.05 | 101.93 | -0.196 |
+| tt | 3 | 70.46 | 93.76 | 170.25 | 76.49 | -2.99 |
+| tt | 4 | 80.43 | 86.38 | 170.25 | 83.87 | -3.03 |
+| slow_cold | 1 | 112.45 | 109.85 | 170.31 | 57.86 | -0.268 |
+| slow_cold | 2 | 108.84 | 106.67 | 180.11 | 71.27 | -0.268 |
+| slow_cold | 3 | 89.36 | 101.89 | 170.31 | 68.41 | -3.30 |
+| slow_cold | 4 | 114.17 | 137.34 | 170.31 | 32.97 | not printed |
+| fast_hot | 1 | 62.75 | 61.13 | 170.22 | 107.47 | -0.119 |
+| fast_hot | 2 | 68.99 | 67.73 | 180.02 | 111.03 | -0.119 |
+| fast_hot | 3 | 65.10 | 83.76 | 170.22 | 86.46 | -2.73 |
+| fast_hot | 4 | 62.75 | 82.34 | 170.22 | 87.88 | -2.77 |
+
+slow_cold record 4 prints no cm_gain because its input common mode moves by under 0.1 mV over the fit. The
+switches' own charge still steps the input common mode by about -0.9 mV at tt and -1.2 mV at fast_hot when they
+open, which at minimum codes moves the output common mode by up to +0.46% and +0.64% 3 to 4 ns after the release,
+inside the 1% band but over the half band that the plan gives the step at fast_hot. Records 3 and 4 show the same
+step, and the switches gave about the same step when they opened at cycle 11 (previous section). The model's wake record runs at minimum codes from rest too, the longest of the
+single-rise records at every corner.
+
+Outside CI with the fix, `make crossed-corners` met every wake row in all four records at the six crossed corners
+except wake_rail_final at ff with wcs passives, 3.6 V and 85 C, whose rail was low before the change too; the
+closest case is record 4 at ss with wcs passives, 3.0 V and 85 C (t_cm_settle_ns 147.8, ready margin 22.5 ns).
+`make startup-removed` fails reference_startup in all twelve records.
 
 ## CI time
 CI used 176 to 196 CPU minutes against about 170 for its 25 minutes on 8 cores. Every bench was timed at the corners
