@@ -29,8 +29,8 @@ arrays are drawn and extracted (capacitance only), and every transistor figure b
 with every other block as its schematic. The model figures come from the real-number model with its parameters
 fitted to those simulations at the same corner, and the sequencer figures from its RTL in Icarus and from the
 OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of `.ci/run` on a fresh
-clone of commit 4e3182f on this machine, with an empty HOME (8 cores, 21 minutes 39 seconds of wall time, 134
-minutes of CPU). The commits after it change comments, documents and the crossed-corner script only.
+clone of commit 84aba8c on this machine, with an empty HOME (8 cores, 20 minutes 53 seconds of wall time, 135
+minutes of CPU). The commits after it change documents and the pending list's figures only.
 The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt, 3.3 V, 27 C),
 slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst
 over the corners that its row names.
@@ -44,24 +44,24 @@ over the corners that its row names.
 | Postcursor peak frequency, codes peaking 1 dB or more | postcursor_ac | 1.2 to 2.5 GHz | 1.34 to 2.38 GHz | slow_cold, fast_hot |
 | Precursor \|H(2.5 GHz)\| range across code a | precursor_ac | 2 dB or more | 2.05 dB | fast_hot |
 | Precursor dc gain, lowest over code a, positive while the zero is in the right half plane (project row) | precursor_ac | above 0 | 0.0149 | fast_hot |
-| Rail settled to 1% from en, each of three records | wake | 200 ns or less | 112.5 ns | slow_cold, record 1 |
-| Output common mode settled to 1% from en, each of three records | wake | 200 ns or less | 109.9 ns | slow_cold, record 1 |
+| Rail settled to 1% from en, each of four records | wake | 200 ns or less | 114.2 ns | slow_cold, record 4 |
+| Output common mode settled to 1% from en, each of four records | wake | 200 ns or less | 137.3 ns | slow_cold, record 4 |
 | Reference current settled to 1% from zero | wake | 200 ns or less | 68.4 ns | slow_cold, record 3 |
 | ready after en | wake | 200 ns or less | 180.1 ns | slow_cold, record 2 |
-| ready after the later settling | wake | 0 ns or more | 57.9 ns | slow_cold, record 1 |
+| ready after the later settling | wake | 0 ns or more | 33.0 ns | slow_cold, record 4 |
 | Rail at the end of the wake record | wake | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
 | Peak rail and replica node during wake, each record from its first en rise (project rows) | wake | 1.5 V or less | 1.389 and 1.319 V | slow_cold |
 | Bias-loop phase margin, both code extremes | loop | 55 degrees or more | 70.4 degrees | fast_hot |
 | Regulated rail, both code extremes | loop | 0.95 to 1.32 V | 0.988 to 1.273 V | fast_hot, slow_cold |
-| Active power, all codes at maximum, PRBS data | power | 9 mW or less | 8.59 mW | tt |
+| Active power, all codes at maximum, PRBS data | power | 9 mW or less | 8.58 mW | tt |
 | Powered-down current | power | 2 uA or less | 0.2 nA | tt |
-| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.778 | tt |
-| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 1.557 | tt |
-| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.818 | slow_cold |
-| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.579 | slow_cold |
-| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.651 | tt |
+| PRBS-9 eye_frac, whole circuit from en | link_prbs9 | 0.40 or more | 0.771 | tt |
+| PRBS-9 eye_ratio, whole circuit from en | link_prbs9 | 1.5 or more | 1.543 | tt |
+| PRBS-7 eye_frac, whole circuit from en | link_prbs7 | 0.40 or more | 0.816 | slow_cold |
+| PRBS-7 eye_ratio, whole circuit from en | link_prbs7 | 1.5 or more | 1.577 | slow_cold |
+| Eye about a zero threshold over full swing, data running through the wake (project row) | link_prbs9, link_prbs7 | 0.40 or more | 0.727 | tt |
 | Nyquist gain against its tt value, chip rail (project row) | nyquist | within +-1.5 dB | -0.56 to +0.61 dB | fast_hot, slow_cold |
-| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 14.85 mV, missed | tt |
+| Absolute PRBS-9 eye for 200 mVppd at the transmitter (project row) | link_prbs9 | 40 mV or more | 15.14 mV, missed | tt |
 | Absolute PRBS-7 eye for 200 mVppd at the transmitter (project row) | link_prbs7 | 40 mV or more | 14.17 mV, missed | fast_hot |
 | Output offset, inputs at rest, 20 mismatch samples a corner (project row) | offset | within +-20 mV | -9.4 to +10.0 mV | fast_hot |
 | Output offset sigma over the same samples (project row) | offset | 6 mV or less | 5.54 mV | fast_hot |
@@ -72,8 +72,8 @@ over the corners that its row names.
 | Sequencer bench failures (1,039 checks) | sequencer | 0 | 0 | RTL |
 | Sequencer outputs unknown after reset | sequencer | 0 | 0 | RTL |
 | Sequencer routing and antenna violations | sequencer_flow | 0 | 0 and 0 | OpenROAD flow |
-| Sequencer setup and hold slack, 5% derate, slow corner | sequencer_flow | 0 ns or more | 4.20 and 0.38 ns | OpenROAD flow |
-| Sequencer setup and hold slack, 5% derate, fast corner | sequencer_flow | 0 ns or more | 4.67 and 0.13 ns | OpenROAD flow |
+| Sequencer setup and hold slack, 5% derate, slow corner | sequencer_flow | 0 ns or more | 4.20 and 0.31 ns | OpenROAD flow |
+| Sequencer setup and hold slack, 5% derate, fast corner | sequencer_flow | 0 ns or more | 4.67 and 0.10 ns | OpenROAD flow |
 | Precursor range, drawn array on its own (precursor configuration) | precursor_ac | 2 dB or more | 2.05 dB | fast_hot |
 | Postcursor peaking range, drawn array on its own (postcursor configuration) | postcursor_ac | 3 dB or more | 4.30 dB | fast_hot |
 | Input 1-dB compression (stretch) | compression | 400 mVppd or more | 328 mVppd, missed | slow_cold |
@@ -114,19 +114,21 @@ link eye_ratio at a finer time step).
 
 The chain's Nyquist gain is -14.61 dB at tt, against -20.85 dB for the diode-loaded stages that came before. The
 regulated rail holds it within -0.56 to +0.61 dB of that value, while the same chain on a fixed 1.2 V bench rail
-moves by -6.67 dB at slow_cold and +2.69 dB at fast_hot (nyquist bench, same run). The eye at the slicer input is 14.85 mV on PRBS-9 at tt and 14.17 to 16.68 mV on
+moves by -6.67 dB at slow_cold and +2.69 dB at fast_hot (nyquist bench, same run). The eye at the slicer input is 15.14 mV on PRBS-9 at tt and 14.17 to 16.65 mV on
 PRBS-7 over the corners for 200 mVppd at the transmitter, about twice the 7.96 mV of the diode-loaded stages, and
 still short of the 40 mV of the project rows. The precursor range at fast_hot (2.05 dB), the postcursor's peak
-window and the eye_ratio rows (1.557 on PRBS-9 at tt, 1.579 on PRBS-7 at slow_cold) are what bound the gain of the present composition. At
+window and the eye_ratio rows (1.543 on PRBS-9 at tt, 1.577 on PRBS-7 at slow_cold) are what bound the gain of the present composition. At
 440 mVppd at the transmitter, the amplitude at which the published 22FDX equalizer was measured (A 10-Gbps
 Continuous-Time Linear Equalizer for mm-Wave Dielectric Waveguide Communication, Section IV), the PRBS-9 eye at tt
-is 28.9 mV inside a full swing of 40.0 mV, with eye_frac 0.724 against 0.778 at 200 mVppd as the stages begin to
-compress (`make link-440`, outside CI, result in `doc/link_440.txt`).
+is 29.4 mV inside a full swing of 58.7 mV at the phase of the widest inner eye, eye_frac 0.50 (`make link-440`,
+outside CI, result in `doc/link_440.txt`). Read from the same run's waveform, the inner eye stays within 0.07 mV of
+that over the next 25 ps of phase, where the full swing falls to 41.6 mV (eye_frac 0.70, against 0.771 at
+200 mVppd), so the search's choice between nearly equal inner eyes sets eye_frac at this amplitude.
 
 With mismatch, the output offset stays within -9.4 to +10.0 mV over 20 samples at each corner, with a sigma of
 5.25 to 5.54 mV. The chain is dc-coupled from the input bias to the slicer, so the slicer's offset calibration must
 absorb it. The common-mode gain of the chain, printed by the wake bench at the bypass release, is -0.12 to -0.27
-at maximum codes and -2.75 to -2.99 at minimum codes. Dummy units beside the code groups, enabled while each group
+at maximum codes and -2.73 to -3.30 at minimum codes. Dummy units beside the code groups, enabled while each group
 is disabled, hold the rail's load current at its maximum-code value at both code extremes (within 0.002%).
 
 The datasheet codes are a = 3 and b = 4. `make datasheet-codes` passes the extracted stage responses of tt,
@@ -156,38 +158,38 @@ The array pictures are written by `make layout-pictures` from the layout that `m
 
 ### CI time
 
-CI is budgeted at 25 minutes of wall time on 8 cores, about 170 CPU minutes. The run above took 21 minutes 39
-seconds and 134 CPU minutes for the whole of `.ci/run`, of which `signoff run` spent 998 s on the rows and 187 s on
-the faults. The wake records run apart (one 600 ns record a run, chosen by the record parameter), the benches that
-build the bias start from node sets of their corner (`make bias-nodesets`), the compression bench takes a 10 ps
-largest step, and two faults aim at rows that run once a corner, as the design notes record (CI time). The link
-decks' relative tolerance of 1e-4 added about 6% to their time against the run of 66cff90 (26.3 against 24.8 and
-11.6 against 10.8 minutes), within the 15% by which repeat runs of one bench differ. A repeat of `.ci/run` on a fresh clone of 4350fd2, whose
-decks are those of 4e3182f, took 24 minutes 3 seconds and 148 CPU minutes with every bench 10 to 20% slower, so on a
-slower machine the 25-minute budget holds with about one minute to spare. The table gives each bench's
-runs in that CI run and the sum of their times from the deck's start to its last output. Every run of a deck is
-one single-threaded ngspice process, so that time is its CPU time. The model bench runs several processes at once,
-so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages, `doc/ci_cpu.md`, which also
-lists each bench before and after the cuts).
+CI is budgeted at 25 minutes of wall time on 8 cores, about 170 CPU minutes. The run above took 20 minutes 53
+seconds and 135 CPU minutes for the whole of `.ci/run`, of which `signoff run` spent 942 s on the rows and 194 s on
+the faults. The wake bench's fourth record adds three runs, 11.3 of its 47.4 minutes in that run. The wake records
+run apart (one 600 ns record a run, chosen by the record parameter), the benches that build the bias start from
+node sets of their corner (`make bias-nodesets`), the compression bench takes a 10 ps largest step, and two faults
+aim at rows that run once a corner, as the design notes record (CI time). Repeat runs of one bench differ by up to
+15%, and whole runs of `.ci/run` on this machine have differed by 10 to 20% in every bench (24 minutes 3 seconds and
+148 CPU minutes against 21 minutes 39 seconds and 134 CPU minutes for the same decks, before the fourth wake
+record), so on the slowest machine seen here this run would take about 23 to 25 minutes. The table gives each
+bench's runs in the CI run above and the sum of their times from the deck's start to its last output. Every run of
+a deck is one single-threaded ngspice process, so that time is its CPU time. The model bench runs several processes
+at once, so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages, `doc/ci_cpu.md`,
+which also lists each bench before and after the cuts).
 
 | Bench | Runs | Corners | Minutes |
 | --- | --- | --- | --- |
-| wake | 9 (3 records a corner) | tt, slow_cold, fast_hot | 38.1 |
-| link_prbs7 | 3 | tt, slow_cold, fast_hot | 26.3 |
-| link_prbs9 | 1 | tt | 11.6 |
-| unit_gm | 63 (20 samples at each corner, and each corner without mismatch) | tt, slow_cold, fast_hot | 10.7 |
-| model | 3 | tt, slow_cold, fast_hot | 10.2 |
-| power | 1 | tt | 8.5 |
-| compression | 3 | tt, slow_cold, fast_hot | 5.2 |
-| offset | 60 (20 samples a corner) | tt, slow_cold, fast_hot | 5.1 |
-| sequencer_flow | 1 | none | 2.5 |
-| postcursor_ac | 3 | tt, slow_cold, fast_hot | 1.3 |
-| precursor_ac | 3 | tt, slow_cold, fast_hot | 1.3 |
+| wake | 12 (4 records a corner) | tt, slow_cold, fast_hot | 47.4 |
+| link_prbs7 | 3 | tt, slow_cold, fast_hot | 22.5 |
+| unit_gm | 63 (20 samples at each corner, and each corner without mismatch) | tt, slow_cold, fast_hot | 10.2 |
+| link_prbs9 | 1 | tt | 10.0 |
+| model | 3 | tt, slow_cold, fast_hot | 9.3 |
+| power | 1 | tt | 7.9 |
+| offset | 60 (20 samples a corner) | tt, slow_cold, fast_hot | 5.4 |
+| compression | 3 | tt, slow_cold, fast_hot | 4.6 |
+| sequencer_flow | 1 | none | 1.9 |
+| postcursor_ac | 3 | tt, slow_cold, fast_hot | 1.2 |
+| precursor_ac | 3 | tt, slow_cold, fast_hot | 1.2 |
 | loop | 3 | tt, slow_cold, fast_hot | 0.7 |
 | nyquist | 3 | tt, slow_cold, fast_hot | 0.3 |
 | noise | 3 | tt, slow_cold, fast_hot | 0.3 |
 | sequencer | 1 | none | 0.1 |
-| Faults, four entries on copies of the project | | | 3.1 (wall time) |
+| Faults, four entries on copies of the project | | | 3.2 (wall time) |
 
 ## Set-up and use
 

@@ -110,9 +110,10 @@ The output nodes are loaded by rppd resistors to a common-mode node held by diod
 a unit count times gm_u R_L, and the regulated rail holds gm_u R_L as a ratio of like resistors. At the datasheet
 codes the chain's gain at 2.5 GHz is -14.61 dB at tt and stays within -0.56 to +0.61 dB of that at the other
 corners. For 200 mVppd at the transmitter, through the reference channel, the vertical eye at the slicer input is
-14.8 mV on PRBS-9 at tt and 14.2 to 16.7 mV on PRBS-7 over the corners. For 440 mVppd at the transmitter the PRBS-9
-eye at tt is 28.9 mV inside a full swing of 40.0 mV (`make link-440`, result in `doc/link_440.txt`). Its eye_frac
-is 0.724 against 0.778 at 200 mVppd, because the stages begin to compress. Your slicer must resolve that eye beyond
+15.1 mV on PRBS-9 at tt and 14.2 to 16.6 mV on PRBS-7 over the corners. For 440 mVppd at the transmitter the PRBS-9
+eye at tt is 29.4 mV (`make link-440`, result in `doc/link_440.txt`). Over the phases where the inner eye is within
+0.07 mV of that, the full swing falls from 58.7 to 41.6 mV, so eye_frac reads 0.50 to 0.70 with the phase taken,
+against 0.771 at 200 mVppd, as the stages begin to compress. Your slicer must resolve that eye beyond
 its own offset after calibration and the output noise (0.60 mVrms, estimated from .noise).
 
 The chain is dc-coupled from the input bias node to the slicer input, so the mismatch of every unit reaches the
@@ -144,7 +145,7 @@ from their extracted layout (capacitance only) and every other block from its sc
 rows are the project's own additions to the specification's rows. Stretch rows gate nothing.
 
 <!-- characteristics: written by make datasheet from a sign-off run; do not edit -->
-The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clone of commit 4e3182f with an empty HOME, 21 minutes 39 seconds on 8 cores), read from `build/signoff/rodlink_eq/spec`.
+The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clone of commit 84aba8c with an empty HOME, 20 minutes 53 seconds on 8 cores), read from `build/signoff/rodlink_eq/spec`.
 
 | Characteristic | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -153,21 +154,21 @@ The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clon
 | lowest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_min_ghz`) | 1.2 GHz or more | 1.336 GHz | slow_cold | extracted arrays, other blocks schematic | met |
 | highest peak frequency over the codes b that peak by 1 dB or more, extracted (`postcursor_ac.f_peak_max_ghz`) | 2.5 GHz or less | 2.375 GHz | fast_hot | extracted arrays, other blocks schematic | met |
 | range of \|H(2.5 GHz)\| across code a, extracted (`precursor_ac.h25_range_db`) | 2 dB or more | 2.047 dB | fast_hot | extracted arrays, other blocks schematic | met |
-| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 112.5 ns | slow_cold | extracted arrays, other blocks schematic | met |
-| enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 109.9 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to rail within 1% of its final value, transistors (`wake.t_rail_settle_ns`) | 200 ns or less | 114.2 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| enable to output common mode within 1% of its final value, transistors (`wake.t_cm_settle_ns`) | 200 ns or less | 137.3 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | rail at the end of the wake record, transistors (`wake.rail_final_v`) | 0.95 to 1.32 V | 0.9876 to 1.273 V | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
 | enable to reference current within 1% of its final value, from zero current, transistors (`wake.t_ref_settle_ns`) | 200 ns or less | 68.35 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | enable to ready, transistors with the sequencer running (`wake.t_ready_ns`) | 200 ns or less | 180.1 ns | slow_cold | extracted arrays, other blocks schematic | met |
-| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 57.86 ns | slow_cold | extracted arrays, other blocks schematic | met |
+| ready minus the later of the rail and output common mode settling times (`wake.ready_margin_ns`) | 0 ns or more | 32.97 ns | slow_cold | extracted arrays, other blocks schematic | met |
 | lowest bias-loop phase margin over both code extremes and every loop mode, schematic (`loop.pm_min_deg`) | 55 deg or more | 70.4 deg | fast_hot | extracted arrays, other blocks schematic | met |
 | lowest regulated rail over both code extremes (`loop.rail_min_v`) | 0.95 V or more | 0.9876 V | fast_hot | extracted arrays, other blocks schematic | met |
 | highest regulated rail over both code extremes (`loop.rail_max_v`) | 1.32 V or less | 1.273 V | slow_cold | extracted arrays, other blocks schematic | met |
-| mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | 8.586 mW | tt | extracted arrays, other blocks schematic | met |
+| mean 3.3 V supply power with PRBS data running and every code at maximum, from a transient (`power.p_active_mw`) | 9 mW or less | 8.584 mW | tt | extracted arrays, other blocks schematic | met |
 | 3.3 V supply current with enable low, from a transient (`power.i_down_ua`) | 2 uA or less | 0.0002057 uA | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7782 | tt | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.557 | tt | extracted arrays, other blocks schematic | met |
-| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.8176 | slow_cold | extracted arrays, other blocks schematic | met |
-| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.579 | slow_cold | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs9.eye_frac`) | 0.4 or more | 0.7711 | tt | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs9.eye_ratio`) | 1.5 or more | 1.543 | tt | extracted arrays, other blocks schematic | met |
+| vertical eye over full swing, whole circuit from enable, datasheet codes (`link_prbs7.eye_frac`) | 0.4 or more | 0.8161 | slow_cold | extracted arrays, other blocks schematic | met |
+| equalized over unequalized normalised eye, whole circuit, datasheet codes (`link_prbs7.eye_ratio`) | 1.5 or more | 1.577 | slow_cold | extracted arrays, other blocks schematic | met |
 | vertical eye over full swing on the model, best codes, parameters from this corner's block simulations (`model.eye_frac`) | 0.4 or more | 0.7715 | slow_cold | model | met |
 | equalized over unequalized normalised eye on the model, best codes (`model.eye_ratio`) | 1.5 or more | 1.544 | slow_cold | model | met |
 | worst postcursor peaking difference between the model and the extracted transistors over code b (`model.peaking_error_db`) | 0.5 dB or less | 0.004556 dB | slow_cold | model | met |
@@ -175,27 +176,27 @@ The table holds the figures of the CI run of 2026-12-21 (.ci/run on a fresh clon
 | outputs unknown after reset in Icarus (`sequencer.unknown_outputs`) | 0 | 0 | tt | RTL | met |
 | routing violations of the stock OpenROAD flow (`sequencer_flow.route_drc_violations`) | 0 | 0 | tt | OpenROAD flow | met |
 | antenna violations after routing (`sequencer_flow.antenna_violations`) | 0 | 0 | tt | OpenROAD flow | met |
-| setup slack at the slow corner with the derate (`sequencer_flow.setup_slack_slow_ns`) | 0 ns or more | 4.201 ns | tt | OpenROAD flow | met |
-| hold slack at the slow corner with the derate (`sequencer_flow.hold_slack_slow_ns`) | 0 ns or more | 0.3817 ns | tt | OpenROAD flow | met |
-| setup slack at the fast corner with the derate (`sequencer_flow.setup_slack_fast_ns`) | 0 ns or more | 4.672 ns | tt | OpenROAD flow | met |
-| hold slack at the fast corner with the derate (`sequencer_flow.hold_slack_fast_ns`) | 0 ns or more | 0.1301 ns | tt | OpenROAD flow | met |
+| setup slack at the slow corner with the derate (`sequencer_flow.setup_slack_slow_ns`) | 0 ns or more | 4.198 ns | tt | OpenROAD flow | met |
+| hold slack at the slow corner with the derate (`sequencer_flow.hold_slack_slow_ns`) | 0 ns or more | 0.3089 ns | tt | OpenROAD flow | met |
+| setup slack at the fast corner with the derate (`sequencer_flow.setup_slack_fast_ns`) | 0 ns or more | 4.671 ns | tt | OpenROAD flow | met |
+| hold slack at the fast corner with the derate (`sequencer_flow.hold_slack_fast_ns`) | 0 ns or more | 0.0989 ns | tt | OpenROAD flow | met |
 | on-chip variation derate applied to the timing above (`sequencer_flow.derate_pct`) | 5 % or more | 5 % | tt | OpenROAD flow | met |
 | input 1-dB compression point, differential peak to peak (`compression.p1db_in_mvppd`) | 400 mVppd or more, stretch | 328.2 mVppd | slow_cold | extracted arrays, other blocks schematic | missed |
 | integrated output noise, estimated from .noise (`noise.out_noise_mvrms`) | 1 mVrms or less, stretch | 0.5994 mVrms | fast_hot | extracted arrays, other blocks schematic | met |
 | worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm at every corner, no mismatch, no trim. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -7.246 to 10.55 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
 | worst gm of a full-width and a half-width group of schematic gm_unit instances on the chip rail, biased at the trip point as in the arrays, against the nominal unit gm, 20 mismatch samples at each corner extreme. The arrays are extracted with capacitance only, so their units have the same dc gm (`unit_gm.gm_error_pct`, project row) | -15 to 15 % | -12.92 to 14.04 % | slow_cold and fast_hot | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.6514 | tt | extracted arrays, other blocks schematic | met |
-| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.7669 | slow_cold | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs9.eye_at_zero_frac`, project row) | 0.4 or more | 0.7272 | tt | extracted arrays, other blocks schematic | met |
+| eye about a slicer threshold at zero over full swing, PRBS data running from before enable (`link_prbs7.eye_at_zero_frac`, project row) | 0.4 or more | 0.7538 | slow_cold | extracted arrays, other blocks schematic | met |
 | Nyquist gain of the whole chain at the datasheet codes against its tt value, chip rail (`nyquist.nyquist_error_db`, project row) | -1.5 to 1.5 dB | -0.558 to 0.6065 dB | fast_hot and slow_cold | extracted arrays, other blocks schematic | met |
-| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 14.85 mV | tt | extracted arrays, other blocks schematic | missed |
+| vertical eye at the slicer input for 200 mVppd at the transmitter, datasheet codes (`link_prbs9.eye_mv`, project row) | 40 mV or more | 15.14 mV | tt | extracted arrays, other blocks schematic | missed |
 | vertical eye at the slicer input for 200 mVppd at the transmitter on PRBS-7, datasheet codes, every corner (`link_prbs7.eye_mv`, project row) | 40 mV or more | 14.17 mV | fast_hot | extracted arrays, other blocks schematic | missed |
 | equalized over unequalized normalised eye on the model, best codes, at typical (`model.eye_ratio`, project row) | 1.5 or more | 1.633 | tt | model | met |
 | worst cursor difference from -2 to +8 UI between the model and the transistor chain (arrays extracted) for one isolated bit through the reference channel at the datasheet codes, over the transistors' main cursor (`model.pulse_error`, project row) | 0.1 or less | 0.04597 | slow_cold | model | met |
 | differential output voltage with the inputs at rest, datasheet codes, 20 mismatch samples at each corner (`offset.output_offset_mv`, project row) | -20 to 20 mV | -9.424 to 9.956 mV | fast_hot | extracted arrays, other blocks schematic | met |
 | standard deviation of the output offset over the same 20 mismatch samples, which the datasheet states (`offset.output_offset_mv`, project row) | 6 mV or less | 5.538 mV | fast_hot | extracted arrays, other blocks schematic | met |
 | lowest dc gain of the precursor over code a, the real part of (yp - yn)/(xp - xn) at 10 MHz. It is positive while the low-pass path G_lp outweighs the flat path G_f(a), which keeps the zero in the right half plane, and turns negative at any code a where the flat path takes over (`precursor_ac.dc_gain_min`, project row) | 0 or more | 0.01494 | fast_hot | extracted arrays, other blocks schematic | met |
-| highest rail voltage from the first en rise in each of the three wake records, transistors (`wake.rail_peak_v`, project row) | 1.5 V or less | 1.389 V | slow_cold | extracted arrays, other blocks schematic | met |
-| highest replica node voltage from the first en rise in each of the three wake records, transistors (`wake.replica_peak_v`, project row) | 1.5 V or less | 1.319 V | slow_cold | extracted arrays, other blocks schematic | met |
+| highest rail voltage from the first en rise in each of the four wake records, transistors (`wake.rail_peak_v`, project row) | 1.5 V or less | 1.389 V | slow_cold | extracted arrays, other blocks schematic | met |
+| highest replica node voltage from the first en rise in each of the four wake records, transistors (`wake.replica_peak_v`, project row) | 1.5 V or less | 1.319 V | slow_cold | extracted arrays, other blocks schematic | met |
 <!-- end of characteristics -->
 
 ## Curves
@@ -283,7 +284,7 @@ differs by 3.9% of the main cursor (4.6% at slow_cold).
 
 ## Known limitations
 
-- The absolute eye at the slicer input is below the project's 40 mV row at every corner (14.2 to 16.7 mV). The
+- The absolute eye at the slicer input is below the project's 40 mV row at every corner (14.2 to 16.6 mV). The
   precursor range at fast_hot, the postcursor's peak window and the eye ratio rows bound the gain of the present
   composition. The slicer must resolve the eye that the table states.
 - At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
