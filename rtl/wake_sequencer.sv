@@ -9,7 +9,7 @@ module wake_sequencer (
     output logic ready
 );
 
-  // The bypass opens at cycle 14, once the rail has settled to about 0.01% at slow_cold: the input nodes trail the
+  // The bypass opens at cycle 14, once the rail has settled within 0.01% at slow_cold: the input nodes trail the
   // bias inverter, which follows the rail, and keep that error through the coupling R C when the bypass opens.
   localparam int CHARGE_END = 4;
   localparam int BYPASS_END = 14;
