@@ -874,8 +874,9 @@ slow_cold record 4 prints no cm_gain because its input common mode moves by unde
 switches' own charge still steps the input common mode by about -0.9 mV at tt and -1.2 mV at fast_hot when they
 open, which at minimum codes moves the output common mode by up to +0.46% and +0.64% 3 to 4 ns after the release,
 inside the 1% band but over the half band that the plan gives the step at fast_hot. Records 3 and 4 show the same
-step, and the switches gave about the same step when they opened at cycle 11 (previous section). The model's wake record runs at minimum codes from rest too, the longest of the
-single-rise records at every corner.
+step, and the switches gave about the same step when they opened at cycle 11 (previous section). The model's wake
+record runs at minimum codes from rest too, the longest of the single-rise records at every corner. The CI run of
+84aba8c printed the same twelve records' figures.
 
 Outside CI with the fix, `make crossed-corners` met every wake row in all four records at the six crossed corners
 except wake_rail_final at ff with wcs passives, 3.6 V and 85 C, whose rail was low before the change too; the
