@@ -3,9 +3,9 @@ Wake from enable, one record chosen by the record parameter
 
 * Record 1 raises en 100 ps before the clock edge at 12 ns and record 2 raises it 100 ps after, both at maximum
 * codes. Record 3 holds minimum codes and drops en for 20 ns, 80 ns after its first rise. Record 4 holds minimum
-* codes and raises en once, 100 ps before the edge at 12 ns, so that the input nodes start from rest with the chain's
-* common-mode gain at its highest. Every record runs for 600 ns from its last rise, and each starts from rest, so the
-* reference starts from zero.
+* codes and raises en once, 100 ps before the edge at 12 ns, so that the input nodes start from rest where the chain's
+* common-mode gain is about -3, against about -0.2 at maximum codes. Every record runs for 600 ns from its last rise,
+* and each starts from rest, so the reference starts from zero.
 .param record=1
 .param en_rise={record == 2 ? 12.1n : 11.9n}
 .param en_drop={record == 3 ? en_rise + 80n : 10u}

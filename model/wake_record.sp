@@ -5,8 +5,8 @@ Wake record for the lane model: minimum codes, en just before a clock edge
 * raise en from rest 100 ps before the clock edge at 12 ns
 Ven en_source vss PWL(0 0 11.9n 0 11.95n {vddl})
 
-* Hold every code pin low, where the chain's common-mode gain is highest and the output common mode settles last
-* of the wake bench's single-rise records at every corner, so the model's wake-up time bounds the lane's.
+* Hold every code pin low, where the chain's common-mode gain is about -3 against about -0.2 at maximum codes, and
+* where the output common mode settled last of the wake bench's single-rise records at every corner.
 Va0 a0_source vss 0
 Va1 a1_source vss 0
 Vat0 at0_source vss 0
