@@ -30,7 +30,7 @@ with every other block as its schematic. The model figures come from the real-nu
 fitted to those simulations at the same corner, and the sequencer figures from its RTL in Icarus and from the
 OpenROAD flow. The figures were printed by the three `signoff run` commands of one run of `.ci/run` on a fresh
 clone of commit 84aba8c on this machine, with an empty HOME (8 cores, 20 minutes 53 seconds of wall time, 135
-minutes of CPU). The commits after it change a comment, documents and the pending list's figures only.
+minutes of CPU). The commits after it change comments, documents and the pending list's figures only.
 The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corners are typical (tt, 3.3 V, 27 C),
 slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst
 over the corners that its row names.
