@@ -107,14 +107,15 @@ PMOS of 3 um by 0.13 um, whose pairs have their clocked tails off and their drai
 The figures hold for that load. A larger load lowers the postcursor's output pole.
 
 The output nodes are loaded by rppd resistors to a common-mode node held by diode-connected units, so their gain is
-a unit count times gm_u R_L, and the regulated rail holds gm_u R_L as a ratio of like resistors. At the datasheet
-codes the chain's gain at 2.5 GHz is -14.61 dB at tt and stays within -0.56 to +0.61 dB of that at the other
-corners. For 200 mVppd at the transmitter, through the reference channel, the vertical eye at the slicer input is
-15.1 mV on PRBS-9 at tt and 14.2 to 16.6 mV on PRBS-7 over the corners. For 440 mVppd at the transmitter the PRBS-9
-eye at tt is 29.4 mV (`make link-440`, result in `doc/link_440.txt`). Over the phases where the inner eye is within
-0.07 mV of that, the full swing falls from 58.7 to 41.6 mV, so eye_frac reads 0.50 to 0.70 with the phase taken,
-against 0.771 at 200 mVppd, as the stages begin to compress. Your slicer must resolve that eye beyond
-its own offset after calibration and the output noise (0.60 mVrms, estimated from .noise).
+a unit count times gm_u R_L, and the regulated rail holds gm_u R_L as a ratio of like resistors. In the CI run of
+the characteristics table (extracted arrays, other blocks schematic), at the datasheet codes the chain's gain at 2.5
+GHz is -14.61 dB at tt and stays within -0.56 to +0.61 dB of that at the other corners. For 200 mVppd at the
+transmitter, through the reference channel, the vertical eye at the slicer input is 15.1 mV on PRBS-9 at tt and 14.2
+to 16.6 mV on PRBS-7 over the corners. For 440 mVppd at the transmitter the PRBS-9 eye at tt is 29.4 mV (`make
+link-440`, result in `doc/link_440.txt`). Read from that run's waveform, over the phases where the inner eye is
+within 0.07 mV of that, the full swing falls from 58.7 to 41.6 mV, so eye_frac reads 0.50 to 0.70 with the phase
+taken, against 0.771 at 200 mVppd, as the stages begin to compress. Your slicer must resolve that eye beyond its own
+offset after calibration and the output noise (0.60 mVrms, estimated from .noise).
 
 The chain is dc-coupled from the input bias node to the slicer input, so the mismatch of every unit reaches the
 output as a differential offset. Over 20 mismatch samples at each corner, with the inputs at rest and the datasheet
@@ -284,9 +285,9 @@ differs by 3.9% of the main cursor (4.6% at slow_cold).
 
 ## Known limitations
 
-- The absolute eye at the slicer input is below the project's 40 mV row at every corner (14.2 to 16.6 mV). The
-  precursor range at fast_hot, the postcursor's peak window and the eye ratio rows bound the gain of the present
-  composition. The slicer must resolve the eye that the table states.
+- The absolute eye at the slicer input is below the project's 40 mV row at every corner (14.2 to 16.6 mV in the
+  table's CI run). The precursor range at fast_hot, the postcursor's peak window and the eye ratio rows bound the
+  gain of the present composition. The slicer must resolve the eye that the table states.
 - At ff with wcs passives, 3.6 V and 85 C, a crossed corner outside the three sign-off corners, the regulated rail
   settled at 0.938 V, slightly under 0.95 V, while ss with bcs passives at 3.0 V and -20 C gave 1.313 V
   (`make crossed-corners`, result in `doc/crossed_corners.txt`, present stages). The crossed corners span more
