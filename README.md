@@ -164,9 +164,10 @@ the faults. The wake bench's fourth record adds three runs, 11.3 of its 47.4 min
 run apart (one 600 ns record a run, chosen by the record parameter), the benches that build the bias start from
 node sets of their corner (`make bias-nodesets`), the compression bench takes a 10 ps largest step, and two faults
 aim at rows that run once a corner, as the design notes record (CI time). Repeat runs of one bench differ by up to
-15%, and whole runs of `.ci/run` on this machine have differed by 10 to 20% in every bench (24 minutes 3 seconds and
-148 CPU minutes against 21 minutes 39 seconds and 134 CPU minutes for the same decks, before the fourth wake
-record), so on the slowest machine seen here this run would take about 23 to 25 minutes. The table gives each
+15%, and whole runs of `.ci/run` on this machine differ by 10 to 25% in every bench. Two later runs of the same
+decks on fresh clones took 22 minutes 23 seconds and 144 CPU minutes (475ed7d) and 25 minutes 7 seconds and 152 CPU
+minutes (10ca656, `signoff run` 1138 s on the rows and 252 s on the faults, the wake bench 52.2 minutes), so on the
+slowest machine seen here CI now takes the whole of its 25 minutes. The table gives each
 bench's runs in the CI run above and the sum of their times from the deck's start to its last output. Every run of
 a deck is one single-threaded ngspice process, so that time is its CPU time. The model bench runs several processes
 at once, so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages, `doc/ci_cpu.md`,
