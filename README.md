@@ -167,7 +167,7 @@ aim at rows that run once a corner, as the design notes record (CI time). Repeat
 15%, and whole runs of `.ci/run` on this machine differ by 10 to 25% in every bench. Two later runs of the same
 decks on fresh clones took 22 minutes 23 seconds and 144 CPU minutes (475ed7d) and 25 minutes 7 seconds and 152 CPU
 minutes (10ca656, `signoff run` 1138 s on the rows and 252 s on the faults, the wake bench 52.2 minutes), so on the
-slowest machine seen here CI now takes the whole of its 25 minutes. The table gives each
+slowest machine seen here CI ran 7 seconds over its 25 minutes. The table gives each
 bench's runs in the CI run above and the sum of their times from the deck's start to its last output. Every run of
 a deck is one single-threaded ngspice process, so that time is its CPU time. The model bench runs several processes
 at once, so its figure is less than its CPU time (18.3 CPU minutes on the diode-loaded stages, `doc/ci_cpu.md`,
