@@ -35,6 +35,11 @@ The datasheet, `doc/datasheet.md`, holds the same run's table and curves. Corner
 slow_cold (ss, wcs passives, 3.0 V, -20 C) and fast_hot (ff, bcs passives, 3.6 V, 85 C). Each figure is the worst
 over the corners that its row names.
 
+The eye rows send PRBS data through the reference channel: 3 dB skin loss (square root of f) and 3 dB dielectric
+loss (proportional to f) at 2.5 GHz, with a 1 ns linear-phase delay. eye_frac, its full swing (not the waveform's
+peak to peak), the sampling phase that the link code takes, and eye_ratio are defined in the datasheet, section Eye
+figures.
+
 | Figure | Bench | Limit | Result | Where |
 | --- | --- | --- | --- | --- |
 | Unit gm error, 20 mismatch samples at tt | unit_gm | within +-15% | -4.9 to +4.2% | tt |
@@ -103,12 +108,8 @@ OPEN, because the two absolute eye rows are missed. They, the rail and the precu
 outside CI and the input compression stretch row are the items in `signoff/pending`, which CI prints, each with
 its best figure and the attempts recorded in `doc/design_notes.md`.
 
-The eye search samples at the best phase found every 0.2 ps. It first searched the 6.25 ps grid of the channel
-stimulus only, and near the best phase the full swing is set on steep edges, so a delay of a picosecond or two
-between grid points moved eye_frac by up to 0.05: the link figures then seemed to move with the time step (1.429
-on PRBS-9 at tt at a 10 ps step against 1.531 at 20 ps). With the refined search the same saved waveforms read
-1.550 to 1.557 at 5, 10 and 20 ps, and the link decks now also run at a relative tolerance of 1e-4 (design notes,
-link eye_ratio at a finer time step).
+Why the eye search refines its phase every 0.2 ps, and why the link decks run at a relative tolerance of 1e-4, is in
+the design notes (Link eye_ratio at a finer time step).
 
 ### Level at the slicer
 

@@ -40,6 +40,23 @@ The top-level subcircuit is `rodlink_eq` in `cells/rodlink_eq.sp`. The slicer is
 | vddl | supply | 1.2 V logic supply |
 | vss | supply | Ground |
 
+## Eye figures
+
+Every eye figure is taken from PRBS data at 5 Gb/s sent through the reference channel (Operating conditions), over
+one measured PRBS period that follows the record's lead periods, with the output's inversion taken out. eye_frac is
+the inner vertical eye (the lowest sample of a one minus the highest sample of a zero over the measured period)
+divided by the full swing (the highest minus the lowest sample at the same phase over the measured period and the
+runs of 16 ones and 16 zeros after it, not the waveform's peak to peak), at the sampling phase that the link code
+takes: the phase of the widest inner eye, searched every 6.25 ps (32 steps a unit interval) over delays of 0 to 12
+unit intervals after each bit is sent and then every 0.2 ps within one 6.25 ps step either side of the best step,
+the earliest where two openings are equal. eye_ratio is the equalized eye_frac over the channel output's, taken by
+the same rule, which the link benches print as 0.4998 on PRBS-9 and 0.5176 on PRBS-7 (computed from the channel
+stimulus alone, so the same in every run). The rule takes the widest inner eye however small its lead over the
+phases beside it, so where the inner eye is nearly flat over several phases while the full swing changes, eye_frac
+is that of the phase taken (Output and slicer gives such a case at 440 mVppd). The absolute eye rows give the same
+inner eye in mV, and the zero-threshold rows twice the smaller margin of the lowest one above zero and the highest
+zero below zero, at the same phase, over the same full swing.
+
 ## Codes
 
 Code a sets the precursor's flat path in 0.5-unit steps from 0 to 7.5, and code b sets the drive of the
@@ -66,7 +83,8 @@ static, and a code change while data runs has not been simulated.
 | vddl | 1.2 V +-10% (1.08 to 1.32 V), supplied from outside the IP |
 | Temperature | -20 to 85 C |
 | clk | 100 MHz |
-| Input amplitude in the testbenches | 200 mVppd at the transmitter, through the reference channel |
+| Reference channel | 3 dB skin loss (square root of f) and 3 dB dielectric loss (proportional to f) at 2.5 GHz, 6 dB in all, with a 1 ns linear-phase delay |
+| Input amplitude in the testbenches | 200 mVppd at the transmitter, NRZ with 20 ps linear edges, through the reference channel |
 
 The sign-off corners are tt (3.3 V, 27 C, vddl 1.2 V), slow_cold (ss, wcs passives, 3.0 V, -20 C, vddl 1.08 V) and
 fast_hot (ff, bcs passives, 3.6 V, 85 C, vddl 1.32 V).
@@ -211,7 +229,7 @@ own V(out)/V(in), with the precursor loaded by the postcursor and the postcursor
 
 The eye is the whole circuit from en with PRBS-9 data through the reference channel at tt and the datasheet codes.
 The left plot is the channel output that the equalizer receives, and the right plot the slicer input with polarity
--1, each folded over the measured bits at its best sampling phase.
+-1, each folded over the measured bits at the sampling phase that Eye figures states.
 
 ![PRBS-9 eye at tt](datasheet_eye.png)
 
