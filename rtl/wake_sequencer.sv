@@ -9,8 +9,9 @@ module wake_sequencer (
     output logic ready
 );
 
-  // The bypass opens at cycle 14, once the rail has settled within 0.01% at slow_cold: the input nodes trail the
-  // bias inverter, which follows the rail, and keep that error through the coupling R C when the bypass opens.
+  // The bypass opens at cycle 14, once the rail has settled within 0.21 mV (0.02%) at slow_cold, minimum codes
+  // from rest: the input nodes trail the bias inverter, which follows the rail, and keep that error through the
+  // coupling R C when the bypass opens.
   localparam int CHARGE_END = 4;
   localparam int BYPASS_END = 14;
   localparam int READY_START = 16;
